@@ -1,0 +1,82 @@
+# Drylad
+
+Drylad sizes continuous-time transconductor-C ladder filters for IHP SG13G2 with the
+thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd) at 3.3 V and microwatt
+currents. Its first block is bpf400k, a sixth-order elliptic band-pass filter at 400 kHz.
+The tool writes the transistor schematics from a sizes file, draws the layouts with
+KLayout and hands every cell to `signoff`.
+
+The first cell is gm_fc, a fully differential folded-cascode transconductor with a
+degenerated p-type input pair, regulated NMOS cascodes (the low impedance inputs zp and
+zn) and a CMFB of two differential pairs. Its sizes are kept in
+`cells/gm_fc.sizes.toml`, which both the schematic writer and the layout script read.
+The sizes are set by hand from short ngspice runs until the sizing step exists.
+
+## Install
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and KLayout,
+ngspice, Magic, Netgen and `signoff` on `PATH`. `signoff` is a required tool. It is the
+project's sign-off, and a block counts as signed off only when the last line of
+`signoff run signoff/bpf400k.toml` is `SIGNOFF PASS`.
+
+```sh
+python3 -m venv .venv
+.venv/bin/pip install -e '.[test]'
+```
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make` | writes `cells/gm_fc.spice` and draws `build/gds/gm_fc.gds` |
+| `make test` | builds, runs the tests and the guard ring rule, then `signoff run signoff/bpf400k.toml` |
+| `make lock` | refreshes the committed copy of the locked specification |
+| `make pending` | prints the open items |
+| `drylad netlist` | writes the gm_fc schematic from its sizes file |
+
+`.ci/run` makes the virtual environment, installs what it needs and runs `make test` on
+a clean clone.
+
+## gm_fc
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input, gates of the p-type pair |
+| zp, zn | input | low impedance current summing inputs at the folding nodes |
+| outp, outn | output | differential current output |
+| vcm | input | common-mode reference, 1.4 V |
+| itail | input | gate line of the PMOS tail mirror, 1 uA per tail at tt |
+| vbp, vcp, vcn | input | source, cascode and sink bias voltages |
+| vdd, vss | supply | 3.3 V and ground |
+
+Two benches judge the cell on its extracted netlist at every corner. `benches/gm.sp`
+measures the short-circuit g (outputs held at vcm by 0 V sources and 1 F), the supply
+current, the output resistance per side and the z-input impedance with 1.3 pF on each z
+input, and `benches/gm_post.py` compares g with gm/(2 + n gm R) of a lone pair device
+and the current with the branch budget. `benches/loops.py` breaks the regulating loop at
+the cascode gate and the CMFB loop at the gates of its input pair in a copy of the
+extracted netlist, and prints the least phase margin over the output loads.
+
+| Row | Figure | Limit |
+|---|---|---|
+| gm_fc_g_prediction | gm.g_err_pct | within 10% |
+| gm_fc_current_prediction | gm.idd_err_pct | within 10% |
+| gm_fc_rz_g | gm.rz_g, largest over 300 to 530 kHz | at most 0.005 |
+| gm_fc_pm_reg | loops.pm_reg_deg | at least 60 degrees |
+| gm_fc_pm_cmfb | loops.pm_cmfb_deg | at least 60 degrees |
+
+The phase margins are printed by a command bench of their own, not by `benches/gm.sp`,
+because a loop inside the cell can only be broken in a copy of its netlist.
+
+## Layout
+
+`layout/gm_fc.py` places the kit's SG13_dev PCells through the helpers in `layout/lib/`
+and writes `build/gds/gm_fc.gds`, which is never committed. The guard ring rule
+`layout/rules/guard_ring.py LAYOUT [CELL]` exits non-zero unless every device of the
+cell lies inside one closed ptap ring.
+
+## Open items
+
+Everything not met or not built yet stands in `signoff/pending`, which CI prints.
+The design review findings and the test that covers each are in
+`doc/design_review.rst`.
