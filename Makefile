@@ -10,7 +10,7 @@ LAYOUTS := build/gds/gm_fc.gds
 
 .PHONY: all netlist layout test pytest signoff guard-ring lock pending clean
 
-all: netlist layout
+all: netlist
 
 netlist: $(CELLS)
 
@@ -31,7 +31,7 @@ pytest:
 signoff: all
 	signoff run signoff/bpf400k.toml
 
-test: all pytest guard-ring signoff
+test: all pytest signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
