@@ -28,8 +28,10 @@ python3 -m venv .venv
 
 | Command | What it does |
 |---|---|
-| `make` | writes `cells/gm_fc.spice` and draws `build/gds/gm_fc.gds` |
-| `make test` | builds, runs the tests and the guard ring rule, then `signoff run signoff/bpf400k.toml` |
+| `make` | writes `cells/gm_fc.spice` |
+| `make layout` | draws `build/gds/gm_fc.gds` with `layout/gm_fc.py` (not drawn yet, so it fails) |
+| `make test` | builds, runs the tests, then `signoff run signoff/bpf400k.toml` |
+| `make guard-ring` | runs the guard ring rule on `build/gds/gm_fc.gds` |
 | `make lock` | refreshes the committed copy of the locked specification |
 | `make pending` | prints the open items |
 | `drylad netlist` | writes the gm_fc schematic from its sizes file |
@@ -70,8 +72,11 @@ because a loop inside the cell can only be broken in a copy of its netlist.
 
 ## Layout
 
-`layout/gm_fc.py` places the kit's SG13_dev PCells through the helpers in `layout/lib/`
-and writes `build/gds/gm_fc.gds`, which is never committed. The guard ring rule
+The gm_fc layout is not drawn yet, so the configuration gives gm_fc no layout and
+signoff judges its rows on the schematic only. The helpers in `layout/lib/` place the
+kit's SG13_dev PCells, draw tie rings and route, and `layout/lib/check_demo.sh` runs
+drc, lvs and pex on two small demo cells. The layout script will be `layout/gm_fc.py`,
+writing `build/gds/gm_fc.gds`, which is never committed. The guard ring rule
 `layout/rules/guard_ring.py LAYOUT [CELL]` exits non-zero unless every device of the
 cell lies inside one closed ptap ring.
 
