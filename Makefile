@@ -3,18 +3,30 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+PYTHON3 ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
 
 CELLS := cells/gm_fc.spice
 LAYOUTS := build/gds/gm_fc.gds
 
-.PHONY: all netlist layout test pytest signoff guard-ring lock pending clean
+.PHONY: all venv netlist layout test pytest signoff guard-ring lock pending clean
 
 all: netlist
 
+# Make the virtual environment on first use
+venv: $(PYTHON)
+
+$(PYTHON):
+	@$(PYTHON3) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || \
+		{ echo "make: $(PYTHON3) is older than Python 3.11; give PYTHON3=..."; exit 1; }
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e '.[test]'
+
 netlist: $(CELLS)
 
-cells/gm_fc.spice: cells/gm_fc.sizes.toml drylad/gmfc.py
+cells/gm_fc.spice: cells/gm_fc.sizes.toml drylad/gmfc.py | $(PYTHON)
 	$(PYTHON) -m drylad netlist --sizes $< --out $@
 
 layout: $(LAYOUTS)
@@ -22,10 +34,10 @@ layout: $(LAYOUTS)
 build/gds/gm_fc.gds: layout/gm_fc.py cells/gm_fc.sizes.toml $(wildcard layout/lib/*.py)
 	klayout -zz -r layout/gm_fc.py -rd gds=$@
 
-guard-ring: build/gds/gm_fc.gds
+guard-ring: build/gds/gm_fc.gds | $(PYTHON)
 	$(PYTHON) layout/rules/guard_ring.py $< gm_fc
 
-pytest:
+pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -1,5 +1,6 @@
 """gm bench predictions"""
 
+import math
 import os
 import re
 import sys
@@ -8,6 +9,9 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NEEDED = ("g_us", "idd_ua", "pair_gm_us", "pair_n", "rdeg_kohm")
+
+# Copies of the cell whose devices count for the saturation margin
+SATURATION_COPIES = ("xdut1", "xdut2")
 
 
 class BenchError(RuntimeError):
@@ -28,6 +32,100 @@ def read_figures(text, names=NEEDED):
     if missing:
         raise BenchError("not printed by the deck: " + ", ".join(missing))
     return found
+
+
+def device_table(text):
+    """Columns of ngspice 'show' blocks, as {device: {parameter: text}}."""
+    table = {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if not tokens or tokens[0] != "device":
+            continue
+        names = tokens[1:]
+        for row in lines[index + 1:]:
+            cells = row.split()
+            if len(cells) != len(names) + 1 or cells[0] == "device":
+                break
+            for name, value in zip(names, cells[1:]):
+                table.setdefault(name, {})[cells[0]] = value
+    return table
+
+
+def saturation_margin(text, copies=SATURATION_COPIES):
+    """Least vds - vdss over the MOS devices of the named copies, in V."""
+    least = None
+    count = 0
+    for name, values in device_table(text).items():
+        if not any(name.split(".")[1:2] == [copy] for copy in copies):
+            continue
+        if "vdss" not in values or values["vdss"].startswith("?"):
+            continue
+        try:
+            margin = float(values["vds"]) - float(values["vdss"])
+        except (KeyError, ValueError):
+            raise BenchError(f"{name}: unreadable vds or vdss") from None
+        if math.isnan(margin):
+            raise BenchError(f"{name}: vds or vdss is not a number")
+        count += 1
+        least = margin if least is None else min(least, margin)
+    if count == 0:
+        raise BenchError("no vds and vdss of the cell's devices in the log")
+    return least, count
+
+
+def resonance_q(frequency, magnitude):
+    """Q of an impedance peak and its centre frequency, from the 3 dB points.
+
+    The centre is the geometric mean of the two 3 dB frequencies, which is exact for
+    a second-order peak and does not depend on where the sweep's points fall."""
+    if len(frequency) != len(magnitude) or len(frequency) < 3:
+        raise BenchError("an impedance curve needs three points or more")
+    peak = max(range(len(magnitude)), key=lambda k: magnitude[k])
+    if peak in (0, len(magnitude) - 1):
+        raise BenchError("the impedance peaks at the end of the sweep")
+    level = magnitude[peak] / math.sqrt(2)
+
+    # Interpolate each 3 dB crossing on a log frequency axis
+    def crossing(indices):
+        for near, far in zip(indices, indices[1:]):
+            if magnitude[far] < level <= magnitude[near]:
+                share = (magnitude[near] - level) / (magnitude[near] - magnitude[far])
+                return math.exp(math.log(frequency[near])
+                                + share * (math.log(frequency[far]) - math.log(frequency[near])))
+        raise BenchError("the impedance peak has no 3 dB point on both sides")
+
+    low = crossing(list(range(peak, -1, -1)))
+    high = crossing(list(range(peak, len(magnitude))))
+    centre = math.sqrt(low * high)
+    return centre / (high - low), centre
+
+
+def read_curves(path):
+    """Columns of an ngspice wrdata file: frequency, then one magnitude per pair."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if not rows:
+        raise BenchError(f"{path} is empty")
+    width = len(rows[0])
+    if width < 2 or width % 2:
+        raise BenchError(f"{path}: expected pairs of columns, found {width}")
+    try:
+        numbers = [[float(cell) for cell in row] for row in rows if len(row) == width]
+    except ValueError:
+        raise BenchError(f"{path}: a value is not a number") from None
+    if len(numbers) != len(rows):
+        raise BenchError(f"{path}: rows of unequal length")
+    frequency = [row[0] for row in numbers]
+    return frequency, [[row[column] for row in numbers] for column in range(1, width, 2)]
+
+
+def loop_q(path):
+    """Largest Q over the loaded z-node impedances of both sides."""
+    frequency, curves = read_curves(path)
+    return max(resonance_q(frequency, curve)[0] for curve in curves)
 
 
 def predict_g(gm, n, resistance):
@@ -74,6 +172,9 @@ def main():
         except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
             raise BenchError(f"{sizes}: no readable [budget] ({error})") from None
         results = report(figures, budget)
+        margin, _ = saturation_margin(log.read_text(errors="replace"))
+        results["sat_margin_v"] = margin
+        results["loop_q"] = loop_q(run_dir / "zload.txt")
     except BenchError as error:
         print(f"gm_post: {error}", file=sys.stderr)
         return 1

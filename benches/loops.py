@@ -16,6 +16,10 @@ REG_LOADS = {
 }
 CMFB_LOADS = {"light": "0.1p", "heavy": "2p"}
 
+# Padded z-node load and nominal tail current of the gm bench
+Z_LOAD = "0.8p"
+TAIL = "0.5u"
+
 
 class LoopError(RuntimeError):
     pass
@@ -105,8 +109,9 @@ def copy_lines(tag, cell, outputs, returned):
         f"* {tag}",
         f"vdd_{tag} vdd_{tag} 0 {{vdd}}",
         f"xb_{tag} it_{tag} vbp_{tag} vcp_{tag} vcn_{tag} vdd_{tag} 0 gmbias",
-        f"cz1_{tag} zp_{tag} 0 1.3p",
-        f"cz2_{tag} zn_{tag} 0 1.3p",
+        f"i_{tag} it_{tag} 0 {TAIL}",
+        f"cz1_{tag} zp_{tag} 0 {Z_LOAD}",
+        f"cz2_{tag} zn_{tag} 0 {Z_LOAD}",
         *outputs,
         f"x_{tag} vcm vcm zp_{tag} zn_{tag} op_{tag} on_{tag} vcm it_{tag} vbp_{tag} vcp_{tag} "
         f"vcn_{tag} vdd_{tag} 0 {ports} {cell}",

@@ -1,6 +1,8 @@
 """gm bench post script and loop-gain parser tests"""
 
 import importlib.util
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,12 +22,11 @@ def load(name):
 post = load("gm_post")
 loops = load("loops")
 
-LOG = """idd_ua = 4.000200e+00
-g_us = 9.885080e+00
-pair_gm_us = 2.295401e+01
-pair_n = 1.361520e+00
-rdeg_kohm = 1.029625e+01
-"""
+CASES = ROOT / "tests/cases"
+RUN_LOG = (CASES / "gm_tt_run.log").read_text()
+LOG = "\n".join(line for line in RUN_LOG.splitlines()
+                if re.match(r"^(idd_ua|g_us|pair_gm_us|pair_n|rdeg_kohm) = ", line))
+BUDGET = {"tail": 0.5, "cascode": 1.6, "regulator": 0.05, "cmfb": 0.15}
 
 
 # Check the prediction against a hand calculation
@@ -37,17 +38,16 @@ def test_prediction_by_hand():
 
 def test_prediction_matches_recorded_tt_run():
     # Figures of `signoff sim signoff/bpf400k.toml gm --schematic --corner tt`,
-    # where the cell's short-circuit g came out at 9.8851 uS.
-    results = post.report(post.read_figures(LOG), {"tail": 1.0, "cascode": 0.6,
-                                                   "regulator": 0.2, "cmfb": 0.2})
-    assert results["g_pred_us"] == pytest.approx(9.8864, rel=1e-3)
+    # where the cell's short-circuit g came out at 4.9555 uS.
+    results = post.report(post.read_figures(LOG), BUDGET)
+    assert results["g_pred_us"] == pytest.approx(4.9553, rel=1e-3)
     assert abs(results["g_err_pct"]) < 0.1
-    assert results["idd_pred_ua"] == pytest.approx(4.0)
+    assert results["idd_pred_ua"] == pytest.approx(4.6)
 
 
 def test_doubled_g_reads_as_error():
-    results = post.report(post.read_figures(LOG.replace("g_us = 9.885080e+00", "g_us = 19.77")),
-                          {"tail": 1.0, "cascode": 0.6, "regulator": 0.2, "cmfb": 0.2})
+    results = post.report(post.read_figures(LOG.replace("g_us = 4.9555030000e+00", "g_us = 9.911")),
+                          BUDGET)
     assert results["g_err_pct"] == pytest.approx(100, abs=0.5)
 
 
@@ -58,7 +58,7 @@ def test_missing_figure_fails():
 
 def test_garbled_figure_fails():
     with pytest.raises(post.BenchError, match="not a number"):
-        post.read_figures(LOG.replace("1.361520e+00", "nan(0x)"))
+        post.read_figures(LOG.replace("1.3622976526e+00", "nan(0x)"))
 
 
 def test_bad_budget_fails():
@@ -74,11 +74,125 @@ def test_post_without_log_fails(tmp_path):
 
 
 def test_post_prints_figures(tmp_path):
-    (tmp_path / "run.log").write_text(LOG)
+    (tmp_path / "run.log").write_text(RUN_LOG)
+    write_curves(tmp_path / "zload.txt", [rlc(0.55), rlc(0.5)])
     result = subprocess.run([sys.executable, str(ROOT / "benches/gm_post.py")], cwd=ROOT,
                             env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "g_err_pct = " in result.stdout
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
+    assert float(figures["loop_q"]) == pytest.approx(0.55, rel=2e-3)
+    assert re.search(r"^sat_margin_v = 0\.4547", result.stdout, re.M)
+
+
+def test_post_without_curves_fails(tmp_path):
+    (tmp_path / "run.log").write_text(RUN_LOG)
+    result = subprocess.run([sys.executable, str(ROOT / "benches/gm_post.py")], cwd=ROOT,
+                            env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "zload.txt" in result.stderr
+
+
+# Loop Q from the loaded z-node impedance
+FREQUENCY = [10 ** (3 + k / 100) for k in range(501)]
+
+
+def rlc(q, resistance=20e3, capacitance=0.8e-12):
+    """|Z| of a parallel RLC with the given Q."""
+    inductance = capacitance * (resistance / q) ** 2
+    return [abs(1 / (1 / resistance + 1 / (2j * math.pi * f * inductance)
+                     + 2j * math.pi * f * capacitance)) for f in FREQUENCY]
+
+
+def write_curves(path, curves):
+    rows = []
+    for index, frequency in enumerate(FREQUENCY):
+        cells = []
+        for curve in curves:
+            cells += [f"{frequency:.9e}", f"{curve[index]:.9e}"]
+        rows.append(" ".join(cells))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_q_of_rlc_by_hand():
+    # Q = R sqrt(C/L): 20 kohm, 0.8 pF and 0.8 pF (20 kohm / 0.6)^2 = 0.889 mH give 0.6
+    q, peak = post.resonance_q(FREQUENCY, rlc(0.6))
+    assert q == pytest.approx(0.6, rel=2e-3)
+    assert peak == pytest.approx(1 / (2 * math.pi * math.sqrt(0.8e-12 * 0.8e-12 * (20e3 / 0.6) ** 2)),
+                                 rel=1e-3)
+
+
+def test_q_just_past_limit_reads_past_it():
+    assert post.resonance_q(FREQUENCY, rlc(0.705))[0] > 0.7
+    assert post.resonance_q(FREQUENCY, rlc(0.695))[0] < 0.7
+
+
+def test_larger_q_of_two_sides_in_both_orders(tmp_path):
+    write_curves(tmp_path / "a.txt", [rlc(0.5), rlc(0.8)])
+    write_curves(tmp_path / "b.txt", [rlc(0.8), rlc(0.5)])
+    assert post.loop_q(tmp_path / "a.txt") == pytest.approx(0.8, rel=2e-3)
+    assert post.loop_q(tmp_path / "b.txt") == pytest.approx(0.8, rel=2e-3)
+
+
+def test_missing_curves_fail(tmp_path):
+    with pytest.raises(post.BenchError, match="zload"):
+        post.loop_q(tmp_path / "zload.txt")
+
+
+def test_garbled_curves_fail(tmp_path):
+    path = tmp_path / "zload.txt"
+    write_curves(path, [rlc(0.5), rlc(0.6)])
+    path.write_text(path.read_text().replace("e+03", "e+0x", 1))
+    with pytest.raises(post.BenchError, match="not a number"):
+        post.loop_q(path)
+    path.write_text("1e3 2e3 3e3\n")
+    with pytest.raises(post.BenchError, match="pairs of columns"):
+        post.loop_q(path)
+
+
+def test_peak_at_sweep_end_fails():
+    rising = [float(k) for k in range(len(FREQUENCY))]
+    with pytest.raises(post.BenchError, match="end of the sweep"):
+        post.resonance_q(FREQUENCY, rising)
+
+
+# Saturation margin from ngspice's show blocks
+SHOW = """     device n.xdut1.xsinkp.nsg13_ n.xdut2.xcasnp.nsg13_ n.xb1.xtail.nsg13_hv_
+      model xdut1.xsinkp:sg13g2_h xdut2.xcasnp:sg13g2_h xb1.xtail:sg13g2_hv_p
+        vds              {first}               {second}               0.01
+       vdss              0.2                   0.2                    0.5
+"""
+
+
+def test_least_margin_in_both_orders():
+    assert post.saturation_margin(SHOW.format(first=0.5, second=0.4))[0] == pytest.approx(0.2)
+    assert post.saturation_margin(SHOW.format(first=0.4, second=0.5))[0] == pytest.approx(0.2)
+
+
+def test_margin_ignores_devices_outside_the_cell():
+    margin, count = post.saturation_margin(SHOW.format(first=0.5, second=0.6))
+    assert count == 2
+    assert margin == pytest.approx(0.3)
+
+
+def test_margin_just_under_limit():
+    assert post.saturation_margin(SHOW.format(first=0.299, second=0.5))[0] < 0.1
+
+
+def test_margin_of_recorded_run():
+    margin, count = post.saturation_margin(RUN_LOG)
+    assert count == 52
+    assert margin == pytest.approx(0.454731)
+
+
+def test_missing_show_fails():
+    with pytest.raises(post.BenchError, match="no vds and vdss"):
+        post.saturation_margin(LOG)
+
+
+def test_garbled_show_fails():
+    with pytest.raises(post.BenchError, match="unreadable"):
+        post.saturation_margin(SHOW.format(first="0.5x", second=0.4))
 
 
 # Loop-gain deck

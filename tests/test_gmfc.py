@@ -48,7 +48,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_negative_width_fails(tmp_path):
     path = tmp_path / "sizes.toml"
-    path.write_text(SIZES.read_text().replace("w = 40.0", "w = -40.0"))
+    path.write_text(SIZES.read_text().replace("w = 20.0", "w = -20.0"))
     with pytest.raises(gmfc.SizesError, match="device.pair.w"):
         gmfc.read_sizes(path)
 

@@ -1,0 +1,27 @@
+"""Trim a gm bench log to a test case"""
+
+import re
+import sys
+
+FIGURES = ("idd_ua", "g_us", "pair_gm_us", "pair_n", "rdeg_kohm", "phase_deg", "itail_ua")
+
+
+def trim(text, copies=("xdut1", "xdut2")):
+    keep = ["* Written by tests/cases/trim_gm_log.py from a gm bench log at tt"]
+    keep += [line for line in text.splitlines()
+             if re.match(rf"^({'|'.join(FIGURES)}) = ", line)]
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        tokens = line.split()
+        if tokens[:1] == ["device"] and any(f".{copy}." in line for copy in copies):
+            block = [line]
+            for row in lines[index + 1:]:
+                if not row.strip():
+                    break
+                block.append(row)
+            keep += [*block, ""]
+    return "\n".join(keep) + "\n"
+
+
+if __name__ == "__main__":
+    sys.stdout.write(trim(open(sys.argv[1]).read()))
