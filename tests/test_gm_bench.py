@@ -38,7 +38,7 @@ def test_prediction_by_hand():
 
 def test_prediction_matches_recorded_tt_run():
     # Figures of `signoff sim signoff/bpf400k.toml gm --schematic --corner tt`,
-    # where the cell's short-circuit g came out at 4.9555 uS.
+    # where the cell's short-circuit g came out at 4.9556 uS.
     results = post.report(post.read_figures(LOG), BUDGET)
     assert results["g_pred_us"] == pytest.approx(4.9553, rel=1e-3)
     assert abs(results["g_err_pct"]) < 0.1
@@ -46,7 +46,7 @@ def test_prediction_matches_recorded_tt_run():
 
 
 def test_doubled_g_reads_as_error():
-    results = post.report(post.read_figures(LOG.replace("g_us = 4.9555030000e+00", "g_us = 9.911")),
+    results = post.report(post.read_figures(LOG.replace("g_us = 4.9556220000e+00", "g_us = 9.911")),
                           BUDGET)
     assert results["g_err_pct"] == pytest.approx(100, abs=0.5)
 
@@ -182,7 +182,7 @@ def test_margin_just_under_limit():
 def test_margin_of_recorded_run():
     margin, count = post.saturation_margin(RUN_LOG)
     assert count == 52
-    assert margin == pytest.approx(0.454731)
+    assert margin == pytest.approx(0.486024)
 
 
 def test_missing_show_fails():
