@@ -82,7 +82,7 @@ def test_post_prints_figures(tmp_path):
     assert "g_err_pct = " in result.stdout
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     assert float(figures["loop_q"]) == pytest.approx(0.55, rel=2e-3)
-    assert re.search(r"^sat_margin_v = 0\.4547", result.stdout, re.M)
+    assert float(figures["sat_margin_v"]) == pytest.approx(0.486024)
 
 
 def test_post_without_curves_fails(tmp_path):
