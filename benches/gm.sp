@@ -189,8 +189,17 @@ meas ac zr300 find zre at=300k
 meas ac zr400 find zre at=400k
 meas ac zr530 find zre at=530k
 meas ac zband max zmag from=300k to=530k
+
+* Take the band edges too, which the sweep's points need not hit
+let zmax = zband
+if z300 > zmax
+  let zmax = z300
+end
+if z530 > zmax
+  let zmax = z530
+end
 let zin_kohm = z400/1e3
-let rz_g = zband*gtun1k
+let rz_g = zmax*gtun1k
 let zg300 = z300*gtun1k
 let zg400 = z400*gtun1k
 let zg530 = z530*gtun1k

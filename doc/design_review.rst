@@ -4,9 +4,10 @@ Design review
 The plan was reviewed twice before and during the first cell's design. Each finding
 below is kept as a row with its severity, the fix that the design carries, and the test
 or run that covers it. A row whose test belongs to a part that is not built yet names
-that part and says so. Figures quoted here come from
+that part and says so. Unless a row says otherwise, figures quoted here come from
 ``signoff sim signoff/bpf400k.toml gm|loops --schematic --corner CORNER`` on the
-hand-sized gm_fc (cells/gm_fc.sizes.toml at the commit that adds this table).
+repaired, hand-sized gm_fc (cells/gm_fc.sizes.toml with the 4.2 um lead capacitor and
+the 3.6 um gate capacitor).
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +23,7 @@ hand-sized gm_fc (cells/gm_fc.sizes.toml at the commit that adds this table).
      - A floating Cu sees half the drain-current difference, so sizing Cu from
        gm/(1 + gm R) puts the resonator near 200 kHz instead of 400 kHz.
      - g is the short-circuit current out of one output per volt of differential
-       input, gm/(2 + n gm R), about 9.9 uS at 1 uA per tail in the schematic run.
+       input, gm/(2 + n gm R), 4.96 uS at 0.5 uA per tail at tt in the schematic run.
      - gm bench row gm_fc_g_prediction (within 10% at tt, ss_85c and ff_m40c), the hand
        check in tests/test_gm_bench.py. The resonator unit test belongs to the
        synthesis and is not built yet.
@@ -35,7 +36,8 @@ hand-sized gm_fc (cells/gm_fc.sizes.toml at the commit that adds this table).
    * - R3
      - high
      - Scaling every branch with itune takes ss_85c above 40 uA.
-     - Only the tails follow itune, the rest runs from ibias. gm_fc draws 4.0 uA at tt.
+     - Only the tails follow itune, the rest runs from ibias. gm_fc draws 4.60 uA at tt
+       at the nominal tail current.
      - gm bench row gm_fc_current_prediction for the cell. The filter total and the
        38 uA sizing case are not built yet.
    * - R4
@@ -59,8 +61,8 @@ hand-sized gm_fc (cells/gm_fc.sizes.toml at the commit that adds this table).
      - high
      - The tuning search undoes faults that act on the shared Cu or cell.
      - The tail mirror fault is judged by the gm bench, which does not tune.
-     - [[fault]] tail_mirror against gm_fc_current_prediction. The capacitor fault is
-       not built yet.
+     - [[fault]] tail_mirror against gm_fc_g_prediction. The capacitor fault is not
+       built yet.
    * - R8
      - medium
      - Proofs that compare a value with itself pass the factor-2 errors of R1 and R2.
@@ -72,10 +74,10 @@ hand-sized gm_fc (cells/gm_fc.sizes.toml at the commit that adds this table).
      - medium
      - 1.3 pF on a z input leaves the regulating loop with 5 to 10 degrees of margin,
        and the CMFB loop has no common-mode load of its own.
-     - Dominant pole at the regulating amplifier output (0.6 pF cmim on gp and gn),
-       Miller capacitors of 0.86 pF from each output to the CMFB output, and a CMFB
-       pair at w/l of 1/10 to lower its gm. Schematic runs give 74 to 77 degrees for
-       the regulating loop and 63 to 67 degrees for the CMFB loop over the three
+     - The regulating loop is damped as in R12, with z loaded by 0.8 pF. The CMFB has
+       Miller capacitors of 0.86 pF from each output to its output and a pair at w/l
+       of 1/10 to lower its gm. Schematic runs give 65.8 to 69.6 degrees for the
+       regulating loop and 67.6 to 71.9 degrees for the CMFB loop over the three
        corners.
      - loops bench rows gm_fc_pm_reg and gm_fc_pm_cmfb on the extracted cell, with the
        outputs held, lightly loaded (0.76 pF floating, 0.1 pF to ground) and heavily
@@ -84,19 +86,17 @@ hand-sized gm_fc (cells/gm_fc.sizes.toml at the commit that adds this table).
      - medium
      - Rz g of 0.01 already adds 0.14 dB of ripple.
      - Rz g of 0.005 or less.
-     - gm bench row gm_fc_rz_g. It is not met (see C1).
+     - gm bench row gm_fc_rz_g. It is not met (see C1 and R14).
    * - C1
      - high
-     - With a dominant-pole regulating loop of 60 degrees or more, the loop gain at
-       400 kHz is near 1, so Rz stays near 1/gm of the cascode. The schematic run gives
-       zin of 39 kohm at 400 kHz (232 ohm at 1 kHz) and Rz g of 0.39 to 0.48 over
-       300 to 530 kHz at the three corners. Rz g of 0.005 needs 0.53 kohm, a
-       cascode gm times loop gain of about 1.9 mS at 400 kHz, out of reach at these
-       currents.
+     - With the dominant-pole regulating loop of the first cell (0.6 pF on the cascode
+       gates) the loop gain at 400 kHz was near 1, so Rz stayed near 1/gm of the
+       cascode, and Rz g came to 0.39 to 0.48 over 300 to 530 kHz. The repaired loop
+       of R12 brings it to 0.028 to 0.057, still above 0.005 (R14).
      - Rz is measured over 300 to 530 kHz, not at low frequency, and rz_g is the
-       largest value there. Still open and listed in signoff/pending. The filter
-       effect of the real Rz must be taken into the synthesis (or the row reconsidered
-       by the specification's owner) before the filter is sized.
+       largest magnitude there, band edges included. Still open and listed in
+       signoff/pending with its figure. The filter effect of the real Rz must be taken
+       into the synthesis before the filter is sized.
      - gm bench row gm_fc_rz_g.
    * - C2
      - high
@@ -113,3 +113,80 @@ hand-sized gm_fc (cells/gm_fc.sizes.toml at the commit that adds this table).
        310.7 kHz and at and above 515.0 kHz, and stopband_db is the least attenuation
        over both ranges.
      - Synthesis search and the ac bench, not built yet. Listed in signoff/pending.
+   * - R11
+     - high
+     - A 0.6 pF dominant-pole capacitor on each cascode gate made g at 400 kHz lag by
+       5.5 degrees at tt, and 0.2 degree of common lag already gives 0.53 dB of ripple.
+     - No dominant-pole capacitor. A phase-lead cmim Cf of 4.2 by 4.2 um (27.1 fF)
+       from each input to the folding node that carries that input's signal with the
+       same sign (xleadp from inp to zp, xleadn from inn to zn). The excess phase at
+       400 kHz is -0.0035 degree at tt, -0.0696 at ss_85c and +0.0302 at ff_m40c.
+     - gm bench row gm_fc_phase at three corners on the schematic. After extraction it
+       waits for the layout. The tracking of the ideal netlist is not built yet.
+   * - R12
+     - high
+     - Without a gate capacitor the regulating loop rings (Q of 8.8 on 1.3 pF).
+     - The loop is damped by the ratio of the cascode's gm to the amplifier's. The
+       cascode is short (16/0.45 um) so that its gm is high against its gate
+       capacitance, the amplifier runs at 0.05 uA with w/l of 0.3/12, and 20 fF of
+       cmim (3.6 by 3.6 um) sits on each gate. Loaded Q is 0.495 to 0.518 and the
+       margin 65.8 to 69.6 degrees over the corners.
+     - gm bench row gm_fc_loop_q and loops bench row gm_fc_pm_reg, three corners.
+       tests/test_gm_bench.py checks the Q figure against parallel RLC curves and
+       tests/test_gm_phase.py against a simulated RLC z node.
+   * - R13
+     - medium
+     - The z-path magnitude rises by 0.2 to 1.7% at 400 kHz with the z-node
+       capacitance, so unequal z loads give unequal g.
+     - Every z input is padded to the block's largest z-node capacitance. The gm bench
+       loads each z input with 0.8 pF until the synthesis gives the value.
+     - gm bench figure mag_err_pct (0.71 to 1.41% over the corners). The padding and
+       the filter's ripple at three corners are not built yet.
+   * - R14
+     - medium
+     - Rz g of 0.005 was not reached inside the current budget.
+     - None inside the budget. Rz at 400 kHz is mostly the inductance Cg / (gm_c
+       gm_a) of the loop, and a Q of 0.7 or less on 0.8 pF ties it to
+       w Cz / (Q^2 gm_c^2). Reaching 0.005 at tt needs about 2.9 times the cascode's
+       gm, which its 1.6 uA cannot give in weak inversion. The row stays listed with
+       its figure.
+     - gm bench row gm_fc_rz_g: 0.0413 at tt, 0.0568 at ss_85c, 0.0278 at ff_m40c.
+   * - R15
+     - high
+     - The filter output V3 had no stated load.
+     - 0.5 pF per side, applied by every filter bench and taken from V3's capacitor.
+     - Filter benches, not built yet (C2).
+   * - R16
+     - high
+     - A prototype whose transmission zeros fall on the stopband edges reads far more
+       than 45 dB there.
+     - stopband_db is the least attenuation over both stopband ranges.
+     - Synthesis search and the ac bench, not built yet (C3).
+   * - R17
+     - medium
+     - Cf on one input sees half the differential input, so its lead is w Cf / (2 g).
+     - Cf is sized by w Cf / (2 g). At tt the simulated lead of the 27.1 fF Cf is
+       0.300 degree against 0.304 by the formula at g of 6.435 uS. With Cf moved to
+       the other folding node the lag roughly doubles (-0.61 degree at tt), which
+       shows its sign.
+     - gm bench row gm_fc_phase. The sizing's phase prediction is not built yet.
+   * - R18
+     - high
+     - The pair's lag and the lead of Cf scale as 1/g, so the phase only means
+       something at the tail current that the filter runs at.
+     - The gm bench bisects the tail current of a two-cell resonator (2.1 pF
+       floating, 0.8 pF on every z input, the same Cf) to 400 kHz and measures the
+       phase there: 0.729 uA at tt, 0.944 uA at ss_85c, 0.531 uA at ff_m40c.
+     - gm bench figures itail_ua and fres_hz, and tests/test_gm_phase.py, which runs
+       the deck on stand-in cells with a pole and a zero at 4 MHz and reads
+       -5.7106 and +5.7106 degrees within 0.005 degree and the resonance within 0.1%.
+   * - R19
+     - medium
+     - At 1.6 uA cascode branches and 0.1 uA amplifiers the loaded Q was above 0.7.
+     - Amplifiers at 0.05 uA with a gate capacitor, set from Q at 0.8 pF (R12).
+     - gm bench row gm_fc_loop_q.
+   * - R20
+     - high
+     - A resonator with unpadded z nodes tunes the filter 0.4 to 0.6% high.
+     - The gm bench's resonator already has 0.8 pF on every z input and the same Cf.
+     - The ac bench's resonator frequency against f0 is not built yet.

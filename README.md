@@ -8,9 +8,11 @@ KLayout and hands every cell to `signoff`.
 
 The first cell is gm_fc, a fully differential folded-cascode transconductor with a
 degenerated p-type input pair, regulated NMOS cascodes (the low impedance inputs zp and
-zn) and a CMFB of two differential pairs. Its sizes are kept in
-`cells/gm_fc.sizes.toml`, which both the schematic writer and the layout script read.
-The sizes are set by hand from short ngspice runs until the sizing step exists.
+zn) and a CMFB of two differential pairs. A phase-lead capacitor from each input to the
+folding node of the same signal sign cancels the lag of the pair and the cascode at
+400 kHz. Its sizes are kept in `cells/gm_fc.sizes.toml`, which both the schematic writer
+and the layout script read. The sizes are set by hand from short ngspice runs until the
+sizing step exists.
 
 ## Install
 
@@ -18,6 +20,9 @@ You need the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`), and KLayout,
 ngspice, Magic, Netgen and `signoff` on `PATH`. `signoff` is a required tool. It is the
 project's sign-off, and a block counts as signed off only when the last line of
 `signoff run signoff/bpf400k.toml` is `SIGNOFF PASS`.
+
+`make` makes the virtual environment `.venv` and installs the package on first use, with
+`python3` (3.11 or later, or give `PYTHON3=...`). To do it yourself:
 
 ```sh
 python3 -m venv .venv
@@ -47,23 +52,32 @@ a clean clone.
 | zp, zn | input | low impedance current summing inputs at the folding nodes |
 | outp, outn | output | differential current output |
 | vcm | input | common-mode reference, 1.4 V |
-| itail | input | gate line of the PMOS tail mirror, 1 uA per tail at tt |
+| itail | input | gate line of the PMOS tail mirror, 0.5 uA per tail at tt |
 | vbp, vcp, vcn | input | source, cascode and sink bias voltages |
 | vdd, vss | supply | 3.3 V and ground |
 
 Two benches judge the cell on its extracted netlist at every corner. `benches/gm.sp`
-measures the short-circuit g (outputs held at vcm by 0 V sources and 1 F), the supply
-current, the output resistance per side and the z-input impedance with 1.3 pF on each z
-input, and `benches/gm_post.py` compares g with gm/(2 + n gm R) of a lone pair device
-and the current with the branch budget. `benches/loops.py` breaks the regulating loop at
-the cascode gate and the CMFB loop at the gates of its input pair in a copy of the
-extracted netlist, and prints the least phase margin over the output loads.
+loads each z input with 0.8 pF, the padded z-node capacitance expected in the filter.
+It measures the short-circuit g (outputs held at vcm by 0 V sources and 1 F) and the
+supply current at the nominal tail current of 0.5 uA. It then bisects the tail current
+of a resonator of two cells with 2.1 pF floating on each output pair until it resonates
+at 400 kHz, and at that current measures the excess phase of g at 400 kHz (negative for
+lag), its magnitude against 1 kHz, and the impedance of each z node. `benches/gm_post.py`
+compares g with gm/(2 + n gm R) of a lone pair device and the current with the branch
+budget, reads the loop Q from the 3 dB points of the loaded z-node impedance, and takes
+the least vds - vdss over the cell's devices from ngspice's operating point.
+`benches/loops.py` breaks the regulating loop at the cascode gate and the CMFB loop at
+the gates of its input pair in a copy of the extracted netlist, and prints the least
+phase margin over the output loads.
 
 | Row | Figure | Limit |
 |---|---|---|
 | gm_fc_g_prediction | gm.g_err_pct | within 10% |
 | gm_fc_current_prediction | gm.idd_err_pct | within 10% |
-| gm_fc_rz_g | gm.rz_g, largest over 300 to 530 kHz | at most 0.005 |
+| gm_fc_phase | gm.phase_deg at 400 kHz and the tuned tail current | -0.10 to +0.05 degree |
+| gm_fc_rz_g | gm.rz_g, largest impedance magnitude over 300 to 530 kHz times g | at most 0.005 |
+| gm_fc_loop_q | gm.loop_q, larger side | at most 0.7 |
+| gm_fc_saturation | gm.sat_margin_v | at least 0.1 V |
 | gm_fc_pm_reg | loops.pm_reg_deg | at least 60 degrees |
 | gm_fc_pm_cmfb | loops.pm_cmfb_deg | at least 60 degrees |
 
