@@ -1,6 +1,5 @@
 """gm bench post script and loop-gain parser tests"""
 
-import importlib.util
 import math
 import re
 import subprocess
@@ -9,18 +8,9 @@ from pathlib import Path
 
 import pytest
 
+from benchmods import loops, post
+
 ROOT = Path(__file__).resolve().parents[1]
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-post = load("gm_post")
-loops = load("loops")
 
 CASES = ROOT / "tests/cases"
 RUN_LOG = (CASES / "gm_tt_run.log").read_text()

@@ -1,6 +1,5 @@
 """gm bench deck lines against stand-in cells with known answers"""
 
-import importlib.util
 import math
 import os
 import re
@@ -8,6 +7,8 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+from benchmods import loops, post
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -26,17 +27,6 @@ EXPECTED_DEG = math.degrees(math.atan(400e3 / 4e6))
 
 # z node of 20 kohm, 1 mH and 0.8 pF
 EXPECTED_Q = 20e3 * math.sqrt(0.8e-12 / 1e-3)
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-post = load("gm_post")
-loops = load("loops")
 
 def run_bench(folder, cell):
     """Run benches/gm.sp with a stand-in cell, return the printed figures."""
