@@ -65,6 +65,12 @@ xra bp bn zap zan ap an vcm it4a vbp4a vcp4a vcn4a vdd4 0 gm_fc
 xrb an ap zbp zbn bp bn vcm it4b vbp4b vcp4b vcn4b vdd4 0 gm_fc
 cua ap an 2.1p
 cub bp bn 2.1p
+
+* 100 Mohm across each Cu closes the resonator's DC loop at a gain of about 4e5 instead
+* of (g rout)^2, where an extracted cell's operating point failed to converge. It adds no
+* reactance, so the imaginary part of the admittance at 400 kHz is unchanged.
+rua ap an 100meg
+rub bp bn 100meg
 czap zap 0 0.8p
 czan zan 0 0.8p
 czbp zbp 0 0.8p
@@ -107,7 +113,9 @@ xpair8 d8 vcm s8 b8 sg13_hv_pmos w=20u l=1u ng=4
 ir9 0 r9 1u
 xr9 r9 0 0 rppd w=0.5u l=40u b=0
 
-.option gmin=1e-15
+* A 1e15 ohm shunt on every node gives the extracted rppd body, which Magic leaves
+* joined to capacitors only, a DC path without loading any real node.
+.option gmin=1e-15 rshunt=1e15
 .nodeset v(outp1)=1.4 v(outn1)=1.4 v(outp3)=1.4 v(outn3)=1.4 v(ap)=1.4 v(an)=1.4 v(bp)=1.4 v(bn)=1.4
 .nodeset v(zp1)=0.7 v(zn1)=0.7 v(zp2)=0.7 v(zn2)=0.7 v(zp3)=0.7 v(zn3)=0.7 v(zap)=0.7 v(zan)=0.7
 .nodeset v(zbp)=0.7 v(zbn)=0.7 v(zp5)=0.7 v(zn5)=0.7 v(zp6)=0.7 v(zn6)=0.7
@@ -148,7 +156,7 @@ let pair_vs_v = v(s7)
 let rdeg_kohm = v(r9)/1e-6/1e3
 let itail_ua = $tunedv*1e6
 print idd_ua pair_vs_v rdeg_kohm itail_ua
-show all : vds vdss
+show all : vds vdss ids
 
 * Excess phase and magnitude at 400 kHz, negative phase for lag
 ac lin 1 400k 400k

@@ -13,6 +13,10 @@ NEEDED = ("g_us", "idd_ua", "pair_gm_us", "pair_n", "rdeg_kohm")
 # Copies of the cell whose devices count for the saturation margin
 SATURATION_COPIES = ("xdut1", "xdut2")
 
+# Below both, a device is a shorted dummy
+DUMMY_VDS = 1e-6
+DUMMY_IDS = 1e-12
+
 
 class BenchError(RuntimeError):
     pass
@@ -53,7 +57,10 @@ def device_table(text):
 
 
 def saturation_margin(text, copies=SATURATION_COPIES):
-    """Least vds - vdss over the MOS devices of the named copies, in V."""
+    """Least vds - vdss over the MOS devices of the named copies, in V.
+
+    A device with no drain voltage and no current is a dummy with its pins shorted,
+    which the layout adds and the extraction keeps, so it is left out."""
     least = None
     count = 0
     for name, values in device_table(text).items():
@@ -62,11 +69,14 @@ def saturation_margin(text, copies=SATURATION_COPIES):
         if "vdss" not in values or values["vdss"].startswith("?"):
             continue
         try:
-            margin = float(values["vds"]) - float(values["vdss"])
+            vds, vdss, ids = (float(values[key]) for key in ("vds", "vdss", "ids"))
         except (KeyError, ValueError):
-            raise BenchError(f"{name}: unreadable vds or vdss") from None
-        if math.isnan(margin):
-            raise BenchError(f"{name}: vds or vdss is not a number")
+            raise BenchError(f"{name}: unreadable vds, vdss or ids") from None
+        if any(math.isnan(value) for value in (vds, vdss, ids)):
+            raise BenchError(f"{name}: vds, vdss or ids is not a number")
+        if abs(vds) < DUMMY_VDS and abs(ids) < DUMMY_IDS:
+            continue
+        margin = vds - vdss
         count += 1
         least = margin if least is None else min(least, margin)
     if count == 0:

@@ -77,7 +77,10 @@ def break_gate(text, cell, new_name, new_port, gates, drains, sources=None,
         device = split_device(line)
         if device and device[2] == model and len(device[1]) >= 4:
             nets = device[1]
-            if nets[1] in gates and nets[0] in drains and (sources is None or nets[2] in sources):
+            # An extracted device may name either diffusion as its drain
+            forward = nets[0] in drains and (sources is None or nets[2] in sources)
+            backward = nets[2] in drains and (sources is None or nets[0] in sources)
+            if nets[1] in gates and (forward or backward):
                 tokens = line.split()
                 tokens[2] = new_port
                 line = " ".join(tokens)
@@ -161,7 +164,7 @@ def deck(header, netlist, bias):
     tags = [f"reg_{tag}" for tag in REG_LOADS] + [f"cm_{tag}" for tag in CMFB_LOADS]
     lines += [f".nodeset v(op_{tag})=1.4 v(on_{tag})=1.4 v(zp_{tag})=0.7 v(zn_{tag})=0.7"
               for tag in tags]
-    lines += [".option gmin=1e-15", ".control", "op", "ac dec 40 1 1g", *measures, ".endc", ".end", ""]
+    lines += [".option gmin=1e-15 rshunt=1e15", ".control", "op", "ac dec 40 1 1g", *measures, ".endc", ".end", ""]
     return "\n".join(lines), reg + "\n" + cmfb
 
 

@@ -72,7 +72,7 @@ def test_post_prints_figures(tmp_path):
     assert "g_err_pct = " in result.stdout
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     assert float(figures["loop_q"]) == pytest.approx(0.55, rel=2e-3)
-    assert float(figures["sat_margin_v"]) == pytest.approx(0.486024)
+    assert float(figures["sat_margin_v"]) == pytest.approx(0.486527)
 
 
 def test_post_without_curves_fails(tmp_path):
@@ -147,32 +147,43 @@ def test_peak_at_sweep_end_fails():
 
 
 # Saturation margin from ngspice's show blocks
-SHOW = """     device n.xdut1.xsinkp.nsg13_ n.xdut2.xcasnp.nsg13_ n.xb1.xtail.nsg13_hv_
-      model xdut1.xsinkp:sg13g2_h xdut2.xcasnp:sg13g2_h xb1.xtail:sg13g2_hv_p
-        vds              {first}               {second}               0.01
-       vdss              0.2                   0.2                    0.5
+SHOW = """     device n.xdut1.xsinkp.nsg13_ n.xdut2.xcasnp.nsg13_ n.xb1.xtail.nsg13_hv_ n.xdut1.x0.nsg13_hv_
+      model xdut1.xsinkp:sg13g2_h xdut2.xcasnp:sg13g2_h xb1.xtail:sg13g2_hv_p xdut1.x0:sg13g2_hv_p
+        vds              {first}               {second}               0.01                  0
+       vdss              0.2                   0.2                    0.5                   0.3
+        ids              1.4e-06               1.6e-06                1e-06                 {dummy}
 """
 
 
+def show(first, second, dummy=0):
+    return SHOW.format(first=first, second=second, dummy=dummy)
+
+
 def test_least_margin_in_both_orders():
-    assert post.saturation_margin(SHOW.format(first=0.5, second=0.4))[0] == pytest.approx(0.2)
-    assert post.saturation_margin(SHOW.format(first=0.4, second=0.5))[0] == pytest.approx(0.2)
+    assert post.saturation_margin(show(0.5, 0.4))[0] == pytest.approx(0.2)
+    assert post.saturation_margin(show(0.4, 0.5))[0] == pytest.approx(0.2)
 
 
-def test_margin_ignores_devices_outside_the_cell():
-    margin, count = post.saturation_margin(SHOW.format(first=0.5, second=0.6))
+def test_margin_ignores_devices_outside_the_cell_and_dummies():
+    margin, count = post.saturation_margin(show(0.5, 0.6))
     assert count == 2
     assert margin == pytest.approx(0.3)
 
 
+def test_device_without_drain_voltage_but_with_current_counts():
+    margin, count = post.saturation_margin(show(0.5, 0.6, dummy=1e-9))
+    assert count == 3
+    assert margin == pytest.approx(-0.3)
+
+
 def test_margin_just_under_limit():
-    assert post.saturation_margin(SHOW.format(first=0.299, second=0.5))[0] < 0.1
+    assert post.saturation_margin(show(0.299, 0.5))[0] < 0.1
 
 
 def test_margin_of_recorded_run():
     margin, count = post.saturation_margin(RUN_LOG)
     assert count == 52
-    assert margin == pytest.approx(0.486024)
+    assert margin == pytest.approx(0.486527)
 
 
 def test_missing_show_fails():
@@ -182,7 +193,9 @@ def test_missing_show_fails():
 
 def test_garbled_show_fails():
     with pytest.raises(post.BenchError, match="unreadable"):
-        post.saturation_margin(SHOW.format(first="0.5x", second=0.4))
+        post.saturation_margin(show("0.5x", 0.4))
+    with pytest.raises(post.BenchError, match="unreadable"):
+        post.saturation_margin(show(0.5, 0.4).replace("        ids", "        idx"))
 
 
 # Loop-gain deck
@@ -212,6 +225,14 @@ def test_break_of_cmfb_inputs_joins_continuations():
                                    {"x"}, model="sg13_hv_pmos")
     assert moved == 2
     assert "xcma2 cmc vcm ta" in text
+
+
+def test_break_finds_extracted_device_with_swapped_diffusions():
+    swapped = NETLIST.replace("xcasnp outp gp zp vss", "x33 zp gp outp vss")
+    text, moved = loops.break_gate(swapped, "gm_fc", "gm_fc_reg", "gpb", {"gp"}, {"outp"},
+                                   {"zp"}, expose=("gp",))
+    assert moved == 1
+    assert "x33 zp gpb outp vss" in text
 
 
 def test_break_without_device_fails():
