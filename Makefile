@@ -40,10 +40,10 @@ guard-ring: build/gds/gm_fc.gds | $(PYTHON)
 pytest: | $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all layout
 	signoff run signoff/bpf400k.toml
 
-test: all pytest signoff
+test: all layout guard-ring pytest signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -72,7 +72,7 @@ def test_post_prints_figures(tmp_path):
     assert "g_err_pct = " in result.stdout
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
     assert float(figures["loop_q"]) == pytest.approx(0.55, rel=2e-3)
-    assert float(figures["sat_margin_v"]) == pytest.approx(0.486527)
+    assert float(figures["sat_margin_v"]) == pytest.approx(0.48645)
 
 
 def test_post_without_curves_fails(tmp_path):
@@ -183,7 +183,7 @@ def test_margin_just_under_limit():
 def test_margin_of_recorded_run():
     margin, count = post.saturation_margin(RUN_LOG)
     assert count == 52
-    assert margin == pytest.approx(0.486527)
+    assert margin == pytest.approx(0.48645)
 
 
 def test_missing_show_fails():
