@@ -38,6 +38,11 @@ BUCKET = 5.0          # side of the router's search buckets
 CUT = 10              # key of Via(n) cuts in the router's records, CUT + n
 NEIGHBOUR_COST = 1.0  # extra cost of a step beside a wire of another net
 CROSSING_COST = 0.5   # and across one
+QUIET = ("gp", "gn")  # routed first, with the next tracks on their own metal kept free of other nets
+QUIET_RANGE = 1.2     # reach of that keep-out from the quiet net's metal
+APART = {"gp": "gn", "gn": "gp", "zp": "zn", "zn": "zp"}  # each net's partner pays to come near it
+APART_RANGE = 2.6     # reach of that band
+APART_COST = {"gp": 6.0, "gn": 6.0, "zp": 3.0, "zn": 3.0}  # extra cost of a step in it
 
 
 def fail(message):
@@ -134,10 +139,11 @@ def finish_row(block, devices, kind, extra):
     block.ring = tie_ring(block, kind, hole)
 
 
-def column(layout, name, order, supply):
+def column(layout, name, order, supply, compact=False):
     """Units stacked upwards, supply sources to the left side of the ring, other strips picked up on Metal2.
 
-    Gate nets run as Metal2 lines up the middle of the column. The dummies at
+    Gate nets run as Metal2 lines up the middle of the column, over the whole
+    column or, in a compact column, over their own units only. The dummies at
     the ends have their gates outward.
     """
     block = Block(layout, name)
@@ -195,13 +201,20 @@ def column(layout, name, order, supply):
             sg13.via(cell, 1, x, bar.center().y)
         active = [unit.device.pin("G").center().y for unit in order if not unit.dummy]
         low, high = active[0], active[-1]
+        if compact:
+            low, high = min(bar.center().y for bar in bars), max(bar.center().y for bar in bars)
         sg13.wire(cell, 2, [(x, low), (x, high)], width=TRACK_WIDTH)
         block.pins.append((net, sg13.box(x, low, x, high)))
     return block
 
 
-def row(layout, name, order):
-    """Units side by side with gates on top, sources and drains on Metal2 buses across the Activ."""
+def row(layout, name, order, compact=False):
+    """Units side by side with gates on top, sources and drains on Metal2 buses across the Activ.
+
+    A compact row runs each bus and gate line over its own net's units only,
+    and lets nets that do not overlap share a level, so that lines of the two
+    sides never run alongside each other.
+    """
     block = Block(layout, name)
     cell = block.cell
     kind = order[0].kind
@@ -223,12 +236,17 @@ def row(layout, name, order):
     for net, _ in strips:
         if net not in buses:
             buses.append(net)
-    for number, net in enumerate(buses):
-        y = sg13.snap(height * (number + 0.5) / len(buses))
+    spans = {net: (min(strip.center().x for _, strip in strips), max(strip.center().x for _, strip in strips)) for net in buses}
+    if compact:
+        spans = {net: (min(strip.center().x for each, strip in strips if each == net),
+                       max(strip.center().x for each, strip in strips if each == net)) for net in buses}
+    levels = share_levels(buses, spans) if compact else {net: number for number, net in enumerate(buses)}
+    for net in buses:
+        y = sg13.snap(height * (levels[net] + 0.5) / (max(levels.values()) + 1))
         for each, strip in strips:
             if each == net:
                 sg13.via(cell, 1, strip.center().x, y)
-        ends = (min(strip.center().x for _, strip in strips), max(strip.center().x for _, strip in strips))
+        ends = spans[net]
         sg13.wire(cell, 2, [(ends[0], y), (ends[1], y)], width=TRACK_WIDTH)
         block.pins.append((net, sg13.box(ends[0], y, ends[1], y)))
 
@@ -238,16 +256,21 @@ def row(layout, name, order):
         if unit.nets["g"] not in nets:
             nets.append(unit.nets["g"])
     bar_top = max(unit.device.pin("G").top for unit in order)
+    spans = {net: (active[0].device.pin("G").center().x, active[-1].device.pin("G").center().x) for net in nets}
+    if compact:
+        spans = {net: (min(unit.device.pin("G").center().x for unit in active if unit.nets["g"] == net),
+                       max(unit.device.pin("G").center().x for unit in active if unit.nets["g"] == net)) for net in nets}
+    levels = share_levels(nets, spans) if compact else {net: number for number, net in enumerate(nets)}
     pads = []
-    for number, net in enumerate(nets):
-        y = sg13.snap(bar_top + UNIT_GAP + number * LINE_PITCH)
+    for net in nets:
+        y = sg13.snap(bar_top + UNIT_GAP + levels[net] * LINE_PITCH)
         for unit in active:
             if unit.nets["g"] == net:
                 bar = unit.device.pin("G")
                 x = bar.center().x
                 sg13.rect(cell, 1, sg13.box(x - 0.08, bar.bottom, x + 0.08, y))
                 pads.append(sg13.via(cell, 1, x, y)[1])
-        ends = (active[0].device.pin("G").center().x, active[-1].device.pin("G").center().x)
+        ends = spans[net]
         sg13.wire(cell, 2, [(ends[0], y), (ends[1], y)], width=TRACK_WIDTH)
         block.pins.append((net, sg13.box(ends[0], y, ends[1], y)))
 
@@ -263,6 +286,18 @@ def row(layout, name, order):
             bar = unit.device.pin("G")
             sg13.rect(cell, 1, sg13.box(bar.left, bar.top, bar.right, ring.inner.top))
     return block
+
+
+def share_levels(nets, spans, clearance=2.0):
+    """The lowest level for each net whose span keeps clear of the spans already on that level."""
+    levels = {}
+    for net in nets:
+        level = 0
+        while any(levels[other] == level and spans[net][0] - clearance < spans[other][1] and spans[other][0] - clearance < spans[net][1]
+                  for other in levels):
+            level += 1
+        levels[net] = level
+    return levels
 
 
 def fixed(shape):
@@ -316,6 +351,7 @@ class Router:
         self.nx = int((area.right - GRID_MARGIN - self.x0) // GRID_PITCH) + 1
         self.ny = int((area.top - GRID_MARGIN - self.y0) // GRID_PITCH) + 1
         self.touch, self.near, self.reserved = {}, {}, {}
+        self.apart = {}
         self.shapes = {2: [], 3: [], 4: []}
         self.reservations = []
         self.drawing = []
@@ -500,6 +536,8 @@ class Router:
                 total = spent + step
                 if total >= cost.get(following, math.inf) or not self.free(following, net):
                     continue
+                if net in self.apart.get(following, ()):
+                    total += APART_COST[net]
                 if following[0] != metal and not self.cut_clear(3, self.x(i), self.y(j)):
                     continue
                 total += self.crowding(following, net)
@@ -605,15 +643,32 @@ class Router:
             self.commit(net, access.shapes, access.vias)
             tree.update(path)
             pending.remove(pin)
+        self.keep_clear(net)
         return True
+
+    def keep_clear(self, net):
+        """Reserve the nodes next to a quiet net's Metal3 and Metal4 for it, and a wider band against its partner."""
+        if net not in QUIET and net not in APART:
+            return
+        for metal in (3, 4):
+            for shape, owner in self.shapes[metal]:
+                if owner != net:
+                    continue
+                for i, j in self.nodes_around(shape, APART_RANGE):
+                    gap = self.distance(shape, self.footprint(i, j))
+                    if gap < QUIET_RANGE - PAD and net in QUIET:
+                        self.reserved.setdefault((metal, i, j), set()).add(net)
+                    if gap < APART_RANGE - PAD and net in APART:
+                        self.apart.setdefault((metal, i, j), set()).add(APART[net])
 
     def save(self):
         return ({key: set(value) for key, value in self.touch.items()}, {key: set(value) for key, value in self.near.items()},
                 {key: set(value) for key, value in self.reserved.items()}, {metal: list(value) for metal, value in self.shapes.items()},
-                list(self.reservations))
+                list(self.reservations), {key: set(value) for key, value in self.apart.items()})
 
     def restore(self, saved):
-        touch, near, reserved, shapes, reservations = saved
+        touch, near, reserved, shapes, reservations, apart = saved
+        self.apart = {key: set(value) for key, value in apart.items()}
         self.touch = {key: set(value) for key, value in touch.items()}
         self.near = {key: set(value) for key, value in near.items()}
         self.reserved = {key: set(value) for key, value in reserved.items()}
@@ -671,15 +726,15 @@ layout, top = sg13.new_layout("gm_fc")
 sinks = column(layout, "sinks", with_dummies(interleave([
     ("xsinkcp", "xsinkcn", DEVICES["xsinkcp"]["ng"]),
     ("xsinkp", "xsinkn", DEVICES["xsinkp"]["ng"])]), "vss"), "vss")
-loads = column(layout, "loads", with_dummies(interleave([
-    ("xregp", "xregn", DEVICES["xregp"]["ng"]),
-    ("xcmdx", "xcmdy", DEVICES["xcmdx"]["ng"])]), "vss"), "vss")
-cascodes_n = row(layout, "cascodes_n", with_dummies(interleave([("xcasnp", "xcasnn", 1)]), "vss"))
-cascodes_p = row(layout, "cascodes_p", with_dummies(interleave([("xcaspp", "xcaspn", 1)]), "vdd"))
+# Keep the regulators at the end next to the NMOS cascodes, and their gate lines short
+loads = column(layout, "loads", with_dummies(units("xcmdx", 1) + units("xcmdy", 1) + units("xregn", 1) + units("xregp", 1), "vss"),
+               "vss", compact=True)
+cascodes_n = row(layout, "cascodes_n", with_dummies(interleave([("xcasnp", "xcasnn", 1)]), "vss"), compact=True)
+cascodes_p = row(layout, "cascodes_p", with_dummies(interleave([("xcaspp", "xcaspn", 1)]), "vdd"), compact=True)
 sources = column(layout, "sources", with_dummies(interleave([
     ("xcmta", "xcmtb", DEVICES["xcmta"]["ng"]),
-    ("xsrcp", "xsrcn", DEVICES["xsrcp"]["ng"]),
-    ("xloadp", "xloadn", DEVICES["xloadp"]["ng"])]), "vdd"), "vdd")
+    ("xsrcp", "xsrcn", DEVICES["xsrcp"]["ng"])]), "vdd"), "vdd")
+regulator_loads = column(layout, "regulator_loads", with_dummies(interleave([("xloadp", "xloadn", DEVICES["xloadp"]["ng"])]), "vdd"), "vdd")
 tails = column(layout, "tails", with_dummies(interleave([("xtailp", "xtailn", 2 * DEVICES["xtailp"]["ng"])]), "vdd"), "vdd")
 pair = row(layout, "pair", with_dummies(interleave([("xpairp", "xpairn", 2)]), "vdd", fingers=1))
 cmfb = column(layout, "cmfb", with_dummies(interleave([("xcma1", "xcmb1", 1), ("xcma2", "xcmb2", 1)]), "vdd"), "vdd")
@@ -710,19 +765,27 @@ for tier in (middle_tier, top_tier):
         x = put(top, block, x, bottom + max(heights) - height, rotation).right + BLOCK_GAP
     bottom += max(heights) + BLOCK_GAP
 pmos_tier = [block for block, _ in middle_tier + top_tier]
-blocks = nmos_tier + pmos_tier
+
+# Place the regulator loads over the NMOS cascodes, drains towards the regulators, well merged with the sources
+well = regulator_loads.ring.box
+put(top, regulator_loads, cascodes_n.outline.right - well.width(), sources.outline.bottom - well.height())
+if regulator_loads.outline.bottom < cascodes_n.outline.top + BLOCK_GAP:
+    fail("no room for the regulator loads over the NMOS cascodes")
+blocks = nmos_tier + pmos_tier + [regulator_loads]
 
 # Merge the wells of the PMOS tiers
 sg13.draw(top, "NWell", sg13.bounds(*[block.outline for block in pmos_tier]))
 
-# Size the substrate ring to hold the blocks and the capacitor rows
-# The upper row hangs from the vss ring, the lower row has both plates tapped at its upper edge
+# Size the substrate ring to hold the blocks and the capacitor row
+# The row has both plates tapped at its upper edge. The gate capacitors hang from the bottom of the ring instead.
 # The lead capacitors sit side by side at the end nearer the pair, so that inp and inn run alike.
-CAP_ROWS = (("xgatep", "xgaten"), ("xcmcp", "xcmcn", "xleadp", "xleadn"))
+CAP_ROW = ("xcmcp", "xcmcn", "xleadp", "xleadn")
+GATE_CAPS = ("xgatep", "xgaten")
+GATE_CAP_GAP = 6.0    # keeps the top plates of gp and gn apart
 PLATE = 0.6           # Metal5 plate beyond the MIM
-ROW_GAP = 3.2         # between the capacitor rows, room for both rows' top plate taps
-rows_width = max(sum(DEVICES[name]["w"] + 2 * PLATE + CAP_GAP for name in names) - CAP_GAP for names in CAP_ROWS)
-rows_height = sum(max(DEVICES[name]["l"] for name in names) + 2 * PLATE for names in CAP_ROWS) + ROW_GAP + 1.0
+ROW_DROP = 8.0        # ring top to the row's plates, room for the plate taps
+rows_width = sum(DEVICES[name]["w"] + 2 * PLATE + CAP_GAP for name in CAP_ROW) - CAP_GAP
+rows_height = max(DEVICES[name]["l"] for name in CAP_ROW) + 2 * PLATE + ROW_DROP + 1.0
 substrate_hole = sg13.ring_hole([block.outline for block in blocks] + [resistor.box], BLOCK_GAP)
 grow_x = max(0.0, sg13.snap_up((rows_width - substrate_hole.width()) / 2))
 grow_y = max(0.0, sg13.snap_up(rows_height - substrate_hole.height()))
@@ -800,46 +863,64 @@ for number, (block, _) in enumerate(middle_tier):
             fail("a middle PMOS ring is not level with its neighbour")
         sg13.rect(top, 1, sg13.box(neighbour.right - rules.RING_WIDTH, lower_ring.top - rules.RING_WIDTH, lower_ring.left + rules.RING_WIDTH, lower_ring.top))
 
-# Place the capacitor rows under the top of the ring
+# Bridge the regulator load ring to the sources ring above
+lower_ring = regulator_loads.trans * regulator_loads.ring.outer
+upper_ring = sources.trans * sources.ring.outer
+middle = sg13.snap(lower_ring.center().x)
+sg13.rect(top, 1, sg13.box(middle - 0.5, lower_ring.top - rules.RING_WIDTH, middle + 0.5, upper_ring.bottom + rules.RING_WIDTH))
+
+# Place the capacitor row under the top of the ring
 pins = []
 taps = []
-plate_top = substrate_outer.top
-centre = substrate_hole.center().x
-for row_number, devices in enumerate(CAP_ROWS):
-    widths = [DEVICES[name]["w"] + 2 * PLATE for name in devices]
-    height = max(DEVICES[name]["l"] for name in devices) + 2 * PLATE
-    x = sg13.snap(centre - (sum(widths) + CAP_GAP * (len(devices) - 1)) / 2)
-    for name, width in zip(devices, widths):
-        device = DEVICES[name]
-        cap = sg13.capacitor(top, device["w"], device["l"], x=x + PLATE, y=plate_top - PLATE - device["l"])
-        plate = cap.pin("MINUS")
-        middle = plate.center().x
-        if row_number == 0:
-            # Bond the bottom plate to the vss ring and tap the top plate below
-            if device["minus"] != "vss":
-                fail(f"{name} hangs from the vss ring but its bottom plate is {device['minus']}")
-            for number in range(max(1, int(plate.width() // 2))):
-                sg13.via(top, 4, sg13.snap(plate.left + 1.0 + 2 * number), sg13.snap(plate.top - 0.3))
-            tap, tap_y = tap_x(middle - 3.0, plate, taps), sg13.snap(plate.bottom - 1.15)
-        else:
-            # Tap both plates at the upper edge, clear of the vss straps below
-            tap, tap_y = tap_x(middle + 3.0, plate, taps), sg13.snap(plate.top + 1.15)
-            lower_x, lower_y = tap_x(plate.left + 1.5, plate, [tap], margin=0.5, spacing=1.2), sg13.snap(plate.top - 0.3)
-            pad = sg13.via(top, 4, lower_x, lower_y)[0]
-            if not router.clean(4, pad, device["minus"]):
-                fail(f"the bottom plate tap of {name} lands on Metal4 of another net")
-            router.block(4, pad, device["minus"])
-            pins.append((device["minus"], 4, sg13.box(lower_x, lower_y, lower_x, lower_y)))
-        stack = sg13.via_stack(top, 4, "TopMetal1", x=tap, y=tap_y, rows=1, columns=1)
-        tab = cap.pin("PLUS")
-        sg13.draw(top, "TopMetal1", sg13.box(tap - 0.9, min(tab.bottom + 1.0, tap_y), tap + 0.9, max(tab.top - 1.0, tap_y)))
-        if not router.clean(4, stack.pin("BOTTOM"), device["plus"]):
-            fail(f"the top plate tap of {name} lands on Metal4 of another net")
-        router.block(4, stack.pin("BOTTOM"), device["plus"])
-        pins.append((device["plus"], 4, sg13.box(tap, tap_y, tap, tap_y)))
-        taps.append(tap)
-        x += width + CAP_GAP
-    plate_top -= height + ROW_GAP
+plate_top = substrate_outer.top - ROW_DROP
+widths = [DEVICES[name]["w"] + 2 * PLATE for name in CAP_ROW]
+x = sg13.snap(substrate_hole.center().x - (sum(widths) + CAP_GAP * (len(CAP_ROW) - 1)) / 2)
+for name, width in zip(CAP_ROW, widths):
+    device = DEVICES[name]
+    cap = sg13.capacitor(top, device["w"], device["l"], x=x + PLATE, y=plate_top - PLATE - device["l"])
+    plate = cap.pin("MINUS")
+
+    # Tap both plates at the upper edge, clear of the vss straps below
+    tap, tap_y = tap_x(plate.center().x + 3.0, plate, taps), sg13.snap(plate.top + 1.15)
+    lower_x, lower_y = tap_x(plate.left + 1.5, plate, [tap], margin=0.5, spacing=1.2), sg13.snap(plate.top - 0.3)
+    pad = sg13.via(top, 4, lower_x, lower_y)[0]
+    if not router.clean(4, pad, device["minus"]):
+        fail(f"the bottom plate tap of {name} lands on Metal4 of another net")
+    router.block(4, pad, device["minus"])
+    pins.append((device["minus"], 4, sg13.box(lower_x, lower_y, lower_x, lower_y)))
+    stack = sg13.via_stack(top, 4, "TopMetal1", x=tap, y=tap_y, rows=1, columns=1)
+    tab = cap.pin("PLUS")
+    sg13.draw(top, "TopMetal1", sg13.box(tap - 0.9, min(tab.bottom + 1.0, tap_y), tap + 0.9, max(tab.top - 1.0, tap_y)))
+    if not router.clean(4, stack.pin("BOTTOM"), device["plus"]):
+        fail(f"the top plate tap of {name} lands on Metal4 of another net")
+    router.block(4, stack.pin("BOTTOM"), device["plus"])
+    pins.append((device["plus"], 4, sg13.box(tap, tap_y, tap, tap_y)))
+    taps.append(tap)
+    x += width + CAP_GAP
+
+# Hang the gate capacitors from the bottom of the vss ring, under the NMOS cascodes
+# Each top plate is tapped above the plate, as near under its cascode gate pin as the plate allows.
+x = sg13.snap(cascodes_n.outline.center().x - (sum(DEVICES[name]["w"] + 2 * PLATE + GATE_CAP_GAP for name in GATE_CAPS) - GATE_CAP_GAP) / 2)
+gate_taps = []
+for name in GATE_CAPS:
+    device = DEVICES[name]
+    if device["minus"] != "vss":
+        fail(f"{name} hangs from the vss ring but its bottom plate is {device['minus']}")
+    cap = sg13.capacitor(top, device["w"], device["l"], x=x + PLATE, y=substrate_outer.bottom + PLATE)
+    plate = cap.pin("MINUS")
+    for number in range(max(1, int(plate.width() // 2))):
+        sg13.via(top, 4, sg13.snap(plate.left + 1.0 + 2 * number), sg13.snap(plate.bottom + 0.3))
+    gate = next(shape for net, shape in cascodes_n.placed_pins() if net == device["plus"])
+    tap, tap_y = tap_x(gate.center().x, plate, gate_taps), sg13.snap(plate.top + 1.15)
+    stack = sg13.via_stack(top, 4, "TopMetal1", x=tap, y=tap_y, rows=1, columns=1)
+    tab = cap.pin("PLUS")
+    sg13.draw(top, "TopMetal1", sg13.box(tap - 0.9, min(tab.bottom + 1.0, tap_y), tap + 0.9, max(tab.top - 1.0, tap_y)))
+    if not router.clean(4, stack.pin("BOTTOM"), device["plus"]):
+        fail(f"the top plate tap of {name} lands on Metal4 of another net")
+    router.block(4, stack.pin("BOTTOM"), device["plus"])
+    pins.append((device["plus"], 4, sg13.box(tap, tap_y, tap, tap_y)))
+    gate_taps.append(tap)
+    x += device["w"] + 2 * PLATE + GATE_CAP_GAP
 
 # Gather the pins of every net
 for block in blocks:
@@ -859,7 +940,7 @@ for net, items in nets.items():
     for metal, shape in items:
         if metal == 2 and fixed(shape):
             router.reserve(3, router.pad(shape.left, shape.bottom), net)
-order = sorted((net for net in nets if len(nets[net]) > 1), key=lambda net: -len(nets[net]))
+order = sorted((net for net in nets if len(nets[net]) > 1), key=lambda net: (net not in QUIET, -len(nets[net])))
 start = router.save()
 
 # Move a net that finds no way to the front and try again
