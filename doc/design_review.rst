@@ -5,9 +5,10 @@ The plan was reviewed twice before and during the first cell's design. Each find
 below is kept as a row with its severity, the fix that the design carries, and the test
 or run that covers it. A row whose test belongs to a part that is not built yet names
 that part and says so. Unless a row says otherwise, figures quoted here come from
-``signoff sim signoff/bpf400k.toml gm|loops --schematic --corner CORNER`` on the
-repaired, hand-sized gm_fc (cells/gm_fc.sizes.toml with the 4.2 um lead capacitor and
-the 3.6 um gate capacitor).
+``signoff sim signoff/bpf400k.toml gm|loops [--schematic] --corner CORNER`` on the
+repaired, hand-sized gm_fc (cells/gm_fc.sizes.toml with the 3.8 um lead capacitor, the
+3.4 um gate capacitor and the 12/0.45 um cascode), on the schematic and on the netlist
+extracted from build/gds/gm_fc.gds.
 
 .. list-table::
    :header-rows: 1
@@ -76,9 +77,9 @@ the 3.6 um gate capacitor).
        and the CMFB loop has no common-mode load of its own.
      - The regulating loop is damped as in R12, with z loaded by 0.8 pF. The CMFB has
        Miller capacitors of 0.86 pF from each output to its output and a pair at w/l
-       of 1/10 to lower its gm. Schematic runs give 65.8 to 69.6 degrees for the
-       regulating loop and 67.6 to 71.9 degrees for the CMFB loop over the three
-       corners.
+       of 1/10 to lower its gm. Over the three corners the regulating loop keeps 62.7
+       to 67.3 degrees on the schematic and 68.2 to 70.4 after extraction, and the CMFB
+       loop 67.6 to 71.9 and 67.0 to 71.3.
      - loops bench rows gm_fc_pm_reg and gm_fc_pm_cmfb on the extracted cell, with the
        outputs held, lightly loaded (0.76 pF floating, 0.1 pF to ground) and heavily
        loaded (3.8 pF floating, 2 pF to ground).
@@ -92,7 +93,8 @@ the 3.6 um gate capacitor).
      - With the dominant-pole regulating loop of the first cell (0.6 pF on the cascode
        gates) the loop gain at 400 kHz was near 1, so Rz stayed near 1/gm of the
        cascode, and Rz g came to 0.39 to 0.48 over 300 to 530 kHz. The repaired loop
-       of R12 brings it to 0.028 to 0.057, still above 0.005 (R14).
+       of R12 brings it to 0.023 to 0.050 on the schematic and 0.026 to 0.055 after
+       extraction, still above 0.005 (R14).
      - Rz is measured over 300 to 530 kHz, not at low frequency, and rz_g is the
        largest magnitude there, band edges included. Still open and listed in
        signoff/pending with its figure. The filter effect of the real Rz must be taken
@@ -117,20 +119,27 @@ the 3.6 um gate capacitor).
      - high
      - A 0.6 pF dominant-pole capacitor on each cascode gate made g at 400 kHz lag by
        5.5 degrees at tt, and 0.2 degree of common lag already gives 0.53 dB of ripple.
-     - No dominant-pole capacitor. A phase-lead cmim Cf of 4.2 by 4.2 um (27.1 fF)
+     - No dominant-pole capacitor. A phase-lead cmim Cf of 3.8 by 3.8 um (22.3 fF)
        from each input to the folding node that carries that input's signal with the
        same sign (xleadp from inp to zp, xleadn from inn to zn). The excess phase at
-       400 kHz is -0.0035 degree at tt, -0.0696 at ss_85c and +0.0302 at ff_m40c.
-     - gm bench row gm_fc_phase at three corners on the schematic. After extraction it
-       waits for the layout. The tracking of the ideal netlist is not built yet.
+       400 kHz is -0.011, -0.061 and +0.013 degree at tt, ss_85c and ff_m40c on the
+       schematic, and -0.001, -0.072 and +0.039 after extraction. Cf was set between
+       the two views. Each layout change moves the extracted figure by up to 0.02
+       degree through the router's paths, so the phase must be rerun after any edit.
+     - gm bench row gm_fc_phase at three corners, schematic and extracted. The
+       tracking of the ideal netlist is not built yet.
    * - R12
      - high
      - Without a gate capacitor the regulating loop rings (Q of 8.8 on 1.3 pF).
      - The loop is damped by the ratio of the cascode's gm to the amplifier's. The
-       cascode is short (16/0.45 um) so that its gm is high against its gate
-       capacitance, the amplifier runs at 0.05 uA with w/l of 0.3/12, and 20 fF of
-       cmim (3.6 by 3.6 um) sits on each gate. Loaded Q is 0.495 to 0.518 and the
-       margin 65.8 to 69.6 degrees over the corners.
+       cascode is short (12/0.45 um) so that its gm is high against its gate
+       capacitance, the amplifier runs at 0.05 uA with w/l of 0.3/12, and 17.9 fF of
+       cmim (3.4 by 3.4 um) sits on each gate. The layout adds 5.5 fF of wiring to each
+       gate, which the margin tolerates and the phase of R11 includes. Loaded Q is 0.54
+       to 0.56 on the schematic and 0.50 to 0.52 after extraction, and the margin is
+       given in R9. A larger gate capacitor buys margin at the cost of corner spread of
+       the phase, about 0.006 degree of spread for each degree of margin at ff_m40c in
+       schematic runs of the gm and loops benches with gate capacitors of 3.3 to 3.7 um.
      - gm bench row gm_fc_loop_q and loops bench row gm_fc_pm_reg, three corners.
        tests/test_gm_bench.py checks the Q figure against parallel RLC curves and
        tests/test_gm_phase.py against a simulated RLC z node.
@@ -140,17 +149,19 @@ the 3.6 um gate capacitor).
        capacitance, so unequal z loads give unequal g.
      - Every z input is padded to the block's largest z-node capacitance. The gm bench
        loads each z input with 0.8 pF until the synthesis gives the value.
-     - gm bench figure mag_err_pct (0.71 to 1.41% over the corners). The padding and
-       the filter's ripple at three corners are not built yet.
+     - gm bench figure mag_err_pct (0.58 to 1.22% on the schematic, 0.69 to 1.43%
+       after extraction). The padding and the filter's ripple at three corners are not
+       built yet.
    * - R14
      - medium
      - Rz g of 0.005 was not reached inside the current budget.
      - None inside the budget. Rz at 400 kHz is mostly the inductance Cg / (gm_c
        gm_a) of the loop, and a Q of 0.7 or less on 0.8 pF ties it to
-       w Cz / (Q^2 gm_c^2). Reaching 0.005 at tt needs about 2.9 times the cascode's
+       w Cz / (Q^2 gm_c^2). Reaching 0.005 at tt needs about 2.8 times the cascode's
        gm, which its 1.6 uA cannot give in weak inversion. The row stays listed with
        its figure.
-     - gm bench row gm_fc_rz_g: 0.0413 at tt, 0.0568 at ss_85c, 0.0278 at ff_m40c.
+     - gm bench row gm_fc_rz_g: 0.039 at tt, 0.055 at ss_85c, 0.026 at ff_m40c after
+       extraction.
    * - R15
      - high
      - The filter output V3 had no stated load.
@@ -165,10 +176,12 @@ the 3.6 um gate capacitor).
    * - R17
      - medium
      - Cf on one input sees half the differential input, so its lead is w Cf / (2 g).
-     - Cf is sized by w Cf / (2 g). At tt the simulated lead of the 27.1 fF Cf is
-       0.300 degree against 0.304 by the formula at g of 6.435 uS. With Cf moved to
-       the other folding node the lag roughly doubles (-0.61 degree at tt), which
-       shows its sign.
+     - Cf is sized by w Cf / (2 g). At tt on the schematic the lead of the 22.3 fF Cf
+       is 0.247 degree (phase with and without it) against 0.249 by the formula at g of
+       6.435 uS. With Cf moved to the other folding node the lag roughly doubles
+       (-0.51 degree at tt against -0.26 without Cf), which shows its sign. These
+       three runs were the gm bench on copies of the schematic with Cf removed or
+       moved.
      - gm bench row gm_fc_phase. The sizing's phase prediction is not built yet.
    * - R18
      - high
@@ -176,7 +189,8 @@ the 3.6 um gate capacitor).
        something at the tail current that the filter runs at.
      - The gm bench bisects the tail current of a two-cell resonator (2.1 pF
        floating, 0.8 pF on every z input, the same Cf) to 400 kHz and measures the
-       phase there: 0.729 uA at tt, 0.944 uA at ss_85c, 0.531 uA at ff_m40c.
+       phase there: 0.729, 0.944 and 0.531 uA at tt, ss_85c and ff_m40c on the
+       schematic, and 0.719, 0.937 and 0.517 uA after extraction.
      - gm bench figures itail_ua and fres_hz, and tests/test_gm_phase.py, which runs
        the deck on stand-in cells with a pole and a zero at 4 MHz and reads
        -5.7106 and +5.7106 degrees within 0.005 degree and the resonance within 0.1%.

@@ -34,8 +34,8 @@ python3 -m venv .venv
 | Command | What it does |
 |---|---|
 | `make` | writes `cells/gm_fc.spice` |
-| `make layout` | draws `build/gds/gm_fc.gds` with `layout/gm_fc.py` (not drawn yet, so it fails) |
-| `make test` | builds, runs the tests, then `signoff run signoff/bpf400k.toml` |
+| `make layout` | draws `build/gds/gm_fc.gds` with `layout/gm_fc.py` |
+| `make test` | builds, draws the layout, runs the guard ring rule and the tests, then `signoff run signoff/bpf400k.toml` |
 | `make guard-ring` | runs the guard ring rule on `build/gds/gm_fc.gds` |
 | `make lock` | refreshes the committed copy of the locked specification |
 | `make pending` | prints the open items |
@@ -86,13 +86,23 @@ because a loop inside the cell can only be broken in a copy of its netlist.
 
 ## Layout
 
-The gm_fc layout is not drawn yet, so the configuration gives gm_fc no layout and
-signoff judges its rows on the schematic only. The helpers in `layout/lib/` place the
-kit's SG13_dev PCells, draw tie rings and route, and `layout/lib/check_demo.sh` runs
-drc, lvs and pex on two small demo cells. The layout script will be `layout/gm_fc.py`,
-writing `build/gds/gm_fc.gds`, which is never committed. The guard ring rule
-`layout/rules/guard_ring.py LAYOUT [CELL]` exits non-zero unless every device of the
-cell lies inside one closed ptap ring.
+`layout/gm_fc.py` draws gm_fc from the sizes file with the kit's SG13_dev PCells and
+writes `build/gds/gm_fc.gds`, which is never committed. The input pair is a
+common-centroid ABBA row with a dummy at each end, the mirrors are interdigitated with
+end dummies, every NMOS group has a ptap ring, every PMOS group an ntap ring, and one
+closed ptap ring surrounds the cell. The regulating amplifiers, their loads and the gate
+capacitors sit beside the cascodes, so that the cascode gates (gp, gn) carry about 5.5 fF
+of wiring each. Signals are routed on Metal3 and Metal4 by a maze router, and Metal5 and
+TopMetal1 are the cmim plates. The cell is 137.39 by 47.94 um.
+
+The helpers in `layout/lib/` place the PCells, draw tie rings and route, and
+`layout/lib/check_demo.sh` runs drc, lvs and pex on two small demo cells. The guard ring
+rule `layout/rules/guard_ring.py LAYOUT [CELL]` exits non-zero unless every device of the
+cell lies inside one closed ptap ring. `make test` runs it on the cell, and the planted
+fault `tests/faults/guard_ring.patch`, which removes the ring, must fail it.
+
+The excess phase moves by up to 0.02 degree with the router's paths, so rerun the gm
+bench on the extracted cell after any layout change.
 
 ## Open items
 
