@@ -6,7 +6,7 @@ below is kept as a row with its severity, the fix that the design carries, and t
 or run that covers it. A row whose test belongs to a part that is not built yet names
 that part and says so. Unless a row says otherwise, figures quoted here come from
 ``signoff sim signoff/bpf400k.toml gm|loops [--schematic] --corner CORNER`` on the
-repaired, hand-sized gm_fc (cells/gm_fc.sizes.toml with the 3.8 um lead capacitor, the
+repaired gm_fc (cells/gm_fc.sizes.toml with the 3.8 um lead capacitor, the
 3.4 um gate capacitor and the 12/0.45 um cascode), on the schematic and on the netlist
 extracted from build/gds/gm_fc.gds.
 

@@ -869,6 +869,19 @@ upper_ring = sources.trans * sources.ring.outer
 middle = sg13.snap(lower_ring.center().x)
 sg13.rect(top, 1, sg13.box(middle - 0.5, lower_ring.top - rules.RING_WIDTH, middle + 0.5, upper_ring.bottom + rules.RING_WIDTH))
 
+
+def tap_top_plate(name, cap, tap, tap_y):
+    """Bring a capacitor's top plate down to a Metal4 pin at (tap, tap_y)."""
+    net = DEVICES[name]["plus"]
+    stack = sg13.via_stack(top, 4, "TopMetal1", x=tap, y=tap_y, rows=1, columns=1)
+    tab = cap.pin("PLUS")
+    sg13.draw(top, "TopMetal1", sg13.box(tap - 0.9, min(tab.bottom + 1.0, tap_y), tap + 0.9, max(tab.top - 1.0, tap_y)))
+    if not router.clean(4, stack.pin("BOTTOM"), net):
+        fail(f"the top plate tap of {name} lands on Metal4 of another net")
+    router.block(4, stack.pin("BOTTOM"), net)
+    pins.append((net, 4, sg13.box(tap, tap_y, tap, tap_y)))
+
+
 # Place the capacitor row under the top of the ring
 pins = []
 taps = []
@@ -888,13 +901,7 @@ for name, width in zip(CAP_ROW, widths):
         fail(f"the bottom plate tap of {name} lands on Metal4 of another net")
     router.block(4, pad, device["minus"])
     pins.append((device["minus"], 4, sg13.box(lower_x, lower_y, lower_x, lower_y)))
-    stack = sg13.via_stack(top, 4, "TopMetal1", x=tap, y=tap_y, rows=1, columns=1)
-    tab = cap.pin("PLUS")
-    sg13.draw(top, "TopMetal1", sg13.box(tap - 0.9, min(tab.bottom + 1.0, tap_y), tap + 0.9, max(tab.top - 1.0, tap_y)))
-    if not router.clean(4, stack.pin("BOTTOM"), device["plus"]):
-        fail(f"the top plate tap of {name} lands on Metal4 of another net")
-    router.block(4, stack.pin("BOTTOM"), device["plus"])
-    pins.append((device["plus"], 4, sg13.box(tap, tap_y, tap, tap_y)))
+    tap_top_plate(name, cap, tap, tap_y)
     taps.append(tap)
     x += width + CAP_GAP
 
@@ -912,13 +919,7 @@ for name in GATE_CAPS:
         sg13.via(top, 4, sg13.snap(plate.left + 1.0 + 2 * number), sg13.snap(plate.bottom + 0.3))
     gate = next(shape for net, shape in cascodes_n.placed_pins() if net == device["plus"])
     tap, tap_y = tap_x(gate.center().x, plate, gate_taps), sg13.snap(plate.top + 1.15)
-    stack = sg13.via_stack(top, 4, "TopMetal1", x=tap, y=tap_y, rows=1, columns=1)
-    tab = cap.pin("PLUS")
-    sg13.draw(top, "TopMetal1", sg13.box(tap - 0.9, min(tab.bottom + 1.0, tap_y), tap + 0.9, max(tab.top - 1.0, tap_y)))
-    if not router.clean(4, stack.pin("BOTTOM"), device["plus"]):
-        fail(f"the top plate tap of {name} lands on Metal4 of another net")
-    router.block(4, stack.pin("BOTTOM"), device["plus"])
-    pins.append((device["plus"], 4, sg13.box(tap, tap_y, tap, tap_y)))
+    tap_top_plate(name, cap, tap, tap_y)
     gate_taps.append(tap)
     x += device["w"] + 2 * PLATE + GATE_CAP_GAP
 

@@ -11,8 +11,8 @@ degenerated p-type input pair, regulated NMOS cascodes (the low impedance inputs
 zn) and a CMFB of two differential pairs. A phase-lead capacitor from each input to the
 folding node of the same signal sign cancels the lag of the pair and the cascode at
 400 kHz. Its sizes are kept in `cells/gm_fc.sizes.toml`, which both the schematic writer
-and the layout script read. The sizes are set by hand from short ngspice runs until the
-sizing step exists.
+and the layout script read. Until the sizing step exists, the sizes come from short
+ngspice runs of the benches.
 
 ## Install
 
