@@ -122,12 +122,12 @@ def read_curves(path):
     width = len(rows[0])
     if width < 2 or width % 2:
         raise BenchError(f"{path}: expected pairs of columns, found {width}")
+    if any(len(row) != width for row in rows):
+        raise BenchError(f"{path}: rows of unequal length")
     try:
-        numbers = [[float(cell) for cell in row] for row in rows if len(row) == width]
+        numbers = [[float(cell) for cell in row] for row in rows]
     except ValueError:
         raise BenchError(f"{path}: a value is not a number") from None
-    if len(numbers) != len(rows):
-        raise BenchError(f"{path}: rows of unequal length")
     frequency = [row[0] for row in numbers]
     return frequency, [[row[column] for row in numbers] for column in range(1, width, 2)]
 

@@ -138,6 +138,9 @@ def test_garbled_curves_fail(tmp_path):
     path.write_text("1e3 2e3 3e3\n")
     with pytest.raises(post.BenchError, match="pairs of columns"):
         post.loop_q(path)
+    path.write_text("1e3 2e3\n2e3 3e3 4e3 5e3\n")
+    with pytest.raises(post.BenchError, match="unequal length"):
+        post.loop_q(path)
 
 
 def test_peak_at_sweep_end_fails():

@@ -34,6 +34,26 @@ def test_bench_references_match_sizes():
     assert f"rppd w={degeneration['w']:g}u l={degeneration['l']:g}u" in bench
 
 
+def test_bench_currents_and_loads_agree():
+    budget = gmfc.read_sizes(SIZES)["budget"]
+    bench = (ROOT / "benches/gm.sp").read_text()
+    loops_text = (ROOT / "benches/loops.py").read_text()
+    tail = f"{budget['tail']:g}u"
+
+    # Every tail source and the lone pair device run at the budget's tail current
+    sources = re.findall(r"^(?:itail\w+ it\w+ 0|is[78] vdd[78] s[78]) (\S+)$", bench, re.M)
+    assert len(sources) == 9
+    assert set(sources) == {tail}
+    assert f'TAIL = "{tail}"' in loops_text
+
+    # Every z input carries the same padding, and the deck takes that value back off
+    loads = re.findall(r"^cz\w+ z\w+ 0 (\S+)$", bench, re.M)
+    assert len(loads) == 14
+    assert set(loads) == {"0.8p"}
+    assert "2*pi*frequency*0.8e-12" in bench
+    assert 'Z_LOAD = "0.8p"' in loops_text
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(gmfc.SizesError, match="no such sizes file"):
         gmfc.read_sizes(tmp_path / "absent.toml")
