@@ -124,8 +124,9 @@ extracted from build/gds/gm_fc.gds.
        same sign (xleadp from inp to zp, xleadn from inn to zn). The excess phase at
        400 kHz is -0.011, -0.061 and +0.013 degree at tt, ss_85c and ff_m40c on the
        schematic, and -0.001, -0.072 and +0.039 after extraction. Cf was set between
-       the two views. Each layout change moves the extracted figure by up to 0.02
-       degree through the router's paths, so the phase must be rerun after any edit.
+       the two views. In extracted runs with Cf of 3.75, 3.80 and 3.85 um each step
+       moved the phase by 0.005 to 0.026 degree, not in proportion to Cf, because the
+       router's paths change too, so the phase must be rerun after any layout edit.
      - gm bench row gm_fc_phase at three corners, schematic and extracted. The
        tracking of the ideal netlist is not built yet.
    * - R12
@@ -135,7 +136,8 @@ extracted from build/gds/gm_fc.gds.
        cascode is short (12/0.45 um) so that its gm is high against its gate
        capacitance, the amplifier runs at 0.05 uA with w/l of 0.3/12, and 17.9 fF of
        cmim (3.4 by 3.4 um) sits on each gate. The layout adds 5.5 fF of wiring to each
-       gate, which the margin tolerates and the phase of R11 includes. Loaded Q is 0.54
+       gate (sum of the gate net's capacitors in the netlist of ``signoff extract``), which
+       the margin tolerates and the phase of R11 includes. Loaded Q is 0.54
        to 0.56 on the schematic and 0.50 to 0.52 after extraction, and the margin is
        given in R9. A larger gate capacitor buys margin at the cost of corner spread of
        the phase, about 0.006 degree of spread for each degree of margin at ff_m40c in

@@ -92,8 +92,11 @@ common-centroid ABBA row with a dummy at each end, the mirrors are interdigitate
 end dummies, every NMOS group has a ptap ring, every PMOS group an ntap ring, and one
 closed ptap ring surrounds the cell. The regulating amplifiers, their loads and the gate
 capacitors sit beside the cascodes, so that the cascode gates (gp, gn) carry about 5.5 fF
-of wiring each. Signals are routed on Metal3 and Metal4 by a maze router, and Metal5 and
-TopMetal1 are the cmim plates. The cell is 137.39 by 47.94 um.
+of wiring each (the sum of gp's and gn's capacitors in the netlist of
+`signoff extract signoff/bpf400k.toml gm_fc`). Signals are routed on Metal3 and Metal4 by
+a maze router, and Metal5 and TopMetal1 are the cmim plates. The cell is 137.39 by
+47.94 um, as the layout script prints it, and `signoff run signoff/bpf400k.toml` reports
+gm_fc.area_um2 = 6597.6.
 
 The helpers in `layout/lib/` place the PCells, draw tie rings and route, and
 `layout/lib/check_demo.sh` runs drc, lvs and pex on two small demo cells. The guard ring
@@ -101,8 +104,10 @@ rule `layout/rules/guard_ring.py LAYOUT [CELL]` exits non-zero unless every devi
 cell lies inside one closed ptap ring. `make test` runs it on the cell, and the planted
 fault `tests/faults/guard_ring.patch`, which removes the ring, must fail it.
 
-The excess phase moves by up to 0.02 degree with the router's paths, so rerun the gm
-bench on the extracted cell after any layout change.
+The excess phase moves with the router's paths. In extracted gm bench runs with lead
+capacitors of 3.75, 3.80 and 3.85 um, each step moved it by 0.005 to 0.026 degree, not in
+proportion to the capacitance, so rerun the gm bench on the extracted cell after any
+layout change.
 
 ## Open items
 
