@@ -124,8 +124,8 @@ extracted from build/gds/gm_fc.gds.
        same sign (xleadp from inp to zp, xleadn from inn to zn). The excess phase at
        400 kHz is -0.011, -0.061 and +0.013 degree at tt, ss_85c and ff_m40c on the
        schematic, and -0.001, -0.072 and +0.039 after extraction. Cf was set between
-       the two views. In extracted runs with Cf of 3.75, 3.80 and 3.85 um each step
-       moved the phase by 0.005 to 0.026 degree, not in proportion to Cf, because the
+       the two views. In extracted runs with Cf of 4.0, 3.85, 3.75 and 3.80 um each step
+       moved the phase by 0.005 to 0.027 degree, not in proportion to Cf, because the
        router's paths change too, so the phase must be rerun after any layout edit.
      - gm bench row gm_fc_phase at three corners, schematic and extracted. The
        tracking of the ideal netlist is not built yet.

@@ -105,7 +105,7 @@ cell lies inside one closed ptap ring. `make test` runs it on the cell, and the 
 fault `tests/faults/guard_ring.patch`, which removes the ring, must fail it.
 
 The excess phase moves with the router's paths. In extracted gm bench runs with lead
-capacitors of 3.75, 3.80 and 3.85 um, each step moved it by 0.005 to 0.026 degree, not in
+capacitors of 4.0, 3.85, 3.75 and 3.80 um, each step moved it by 0.005 to 0.027 degree, not in
 proportion to the capacitance, so rerun the gm bench on the extracted cell after any
 layout change.
 
