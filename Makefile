@@ -10,9 +10,12 @@ PYTHON := $(VENV)/bin/python
 CELLS := cells/gm_fc.spice
 LAYOUTS := build/gds/gm_fc.gds
 
-.PHONY: all venv netlist layout test pytest signoff guard-ring lock pending clean
+SPEC := specs/bpf400k.toml
+SYNTH := build/synth/bpf400k.json
 
-all: netlist
+.PHONY: all venv synth netlist layout test pytest signoff guard-ring lock pending clean
+
+all: synth netlist
 
 # Make the virtual environment on first use
 venv: $(PYTHON)
@@ -23,6 +26,11 @@ $(PYTHON):
 	$(PYTHON3) -m venv $(VENV)
 	$(PYTHON) -m pip install -q --upgrade pip
 	$(PYTHON) -m pip install -q -e '.[test]'
+
+synth: $(SYNTH)
+
+$(SYNTH): $(SPEC) $(wildcard drylad/*.py) | $(PYTHON)
+	$(PYTHON) -m drylad synth $< --build build
 
 netlist: $(CELLS)
 

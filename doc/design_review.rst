@@ -33,7 +33,11 @@ extracted from build/gds/gm_fc.gds.
      - Coupling capacitors into z inputs written as k Cu per side, or subtracted whole
        from Cu, give 23 to 36 dB of ripple.
      - 2 abs(k) Cu per side, Cu (1 - sum abs(k)) floating on V nodes, error above 0.8.
-     - Read-back proof and the two-node case of the synthesis, not built yet.
+     - drylad.ideal.compare reads the written netlist back (1.7e-10 and 3.1e-11
+       relative for the worked example and the block prototype in ``make synth``).
+       tests/test_ideal.py reads tests/cases/r2_two_node.spice back as 0.05, runs the
+       netlist in ngspice, and applies tests/faults/coupling_k_cu.patch, which must
+       fail the read-back.
    * - R3
      - high
      - Scaling every branch with itune takes ss_85c above 40 uA.
@@ -49,10 +53,14 @@ extracted from build/gds/gm_fc.gds.
    * - R5
      - high
      - The ripple band is wider than the worked example's passband, so the centre
-       window is only -0.71% to +0.46%.
-     - Prototype chosen for margin, window printed, sizing fails when the budget does
-       not fit.
-     - Synthesis window report, not built yet.
+       window is only -0.71% to +0.47%, and -0.56% to +0.31% over the phase span of
+       the gm_fc_phase row.
+     - Prototype chosen for the widest window over that phase span. ``make synth``
+       picks elliptic 0.2437 dB, 45.312 dB, 51.875 kHz, with a window of -1.50% to
+       +1.50% over the phase span. The sizing check against the error budget is not
+       built yet.
+     - tests/test_window.py (the worked example's window, the study's ripple at five
+       phases, the phase model against the sections, the search in both orders).
    * - R6
      - medium
      - 530 kHz at ss_85c needs about 3 times the typical itune.
@@ -69,8 +77,8 @@ extracted from build/gds/gm_fc.gds.
      - Proofs that compare a value with itself pass the factor-2 errors of R1 and R2.
      - Compare the cell's AC short-circuit g with the prediction, and read the ideal
        netlist back from its file.
-     - tests/test_gm_bench.py (a doubled g reads as 100% error). The read-back patch
-       is not built yet.
+     - tests/test_gm_bench.py (a doubled g reads as 100% error), and
+       tests/faults/coupling_k_cu.patch against the read-back in tests/test_ideal.py.
    * - R9
      - medium
      - 1.3 pF on a z input leaves the regulating loop with 5 to 10 degrees of margin,
@@ -114,7 +122,9 @@ extracted from build/gds/gm_fc.gds.
      - The prototype search accepts only prototypes with at least 45 dB at and below
        310.7 kHz and at and above 515.0 kHz, and stopband_db is the least attenuation
        over both ranges.
-     - Synthesis search and the ac bench, not built yet. Listed in signoff/pending.
+     - The synthesis window and search (tests/test_window.py, a prototype with its
+       zeros on the edges). The ac bench's stopband_db is not built yet and stays
+       listed in signoff/pending.
    * - R11
      - high
      - A 0.6 pF dominant-pole capacitor on each cascode gate made g at 400 kHz lag by
@@ -174,7 +184,7 @@ extracted from build/gds/gm_fc.gds.
      - A prototype whose transmission zeros fall on the stopband edges reads far more
        than 45 dB there.
      - stopband_db is the least attenuation over both stopband ranges.
-     - Synthesis search and the ac bench, not built yet (C3).
+     - Synthesis window and search. The ac bench is not built yet (C3).
    * - R17
      - medium
      - Cf on one input sees half the differential input, so its lead is w Cf / (2 g).

@@ -1,5 +1,8 @@
 """Low-pass approximations"""
 
+import math
+import numbers
+
 import numpy as np
 from scipy import signal
 
@@ -10,17 +13,39 @@ class ApproximationError(ValueError):
     pass
 
 
+def _level(value, what):
+    """A positive, finite level in dB, or a plain error."""
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ApproximationError(f"{what} {value!r} is not a number of dB")
+    if not math.isfinite(value) or value <= 0:
+        raise ApproximationError(f"{what} {value!r} dB must be above 0 dB")
+    return float(value)
+
+
 def lowpass(kind, order, ripple_db=None, stopband_db=None):
     """Zeros, poles and gain of the low-pass with its passband edge at 1 rad/s."""
-    if kind not in KINDS:
+    if not isinstance(kind, str) or kind not in KINDS:
         raise ApproximationError(f"unknown approximation {kind!r}")
+    if isinstance(order, bool) or not isinstance(order, numbers.Integral):
+        raise ApproximationError(f"order {order!r} is not a whole number")
     if order < 1:
         raise ApproximationError(f"order {order} is below 1")
+    if ripple_db is not None or kind != "butterworth":
+        ripple_db = _level(ripple_db, "passband ripple")
+    if stopband_db is not None or kind == "elliptic":
+        stopband_db = _level(stopband_db, "stopband attenuation")
+        if stopband_db <= (ripple_db or 0):
+            raise ApproximationError(f"stopband attenuation {stopband_db} dB is not above "
+                                     f"the passband ripple {ripple_db} dB")
     if kind == "butterworth":
-        return signal.buttap(order)
-    if kind == "chebyshev":
-        return signal.cheb1ap(order, ripple_db)
-    return signal.ellipap(order, ripple_db, stopband_db)
+        zeros, poles, gain = signal.buttap(order)
+    elif kind == "chebyshev":
+        zeros, poles, gain = signal.cheb1ap(order, ripple_db)
+    else:
+        zeros, poles, gain = signal.ellipap(order, ripple_db, stopband_db)
+
+    # Widen to 1-d, because ellipap returns a bare scalar pole at first order
+    return np.atleast_1d(zeros), np.atleast_1d(poles), gain
 
 
 def response(zpk, omega):

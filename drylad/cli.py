@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import gmfc
+from . import gmfc, ideal, ladder, spec, synth, window
 
 
 def netlist(args):
@@ -16,6 +16,16 @@ def netlist(args):
     return 0
 
 
+def synthesise(args):
+    try:
+        synth.run(args.spec, args.build)
+    except (spec.SpecError, synth.SynthError, ladder.LadderError, window.WindowError,
+            ideal.IdealError) as error:
+        print(f"drylad synth: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drylad")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -23,6 +33,10 @@ def main(argv=None):
     step.add_argument("--sizes", default="cells/gm_fc.sizes.toml")
     step.add_argument("--out", default="cells/gm_fc.spice")
     step.set_defaults(run=netlist)
+    step = commands.add_parser("synth", help="derive the ladder, its matrices and sections")
+    step.add_argument("spec", nargs="?", default="specs/bpf400k.toml")
+    step.add_argument("--build", default="build")
+    step.set_defaults(run=synthesise)
     args = parser.parse_args(argv)
     return args.run(args)
 

@@ -200,7 +200,7 @@ def incidence_of(Gamma):
     for a in range(n):
         for b in range(a + 1, n):
             value = -Gamma[a, b]
-            if Gamma[a, b] != Gamma[b, a]:
+            if abs(Gamma[a, b] - Gamma[b, a]) > tolerance:
                 raise DecompositionError("Gamma is not symmetric, so it is not A D A^T")
             if abs(value) <= tolerance:
                 continue

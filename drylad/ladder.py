@@ -1,5 +1,7 @@
 """Doubly terminated LC ladders"""
 
+import math
+import numbers
 from dataclasses import dataclass, field
 from itertools import permutations
 
@@ -135,7 +137,7 @@ def lowpass_ladder(zpk):
     if order % 2 == 0:
         raise LadderError(f"order {order} is even and needs unequal terminations")
     numerator, denominator = input_admittance(zpk)
-    finite = sorted({round(abs(z.imag), 12) for z in zeros if abs(z.imag) > 0})
+    finite = sorted(float(z.imag) for z in zeros if z.imag > 0)
     best = None
     for order_of_zeros in permutations(finite):
         try:
@@ -185,6 +187,9 @@ def bandpass_network(ladder, fraction, together=False):
     Each element is transformed on its own (C equals Gamma in the VI representation),
     or an arm's L and C are transformed as a pair into two parallel tanks in series.
     """
+    if isinstance(fraction, bool) or not isinstance(fraction, numbers.Real) \
+            or not math.isfinite(fraction) or fraction <= 0:
+        raise LadderError(f"relative bandwidth {fraction!r} is not a positive number")
     b = fraction
     branches = [("R", 1, 0, 1.0)]
     nodes = len(ladder.shunt)

@@ -33,16 +33,86 @@ python3 -m venv .venv
 
 | Command | What it does |
 |---|---|
-| `make` | writes `cells/gm_fc.spice` |
+| `make` | runs the synthesis and writes `cells/gm_fc.spice` |
+| `make synth` | runs `drylad synth specs/bpf400k.toml` |
 | `make layout` | draws `build/gds/gm_fc.gds` with `layout/gm_fc.py` |
 | `make test` | builds, draws the layout, runs the guard ring rule and the tests, then `signoff run signoff/bpf400k.toml` |
 | `make guard-ring` | runs the guard ring rule on `build/gds/gm_fc.gds` |
 | `make lock` | refreshes the committed copy of the locked specification |
 | `make pending` | prints the open items |
 | `drylad netlist` | writes the gm_fc schematic from its sizes file |
+| `drylad synth [SPEC]` | derives the ladders, matrices, sections and windows, writes `build/synth/NAME.json` and the ideal netlists in `build/ideal/` |
 
 `.ci/run` makes the virtual environment, installs what it needs and runs `make test` on
 a clean clone.
+
+## Synthesis
+
+`drylad synth specs/bpf400k.toml` reads the filter specification, derives the low-pass
+approximation with scipy.signal and extracts a doubly terminated LC ladder (1 ohm at
+both ends, passband edge at 1 rad/s) by zero shifting. Every element of the low-pass is
+then transformed to the band-pass on its own, as in Figure 6.3-16 of Transconductor
+ladder filters (section 6.3), so that C equals Gamma in the VI representation (V1, V2
+and I12, the current of the series branch that comes from L2). The matrices of the
+transform that keeps L2 and C2 together (Figure 6.3-13) are written too. Every variable
+is scaled to the internal level, 0.04 V peak for 0.2 V peak in, by a congruence that
+keeps C = Gamma. The six decompositions of chapter 6 each return first-order sections or
+say why they do not apply (Left Direct needs a diagonal Gamma, Right Direct equal
+magnitudes on each row of Gamma, the inverse ones a regular Gamma).
+
+The specification is checked as it is read. A missing, negative, contradictory or
+unrealisable value stops the command with one message that names the field, and nothing
+is written. The order must be odd (equal terminations), and the approximation of that
+order must reach the stopband attenuation less 0.1 dB at both stopband edges, because the
+edges are written to 0.1 kHz.
+
+The worked example of the thesis (elliptic, 400 kHz centre, 40 kHz bandwidth, 0.1 dB,
+50 dB) comes out as follows in the run of `make synth`.
+
+| Quantity | Value |
+|---|---|
+| Shunt capacitors C1, C3 | 1.0122 |
+| Series arm | L2 = 1.1175 with C2 = 0.025841 |
+| Transmission zero, stopband edge | 5.8848 rad/s, 5.1088 rad/s |
+| Passband edges | 380.5 and 420.5 kHz |
+| Stopband edges | 310.7 and 515.0 kHz |
+| Transmission zeros | 299.3 and 534.7 kHz |
+| Ripple over 380 to 420 kHz at the centre | 0.155 dB |
+| Centre-frequency window | -0.71% to +0.47% |
+| Window over -0.10 to +0.05 degree of excess phase | -0.56% to +0.31% |
+
+The centre-frequency window is the range of centre error over which the ripple over 380
+to 420 kHz stays at or below 0.5 dB and the least attenuation over both whole stopband
+ranges (at and below 310.7 kHz, at and above 515.0 kHz) stays at or above 45 dB. An
+excess phase phi in every cell of a Left Inverse type 2 ladder with C = Gamma turns s
+into s exp(-j phi) in the C and Gamma terms alone, so the window is also given over the
+phase span of the gm_fc_phase row. The worked example's window is too narrow for the
+error budget of the centre frequency (design review R5), so the command searches third-order
+elliptic prototypes (ripple, attenuation and bandwidth) for the widest window over that
+phase span. A prototype counts only if it keeps 45 dB over both stopband ranges at the
+exact centre. Its window is taken as the smaller of its two sides, because the error
+budget is symmetric.
+
+| Block prototype (from `make synth`) | Value |
+|---|---|
+| Approximation | elliptic, order 3, 0.2437 dB ripple, 45.312 dB stopband |
+| Bandwidth | 51.875 kHz (passband edges 374.9 and 426.8 kHz) |
+| Shunt capacitors C1, C3 | 1.2558 |
+| Series arm | L2 = 1.0969 with C2 = 0.050357 |
+| Transmission zeros | 304.6 and 525.3 kHz |
+| Ripple and least stopband attenuation at the centre | 0.244 dB, 45.31 dB |
+| Centre-frequency window | -1.56% to +1.59% |
+| Window over -0.10 to +0.05 degree of excess phase | -1.50% to +1.50% |
+
+Both ladders are written with their Left Inverse type 2 sections as fully differential
+ideal netlists (`build/ideal/bpf400k_worked_example.spice` and `build/ideal/bpf400k.spice`)
+of gm_ideal cells (two VCCS, 0 V z inputs whose current is copied to the outputs), one
+floating capacitor per node and a pair of 2 abs(k) Cu coupling capacitors per term into
+the z inputs. Each V node's floating capacitor is Cu (1 - sum abs(k)), and the output
+node also loses half of the 0.5 pF per side output load that the block holds. The command
+reads each netlist back from its file into a nodal analysis and stops unless it matches
+the prototype within 1e-6 relative at 200 frequencies from 200 to 800 kHz. The tests also run
+the netlist in ngspice. Everything else goes to `build/synth/bpf400k.json`.
 
 ## gm_fc
 
