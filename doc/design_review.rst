@@ -79,6 +79,10 @@ extracted from build/gds/gm_fc.gds.
        netlist back from its file.
      - tests/test_gm_bench.py (a doubled g reads as 100% error), and
        tests/faults/coupling_k_cu.patch against the read-back in tests/test_ideal.py.
+       The symbolic proof (drylad.proof, tests/test_proof.py and every ``make synth``)
+       compares the sections' transfer function with the ladder's in exact rationals,
+       and tests/test_proof.py changes one coefficient by 1/1000 and by 2^-80 and swaps
+       one sign, each of which must fail it.
    * - R9
      - medium
      - 1.3 pF on a z input leaves the regulating loop with 5 to 10 degrees of margin,

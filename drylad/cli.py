@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import gmfc, ideal, ladder, spec, synth, window
+from . import decompose, gmfc, ideal, ladder, proof, spec, synth, window
 
 
 def netlist(args):
@@ -20,7 +20,7 @@ def synthesise(args):
     try:
         synth.run(args.spec, args.build)
     except (spec.SpecError, synth.SynthError, ladder.LadderError, window.WindowError,
-            ideal.IdealError) as error:
+            ideal.IdealError, proof.ProofError, decompose.DecompositionError) as error:
         print(f"drylad synth: {error}", file=sys.stderr)
         return 1
     return 0

@@ -45,15 +45,35 @@ class Matrices:
                 "output_scale": self.output_scale}
 
 
-def from_network(branches, output_node, source_node=1):
-    """Stamp the branches; a series LC branch adds a current variable (VI representation)."""
+def from_network(branches, output_node, source_node=1, exact=False):
+    """Stamp the branches; a series LC branch adds a current variable (VI representation).
+
+    With exact the matrices are sympy matrices, each element value taken as the exact
+    rational of its float, so nothing is rounded.
+    """
     nodes = sorted({n for _, a, b, _ in branches for n in (a, b) if n})
+    for role, node in (("output", output_node), ("source", source_node)):
+        if node not in nodes:
+            raise MatrixError(f"{role} node {node!r} is not a node of the network")
     names = [f"V{n}" for n in nodes]
     series = [(a, b) for kind, a, b, _ in branches if kind == "LC"]
     names += [f"I{a}{b}" for a, b in series]
     index = {n: i for i, n in enumerate(nodes)}
     size = len(names)
-    G, C, Gamma = (np.zeros((size, size)) for _ in range(3))
+    if exact:
+        import sympy
+
+        def number(value):
+            return sympy.Rational(float(value))
+        G, C, Gamma = (sympy.zeros(size, size) for _ in range(3))
+        J = sympy.zeros(size, 1)
+        output_scale = sympy.Integer(1)
+    else:
+        def number(value):
+            return value
+        G, C, Gamma = (np.zeros((size, size)) for _ in range(3))
+        J = np.zeros(size)
+        output_scale = 1.0
 
     def stamp(matrix, a, b, value):
         for node, sign in ((a, 1), (b, -1)):
@@ -67,11 +87,11 @@ def from_network(branches, output_node, source_node=1):
     current = len(nodes)
     for kind, a, b, value in branches:
         if kind == "R":
-            stamp(G, a, b, 1 / value)
+            stamp(G, a, b, 1 / number(value))
         elif kind == "C":
-            stamp(C, a, b, value)
+            stamp(C, a, b, number(value))
         elif kind == "L":
-            stamp(Gamma, a, b, 1 / value)
+            stamp(Gamma, a, b, 1 / number(value))
         elif kind == "LC":
             inductance, capacitance = value
             # V_ab = R I (L s + 1/(C s)) with R = 1
@@ -79,14 +99,13 @@ def from_network(branches, output_node, source_node=1):
                 if node:
                     G[index[node], current] += sign
                     G[current, index[node]] -= sign
-            C[current, current] += inductance
-            Gamma[current, current] += 1 / capacitance
+            C[current, current] += number(inductance)
+            Gamma[current, current] += 1 / number(capacitance)
             current += 1
         else:
             raise MatrixError(f"unknown branch kind {kind!r}")
-    J = np.zeros(size)
-    J[index[source_node]] = 1.0
-    return Matrices(names, J, G, C, Gamma, index[output_node])
+    J[index[source_node]] = 1
+    return Matrices(names, J, G, C, Gamma, index[output_node], output_scale)
 
 
 def scale(matrices, factors):

@@ -6,7 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import approx, decompose, ideal, ladder, matrices, spec, window
+import sympy
+
+from . import approx, decompose, ideal, ladder, matrices, proof, spec, window
 
 
 class SynthError(ValueError):
@@ -41,7 +43,8 @@ def coupling_sums(sections):
     return dict(zip(sections.names, coupling.sum(axis=0)))
 
 
-def design(kind, order, ripple_db, stopband_db, centre_hz, bandwidth_hz, level, name, say):
+def design(kind, order, ripple_db, stopband_db, centre_hz, bandwidth_hz, level, name, say,
+           decomposition_name):
     """Ladder, matrices, scaling and every decomposition of one band-pass prototype."""
     zpk = approx.lowpass(kind, order, ripple_db, stopband_db)
     lowpass = ladder.lowpass_ladder(zpk)
@@ -68,7 +71,8 @@ def design(kind, order, ripple_db, stopband_db, centre_hz, bandwidth_hz, level, 
 
     # Matrices of both band-pass transforms
     output_node = len(lowpass.shunt)
-    individual = matrices.from_network(ladder.bandpass_network(lowpass, fraction), output_node)
+    branches = ladder.bandpass_network(lowpass, fraction)
+    individual = matrices.from_network(branches, output_node)
     pair = matrices.from_network(ladder.bandpass_network(lowpass, fraction, together=True),
                                  output_node)
     mismatch = float(np.max(np.abs(individual.C - individual.Gamma)))
@@ -82,6 +86,14 @@ def design(kind, order, ripple_db, stopband_db, centre_hz, bandwidth_hz, level, 
     scaled = matrices.scale(individual, peaks / level)
     out["scaling"] = {"level": level, "factors": (peaks / level).tolist()}
     out["matrices_scaled"] = scaled.as_dict()
+
+    # Prove the chosen decomposition of the scaled ladder in exact rationals
+    exact = proof.exact_scale(proof.exact_matrices(branches, output_node),
+                              [sympy.Rational(float(f)) for f in peaks / level])
+    proof.prove(exact, decomposition_name)
+    out["symbolic_proof"] = decomposition_name
+    say(f"{name}: {decomposition_name} sections of the scaled ladder equal the ladder "
+        "in exact rationals")
 
     # Decompose
     out["decompositions"] = {}
@@ -118,7 +130,8 @@ def run(spec_path, build="build", say=print):
     # Worked example
     example, example_matrices, _, example_sections, _ = design(
         filter_spec.approximation, filter_spec.order, filter_spec.ripple_db,
-        filter_spec.stopband_db, centre, filter_spec.bandwidth_hz, level, "worked example", say)
+        filter_spec.stopband_db, centre, filter_spec.bandwidth_hz, level, "worked example", say,
+        filter_spec.decomposition)
     report["worked_example"] = example
 
     # Centre-frequency windows
@@ -136,7 +149,7 @@ def run(spec_path, build="build", say=print):
     chosen, tried = window.search(limits, phases, progress=lambda text: say(f"search: {text}"))
     block, block_matrices, _, block_sections, _ = design(
         chosen.kind, chosen.order, chosen.ripple_db, chosen.stopband_db, centre,
-        chosen.bandwidth_hz, level, "block", say)
+        chosen.bandwidth_hz, level, "block", say, filter_spec.decomposition)
     block["prototype"] = chosen.as_dict()
     block["window"] = window.report(chosen, limits, phases)
     block["search"] = {"prototypes_tried": tried}
