@@ -7,13 +7,20 @@ PYTHON3 ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
+# Hdl21 needs Python 3.11 or 3.12, so it gets an environment of its own
+HDL21_VENV := .venv-hdl21
+HDL21_PYTHON := $(HDL21_VENV)/bin/python
+HDL21_BASE ?= $(firstword $(foreach p,python3.12 python3.11 python3,$(if $(shell command -v $(p) >/dev/null 2>&1 && $(p) -c 'import sys; sys.exit(not (3, 11) <= sys.version_info[:2] <= (3, 12))' && echo ok),$(p))))
+
 CELLS := cells/gm_fc.spice
 LAYOUTS := build/gds/gm_fc.gds
 
 SPEC := specs/bpf400k.toml
 SYNTH := build/synth/bpf400k.json
 
-.PHONY: all venv synth netlist layout test pytest signoff guard-ring lock pending clean
+TABLES := build/gmid/tables.done
+
+.PHONY: all venv synth tables netlist layout test pytest signoff guard-ring lock pending clean
 
 all: synth netlist
 
@@ -31,6 +38,21 @@ synth: $(SYNTH)
 
 $(SYNTH): $(SPEC) $(wildcard drylad/*.py) | $(PYTHON)
 	$(PYTHON) -m drylad synth $< --build build
+
+tables: $(TABLES)
+
+$(HDL21_PYTHON):
+	@[ -n "$(HDL21_BASE)" ] || { echo "make: no Python 3.11 or 3.12 for Hdl21; give HDL21_BASE=..."; exit 1; }
+	$(HDL21_BASE) -m venv $(HDL21_VENV)
+	$(HDL21_PYTHON) -m pip install -q --upgrade pip
+	$(HDL21_PYTHON) -m pip install -q ihp-hdl21==7.0.0 hdl21==7.0.0
+
+build/gmid/dut/index.json: drylad/hdl21_duts.py | $(HDL21_PYTHON)
+	$(HDL21_PYTHON) drylad/hdl21_duts.py --out build/gmid/dut
+
+$(TABLES): build/gmid/dut/index.json drylad/gmid.py drylad/passives.py drylad/ratios.py drylad/ngspice.py drylad/corners.py $(wildcard drylad/templates/*.j2) cells/gm_fc.sizes.toml | $(PYTHON)
+	$(PYTHON) -m drylad tables --dut build/gmid/dut --out build/gmid
+	touch $@
 
 netlist: $(CELLS)
 
@@ -51,7 +73,7 @@ pytest: | $(PYTHON)
 signoff: all layout
 	signoff run signoff/bpf400k.toml
 
-test: all layout guard-ring pytest signoff
+test: all layout guard-ring tables pytest signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -3,7 +3,8 @@
 import argparse
 import sys
 
-from . import decompose, gmfc, ideal, ladder, proof, spec, synth, window
+from . import (corners, decompose, gmfc, gmid, ideal, ladder, ngspice, passives, proof, ratios,
+               spec, synth, window)
 
 
 def netlist(args):
@@ -26,6 +27,21 @@ def synthesise(args):
     return 0
 
 
+def tables(args):
+    try:
+        gmid.sweep(args.dut, args.out, args.devices, args.corners, args.kit, args.workers)
+        tables = passives.sweep(args.dut, args.out, args.corners, args.kit, args.workers)
+        if args.corners is None or "tt" in args.corners:
+            print("\n".join(passives.ratio_lines(tables)))
+        if args.devices is None and args.corners is None:
+            ratios.main(["--tables", args.out])
+    except (gmid.TableError, corners.KitError, ngspice.RunError, passives.PassiveError,
+            ratios.RatioError) as error:
+        print(f"drylad tables: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drylad")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -37,6 +53,14 @@ def main(argv=None):
     step.add_argument("spec", nargs="?", default="specs/bpf400k.toml")
     step.add_argument("--build", default="build")
     step.set_defaults(run=synthesise)
+    step = commands.add_parser("tables", help="sweep the gm/ID tables of the hv devices")
+    step.add_argument("--dut", default="build/gmid/dut")
+    step.add_argument("--out", default="build/gmid")
+    step.add_argument("--devices", nargs="+")
+    step.add_argument("--corners", nargs="+")
+    step.add_argument("--kit", default="ihp-sg13g2")
+    step.add_argument("--workers", type=int)
+    step.set_defaults(run=tables)
     args = parser.parse_args(argv)
     return args.run(args)
 

@@ -1,0 +1,310 @@
+"""gm/ID tables of the thick-oxide devices"""
+
+import json
+import zipfile
+import zlib
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import ngspice
+from .corners import CORNERS, KitError, corner as corner_of, kit_root
+
+DEVICES = {"sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
+QUANTITIES = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cgd", "cdd", "sid", "sfl")
+
+# Quantities that scale with width; the others are voltages
+PER_WIDTH = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "sid", "sfl")
+VDS = (0.2, 0.5, 1.0, 1.6, 2.2)
+VSB = (0.0, 0.25, 0.5, 0.75, 1.0)
+VGS_STOP = 3.3
+VGS_STEP = 0.01
+FORMAT = 1
+
+# Surface potential 2 phi used to mix across vsb points
+BODY_POTENTIAL = 0.7
+
+# Least current density (A per um of width) that a look-up uses
+DENSITY_FLOOR = 1e-11
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"),
+    undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+class TableError(ValueError):
+    pass
+
+
+def _device(device):
+    if device not in DEVICES:
+        raise TableError(f"unknown device {device!r}, known: {', '.join(DEVICES)}")
+    return DEVICES[device]
+
+
+def _vector(device, instance, quantity):
+    return f"@n.xdut.x{instance}.n{device}[{quantity}]"
+
+
+def sweep_one(device, corner_name, finger_set, dut_folder, run_folder, kit):
+    """One ngspice run: every length at one finger width, over VSB, VDS and VGS."""
+    sign = _device(device)
+    corner = corner_of(corner_name)
+    instances = [item["name"] for item in finger_set["instances"]]
+    saves = [_vector(device, name, q) for name in instances for q in QUANTITIES]
+    deck = TEMPLATES.get_template("gmid_sweep.sp.j2").render(
+        device=device, corner=corner, finger_width=finger_set["finger_width_um"],
+        dut=str(Path(dut_folder).resolve() / finger_set["netlist"]),
+        subcircuit=finger_set["subcircuit"], sign=sign, saves=saves,
+        vsb_values=VSB, vds_values=VDS, vgs_stop=VGS_STOP, vgs_step=VGS_STEP)
+    ngspice.run(deck, run_folder, kit, name="sweep")
+
+    # Read every sweep into (length, vds, vsb, vgs) per quantity
+    points = int(round(VGS_STOP / VGS_STEP)) + 1
+    data = {q: np.zeros((len(instances), len(VDS), len(VSB), points)) for q in QUANTITIES}
+    vgs = None
+    for b in range(len(VSB)):
+        for d in range(len(VDS)):
+            columns = ngspice.read_columns(Path(run_folder) / f"sweep_{b}_{d}.txt", saves)
+            scale = next(iter(columns.values()))
+            if len(scale) != points:
+                raise TableError(f"{run_folder}: sweep {b} {d} has {len(scale)} points, not {points}")
+            vgs = np.abs(scale)
+            for i, name in enumerate(instances):
+                for q in QUANTITIES:
+                    data[q][i, d, b] = columns[_vector(device, name, q)]
+
+            # Drop the text data once read, the deck and log stay in the run folder
+            (Path(run_folder) / f"sweep_{b}_{d}.txt").unlink()
+    return vgs, data
+
+
+def sweep(dut_folder, out_folder, devices=None, corners=None, kit="ihp-sg13g2", workers=None,
+          progress=print):
+    """Sweep every device at every corner and write one table per device and corner."""
+    kit_root(kit)
+    dut_folder, out_folder = Path(dut_folder), Path(out_folder)
+    index_path = dut_folder / "index.json"
+    if not index_path.is_file():
+        raise TableError(f"{index_path}: no device index, run the Hdl21 generator first")
+    index = json.loads(index_path.read_text())
+    devices = list(DEVICES) if devices is None else devices
+    corners = list(CORNERS) if corners is None else corners
+    jobs, keys = [], []
+    for device in devices:
+        _device(device)
+        if device not in index:
+            raise TableError(f"{index_path}: no devices for {device}")
+        for corner_name in corners:
+            corner_of(corner_name)
+            for finger_set in index[device]["sets"]:
+                folder = out_folder / "runs" / f"{device}_{corner_name}_w{finger_set['finger_width_um']:g}"
+                jobs.append((sweep_one, (device, corner_name, finger_set, dut_folder, folder, kit)))
+                keys.append((device, corner_name, finger_set))
+    progress(f"gmid: {len(jobs)} ngspice runs for {len(devices)} devices at {len(corners)} corners")
+    results = ngspice.run_all(jobs, workers, progress=lambda text: progress(f"gmid: {text}"))
+
+    # Assemble and write one table per device and corner
+    written = []
+    for device in devices:
+        for corner_name in corners:
+            parts = [(key[2], result) for key, result in zip(keys, results)
+                     if key[0] == device and key[1] == corner_name]
+            parts.sort(key=lambda part: part[0]["finger_width_um"])
+            lengths = [item["l_um"] for item in parts[0][0]["instances"]]
+            widths = [part[0]["finger_width_um"] for part in parts]
+            vgs = parts[0][1][0]
+            arrays = {q: np.stack([result[1][q] for _, result in parts], axis=1)
+                      for q in QUANTITIES}
+            # Take magnitudes of currents, conductances, noise and voltages so that both
+            # types read alike; the capacitances keep the model's own signs
+            for q in QUANTITIES:
+                if q not in ("cgg", "cgs", "cgd", "cdd"):
+                    arrays[q] = np.abs(arrays[q])
+            for q in PER_WIDTH:
+                arrays[q] = arrays[q] / np.array(widths)[None, :, None, None, None]
+            path = out_folder / f"{device}_{corner_name}.npz"
+            corner = corner_of(corner_name)
+            np.savez_compressed(path, format=FORMAT, kit=kit, device=device, corner=corner_name,
+                                temp=corner.temp, mos=corner.mos, l_um=np.array(lengths),
+                                finger_width_um=np.array(widths), vds=np.array(VDS),
+                                vsb=np.array(VSB), vgs=vgs,
+                                **{q: arrays[q].astype(np.float32) for q in QUANTITIES})
+            written.append(path)
+            progress(f"gmid: wrote {path}")
+    return written
+
+
+class Table:
+    """Per-width quantities of one device at one corner against gm/ID, L, VDS, VSB and finger width."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        if not self.path.is_file():
+            raise TableError(f"{self.path}: no such table, run make tables")
+        try:
+            with np.load(self.path) as data:
+                content = {key: data[key] for key in data.files}
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
+            raise TableError(f"{self.path}: unreadable table ({error})") from None
+        required = ("format", "device", "corner", "l_um", "finger_width_um", "vds", "vsb",
+                    "vgs") + QUANTITIES
+        missing = [key for key in required if key not in content]
+        if missing:
+            raise TableError(f"{self.path}: table lacks {', '.join(missing)}")
+        if int(content["format"]) != FORMAT:
+            raise TableError(f"{self.path}: format {int(content['format'])}, expected {FORMAT}")
+        self.device = str(content["device"])
+        self.corner = str(content["corner"])
+        self.lengths = content["l_um"].astype(float)
+        self.widths = content["finger_width_um"].astype(float)
+        self.vds = content["vds"].astype(float)
+        self.vsb = content["vsb"].astype(float)
+        self.vgs = content["vgs"].astype(float)
+        shape = (len(self.lengths), len(self.widths), len(self.vds), len(self.vsb), len(self.vgs))
+        self.data = {}
+        for q in QUANTITIES:
+            array = content[q].astype(float)
+            if array.shape != shape:
+                raise TableError(f"{self.path}: {q} has shape {array.shape}, expected {shape}")
+            if not np.all(np.isfinite(array)):
+                raise TableError(f"{self.path}: {q} holds values that are not finite")
+            self.data[q] = array
+        self._branches = {}
+
+    @classmethod
+    def load(cls, device, corner, folder="build/gmid", kit="ihp-sg13g2"):
+        _device(device)
+        corner_of(corner)
+        if kit not in ("ihp-sg13g2",):
+            raise KitError(f"unknown kit {kit!r}, known: ihp-sg13g2")
+        table = cls(Path(folder) / f"{device}_{corner}.npz")
+        if (table.device, table.corner) != (device, corner):
+            raise TableError(f"{table.path}: holds {table.device} at {table.corner}")
+        return table
+
+    def _branch(self, i, j, d, b):
+        """Start and end of the grid curve on which gm/ID falls with VGS, cached."""
+        key = (i, j, d, b)
+        if key not in self._branches:
+            ids = self.data["ids"][i, j, d, b]
+            gm = self.data["gm"][i, j, d, b]
+            ratio = np.where(ids > 0, gm / np.maximum(ids, 1e-30), 0.0)
+
+            # Start at the peak of gm/ID. Below the density floor the junction leakage
+            # makes gm/ID meaningless, so that part is left out.
+            valid = np.nonzero(ids >= DENSITY_FLOOR)[0]
+            if len(valid) < 2:
+                raise TableError(f"{self.device} at L {self.lengths[i]:g} um never reaches "
+                                 f"{DENSITY_FLOOR:g} A/um")
+            top = int(valid[0] + np.argmax(ratio[valid[0]:]))
+            rising = np.nonzero(np.diff(ratio[top:]) >= 0)[0]
+            end = len(ratio) if len(rising) == 0 else top + rising[0] + 1
+            if end - top < 2:
+                raise TableError(f"{self.path}: the curve at L {self.lengths[i]:g} um has no "
+                                 "falling gm/ID branch")
+            logs = np.log(np.maximum(ids[top:end], 1e-300))
+            self._branches[key] = (top, end, ratio[top:end], logs)
+        return self._branches[key]
+
+    def _curve(self, i, j, d, b, gm_id=None, density=None):
+        """Every quantity at one grid point where gm/ID, or else the current density, is met."""
+        top, end, ratio, logs = self._branch(i, j, d, b)
+        where = (f"{self.device} at L {self.lengths[i]:g} um, finger width {self.widths[j]:g} um, "
+                 f"vds {self.vds[d]:g} V, vsb {self.vsb[b]:g} V")
+        if gm_id is not None:
+            if not ratio[-1] <= gm_id <= ratio[0]:
+                raise TableError(f"gm/ID {gm_id:g} is outside {ratio[-1]:.3g} to {ratio[0]:.3g} /V "
+                                 f"for {where}")
+            k = int(np.clip(np.searchsorted(-ratio, -gm_id, side="right") - 1, 0, len(ratio) - 2))
+            fraction = (ratio[k] - gm_id) / (ratio[k] - ratio[k + 1])
+        else:
+            target = np.log(density)
+            if np.any(np.diff(logs) <= 0):
+                raise TableError(f"the current of {where} does not rise along its gm/ID branch")
+            if not logs[0] <= target <= logs[-1]:
+                raise TableError(f"{density:g} A/um is outside {np.exp(logs[0]):.3g} to "
+                                 f"{np.exp(logs[-1]):.3g} A/um for {where}")
+            k = int(np.clip(np.searchsorted(logs, target, side="right") - 1, 0, len(logs) - 2))
+            fraction = (target - logs[k]) / (logs[k + 1] - logs[k])
+        k += top
+        out = {"vgs": self.vgs[k] + fraction * (self.vgs[k + 1] - self.vgs[k])}
+        for q in QUANTITIES:
+            low, high = self.data[q][i, j, d, b, k], self.data[q][i, j, d, b, k + 1]
+            out[q] = low + fraction * (high - low)
+            if q in PER_WIDTH and low > 0 and high > 0:
+                out[q] = np.exp(np.log(low) + fraction * (np.log(high) - np.log(low)))
+        return out
+
+    def _mix(self, length, vds, vsb, finger_width, **target):
+        """Mix the grid points around the device, in logs for the positive per-width quantities."""
+        weights = [_weights("L", length, self.lengths, True),
+                   _weights("finger width", finger_width, self.widths, True),
+                   _weights("vds", vds, self.vds, False),
+                   _weights("vsb", vsb, self.vsb, "body")]
+        total, logs = {}, {}
+        for i, wi in weights[0]:
+            for j, wj in weights[1]:
+                for d, wd in weights[2]:
+                    for b, wb in weights[3]:
+                        weight = wi * wj * wd * wb
+                        if weight == 0:
+                            continue
+                        for key, value in self._curve(i, j, d, b, **target).items():
+                            total[key] = total.get(key, 0.0) + weight * value
+                            if key in PER_WIDTH and value > 0 and logs.get(key, 0.0) is not None:
+                                logs[key] = logs.get(key, 0.0) + weight * np.log(value)
+                            elif key in PER_WIDTH:
+                                logs[key] = None
+        for key, value in logs.items():
+            if value is not None:
+                total[key] = float(np.exp(value))
+        total = {key: float(value) for key, value in total.items()}
+        total["gm_id"] = total["gm"] / total["ids"]
+        total["ft_hz"] = total["gm"] / (2 * np.pi * total["cgg"])
+        total["gain"] = total["gm"] / total["gds"]
+        return total
+
+    def at(self, gm_id, length, vds, vsb=0.0, finger_width=5.0):
+        """Every quantity at a gm/ID: per-width ones per um of total width, voltages in V."""
+        return self._mix(length, vds, vsb, finger_width, gm_id=gm_id)
+
+    def at_current(self, current, width, length, vds, vsb=0.0, finger_width=5.0):
+        """Every quantity of a device of total width (um) that carries current (A)."""
+        if not current > 0 or not width > 0:
+            raise TableError(f"current {current!r} and width {width!r} must be positive")
+        return self._mix(length, vds, vsb, finger_width, density=current / width)
+
+    def lookup(self, quantity, gm_id, length, vds, vsb=0.0, finger_width=5.0):
+        values = self.at(gm_id, length, vds, vsb, finger_width)
+        if quantity not in values:
+            raise TableError(f"unknown quantity {quantity!r}, known: {', '.join(values)}")
+        return values[quantity]
+
+    def width(self, current, gm_id, length, vds, vsb=0.0, finger_width=5.0):
+        """Total width in um that carries current (A) at gm/ID."""
+        if not current > 0:
+            raise TableError(f"current {current!r} must be positive")
+        return current / self.lookup("ids", gm_id, length, vds, vsb, finger_width)
+
+
+def _weights(axis, value, grid, log):
+    """Linear interpolation weights on a grid, never beyond its ends."""
+    if not grid[0] - 1e-12 <= value <= grid[-1] + 1e-12:
+        raise TableError(f"{axis} {value:g} is outside the table, {grid[0]:g} to {grid[-1]:g}")
+    if len(grid) == 1:
+        return [(0, 1.0)]
+    k = int(np.clip(np.searchsorted(grid, value, side="right") - 1, 0, len(grid) - 2))
+    low, high = grid[k], grid[k + 1]
+    if log == "body":
+        # Threshold moves with sqrt(2 phi + vsb), so vgs mixes straight in that variable
+        def body(v):
+            return np.sqrt(v + BODY_POTENTIAL)
+        fraction = (body(value) - body(low)) / (body(high) - body(low))
+    elif log:
+        fraction = (np.log(value) - np.log(low)) / (np.log(high) - np.log(low))
+    else:
+        fraction = (value - low) / (high - low)
+    fraction = float(np.clip(fraction, 0.0, 1.0))
+    return [(k, 1 - fraction), (k + 1, fraction)]
