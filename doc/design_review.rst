@@ -26,8 +26,10 @@ extracted from build/gds/gm_fc.gds.
      - g is the short-circuit current out of one output per volt of differential
        input, gm/(2 + n gm R), 4.96 uS at 0.5 uA per tail at tt in the schematic run.
      - gm bench row gm_fc_g_prediction (within 10% at tt, ss_85c and ff_m40c), the hand
-       check in tests/test_gm_bench.py. The resonator unit test belongs to the
-       synthesis and is not built yet.
+       check in tests/test_gm_bench.py, and tests/test_gmid.py, where the pair's g from
+       the gm/ID and rppd tables agrees with an ngspice AC run of the pair within 0.4% at
+       all five corners while gm/(1 + gm R) is 85 to 89% off. The resonator unit test
+       with the sized Cu belongs to the sizing and is not built yet.
    * - R2
      - high
      - Coupling capacitors into z inputs written as k Cu per side, or subtracted whole
@@ -43,7 +45,10 @@ extracted from build/gds/gm_fc.gds.
      - Scaling every branch with itune takes ss_85c above 40 uA.
      - Only the tails follow itune, the rest runs from ibias. gm_fc draws 4.60 uA at tt
        at the nominal tail current.
-     - gm bench row gm_fc_current_prediction for the cell. The filter total and the
+     - gm bench row gm_fc_current_prediction for the cell. From the tables
+       (``python -m drylad.ratios``, README, gm/ID tables) the tail needs 1.44 times its
+       tt current at ss_85c and 0.65 times at ff_m40c for the same centre frequency,
+       with rppd (+11%) and cmim (+10%) of the corner included. The filter total and the
        38 uA sizing case are not built yet.
    * - R4
      - high
@@ -65,7 +70,9 @@ extracted from build/gds/gm_fc.gds.
      - medium
      - 530 kHz at ss_85c needs about 3 times the typical itune.
      - Sweep itune from 0.3 to 3.5 times, edge measures in may_fail.
-     - tune bench and sizing span check, not built yet.
+     - The tables give g against tail current at five corners (g grows as the tail to
+       the power 0.66 at tt between 0.5 and 1 uA). The tune bench and the sizing span
+       check are not built yet.
    * - R7
      - high
      - The tuning search undoes faults that act on the shared Cu or cell.

@@ -75,10 +75,18 @@ def report(folder="build/gmid", sizes_path="cells/gm_fc.sizes.toml", corners=Non
                 high = middle
         return np.exp((low + high) / 2)
 
+    # The gm bench's resonator uses ideal 2.1 pF capacitors, so its tuned tails are compared
+    # with the ratios for a fixed Cu as well
     ratios = {}
     for reference in (sizes["tail"], 0.73):
         g_tt, _ = pair_g(tables["tt"], resistance["tt"], reference * 1e-6, sizes)
-        ratios[reference] = {name: tail_for(name, g_tt) / (reference * 1e-6) for name in corners}
+        ratios[f"{reference:g} uA"] = {name: tail_for(name, g_tt) / (reference * 1e-6)
+                                      for name in corners}
+    actual = dict(cap)
+    cap.update({name: 1.0 for name in corners})
+    g_tt, _ = pair_g(tables["tt"], resistance["tt"], 0.73e-6, sizes)
+    ratios["0.73 uA, fixed Cu"] = {name: tail_for(name, g_tt) / 0.73e-6 for name in corners}
+    cap.update(actual)
     return sizes, resistance, cap, curves, ratios
 
 
@@ -93,10 +101,10 @@ def lines(result):
         out.append(f"{name:<9} {resistance[name] / 1e3:7.2f} {cap[name]:6.3f} "
                    + " ".join(f"{g * 1e6:7.3f}" for g, _ in curve))
     out.append("")
-    out.append(f"{'corner':<9} " + " ".join(f"{'tail/tt at ' + format(r, 'g') + ' uA':>18}"
+    out.append(f"{'corner':<9} " + " ".join(f"{'tail/tt at ' + r:>25}"
                                             for r in ratios))
     for name in curves:
-        out.append(f"{name:<9} " + " ".join(f"{ratios[r][name]:18.3f}" for r in ratios))
+        out.append(f"{name:<9} " + " ".join(f"{ratios[r][name]:25.3f}" for r in ratios))
     return out
 
 

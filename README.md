@@ -35,12 +35,15 @@ python3 -m venv .venv
 |---|---|
 | `make` | runs the synthesis and writes `cells/gm_fc.spice` |
 | `make synth` | runs `drylad synth specs/bpf400k.toml` |
+| `make tables` | sweeps the gm/ID and passive tables into `build/gmid/` and prints the corner ratios |
 | `make layout` | draws `build/gds/gm_fc.gds` with `layout/gm_fc.py` |
 | `make test` | builds, draws the layout, runs the guard ring rule and the tests, then `signoff run signoff/bpf400k.toml` |
 | `make guard-ring` | runs the guard ring rule on `build/gds/gm_fc.gds` |
 | `make lock` | refreshes the committed copy of the locked specification |
 | `make pending` | prints the open items |
 | `drylad netlist` | writes the gm_fc schematic from its sizes file |
+| `drylad tables` | sweeps the tables from the device sets in `build/gmid/dut/` |
+| `python -m drylad.ratios` | prints the corner ratios of the input pair from the tables |
 | `drylad synth [SPEC]` | derives the ladders, matrices, sections and windows, writes `build/synth/NAME.json` and the ideal netlists in `build/ideal/` |
 
 `.ci/run` makes the virtual environment, installs what it needs and runs `make test` on
@@ -113,6 +116,70 @@ node also loses half of the 0.5 pF per side output load that the block holds. Th
 reads each netlist back from its file into a nodal analysis and stops unless it matches
 the prototype within 1e-6 relative at 200 frequencies from 200 to 800 kHz. The tests also run
 the netlist in ngspice. Everything else goes to `build/synth/bpf400k.json`.
+
+## gm/ID tables
+
+`make tables` builds the device tables in `build/gmid/`, which are never committed. The
+devices are made by Hdl21 generators (`drylad/hdl21_duts.py`) with the ihp-hdl21 package,
+which needs Python 3.11 or 3.12 and is installed into an environment of its own,
+`.venv-hdl21`. Hdl21 cannot save device operating-point values along a DC sweep, so the
+sweep decks are plain ngspice decks rendered from the jinja2 template
+`drylad/templates/gmid_sweep.sp.j2` around the netlists that Hdl21 writes. Each deck runs
+with the kit's `.spiceinit` beside it, in a folder of its own under `build/gmid/runs/`,
+one thread per run and one run per worker. A failed or missing run stops the build.
+
+| Axis | Values |
+|---|---|
+| Devices | sg13_hv_nmos, sg13_hv_pmos |
+| Corners | tt 27 C, ss_85c, ff_m40c, ss_m40c, ff_85c (cornerMOShv.lib, with cornerRES.lib and cornerCAP.lib for the passives) |
+| L | 0.45 um (pmos 0.4 um), 0.6, 0.8, 1, 1.5, 2, 3, 4, 6, 10 um |
+| Finger width | 0.5, 1, 2, 3, 5, 10 um, one finger each |
+| VGS | 0 to 3.3 V in 10 mV steps |
+| VDS | 0.2, 0.5, 1.0, 1.6, 2.2 V |
+| VSB | 0, 0.25, 0.5, 0.75, 1.0 V |
+
+Each table holds id, gm, gds, gmb, vth, vdsat, cgg, cgs, cgd, cdd and the thermal (sid)
+and flicker (sfl, at 1 Hz) noise current densities of the PSP model, per um of width.
+Voltages and currents are magnitudes, so a pmos reads like an nmos (vgs is VSG). The finger
+width is an axis because the narrow-width effect is strong: at the same bias an nmos
+carries about 1.5 times the current per um at 1 um fingers as at 10 um fingers.
+
+`drylad.gmid.Table.load(device, corner)` opens a table. `at(gm_id, L, vds, vsb,
+finger_width)` returns every quantity at a gm/ID, `at_current(current, width, ...)` at a
+current density, and `width(current, gm_id, ...)` the total width. Along each swept curve
+the look-up follows the branch on which gm/ID falls with VGS, from its peak above a
+current density of 10 pA/um (below it the junction leakage makes gm/ID meaningless). It
+then mixes the neighbouring curves in log L, log finger width, VDS and sqrt(0.7 V + VSB),
+in logs for the positive per-width quantities, and never extrapolates.
+
+`tests/test_gmid.py` sizes devices from the tables and compares them with direct ngspice
+operating points at all five corners. Off the grid in L, finger width, VDS and VSB, id and
+gm stay within 1.6%, and gds within 13% (gds is mixed across the saturation knee). The
+passive tables fit cmim as capacitance per area and per perimeter and rppd as sheet and end
+resistance with its temperature coefficients (`drylad/passives.py`), and
+`tests/test_passives.py` holds sizes outside the fit to within 0.06%.
+
+The corner ratios of the planned input pair (20/1 um in 4 fingers, rppd 0.5 by 40 um) come
+from `python -m drylad.ratios`, which `make tables` runs. g is gm / (2 + (gm + gmb) R) with
+R from the rppd table at each corner, and the tail needed for the same centre frequency as
+tt also scales with the cmim of the corner.
+
+| Corner | R (kohm) | Cu / tt | g at 0.5 uA (uS) | g at 0.73 uA (uS) | Tail / tt at 0.5 uA | Tail / tt at 0.73 uA | Tail / tt at 0.73 uA, fixed Cu |
+|---|---|---|---|---|---|---|---|
+| tt | 20.60 | 1.000 | 4.946 | 6.428 | 1.000 | 1.000 | 1.000 |
+| ss_85c | 22.89 | 1.100 | 4.208 | 5.503 | 1.436 | 1.479 | 1.268 |
+| ff_m40c | 18.37 | 0.900 | 6.079 | 7.804 | 0.651 | 0.638 | 0.743 |
+| ss_m40c | 22.44 | 1.100 | 5.713 | 7.262 | 0.930 | 0.956 | 0.821 |
+| ff_85c | 18.75 | 0.900 | 4.438 | 5.859 | 1.004 | 0.983 | 1.144 |
+
+The full curve of g against tail current from 0.25 to 2.5 uA is in
+`build/gmid/corner_ratios.txt`. The gm bench's resonator uses ideal 2.1 pF capacitors, so
+its tuned tails compare with the fixed-Cu column. In the schematic gm bench runs of the
+repaired cell (`signoff sim signoff/bpf400k.toml gm --schematic --corner C`) the tuned tail
+was 0.729, 0.944 and 0.531 uA at tt, ss_85c and ff_m40c, ratios of 1.295 and 0.728
+against 1.268 and 0.743 from the tables. The g of 4.946 uS at 0.5 uA and tt matches the
+gm bench's 4.96 uS within 0.3%. A full `make tables` took 1 min 23 s of wall time on the 8
+cores of this machine (5 min 37 s of processor time).
 
 ## gm_fc
 
