@@ -226,7 +226,7 @@ def test_unknown_block_fails(written):
         ideal.read_back(written, "nokit", [CENTRE_HZ])
 
 
-# Read the hand-written R2 case
+# Read the R2 case from tests/cases
 def test_r2_two_node_case():
     # Written as k Cu per side the same coupling would read 0.025
     frequencies = [1e3, CENTRE_HZ, 1e7]

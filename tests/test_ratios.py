@@ -14,7 +14,7 @@ SIZES = ROOT / "cells/gm_fc.sizes.toml"
 
 
 class Stub:
-    """A table that returns fixed per-um values, to check the pair formula by hand."""
+    """A table that returns fixed per-um values, to check the pair formula against its closed form."""
 
     def __init__(self, gm, gmb, vgs=1.0):
         self.values = {"gm": gm, "gmb": gmb, "vgs": vgs, "gm_id": 20.0}
@@ -23,14 +23,14 @@ class Stub:
         return dict(self.values)
 
 
-def test_pair_g_against_a_hand_calculation():
+def test_pair_g_against_the_closed_form():
     sizes = ratios.pair_sizes(SIZES)
     # gm 6 uS and gmb 1.5 uS for the whole pair, 20 kohm between the sources
     stub = Stub(gm=6e-6 / sizes["w"], gmb=1.5e-6 / sizes["w"])
     g, _ = ratios.pair_g(stub, 20e3, 0.5e-6, sizes)
-    hand = 6e-6 / (2 + 7.5e-6 * 20e3)
-    print(f"g {g * 1e6:.5f} uS, by hand {hand * 1e6:.5f} uS")
-    assert g == pytest.approx(hand, rel=1e-12)
+    closed = 6e-6 / (2 + 7.5e-6 * 20e3)
+    print(f"g {g * 1e6:.5f} uS, closed form {closed * 1e6:.5f} uS")
+    assert g == pytest.approx(closed, rel=1e-12)
     assert g != pytest.approx(6e-6 / (1 + 6e-6 * 20e3), rel=0.1)
 
 

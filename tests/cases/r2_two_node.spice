@@ -1,4 +1,4 @@
-* R2 two-node case, written by hand
+* R2 two-node case, a test input written directly rather than by drylad.ideal
 * The cell's gm input is tied to ground, so only its z inputs act on the floating
 * Cu of 1 pF. Each z input gets 0.1 pF from one side of the source pair, which is
 * k = 0.1 / (2 * 1) = 0.05, so outp - outn over inp - inn reads 0.05 at every
