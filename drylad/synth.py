@@ -193,7 +193,12 @@ def describe(result):
     return (f"ripple {result['ripple_db']:.3f} dB and stopband {result['attenuation_db']:.2f} dB "
             f"at the centre; window {span(result['window'])} (ripple {span(result['ripple_window'])}, "
             f"stopband {span(result['stopband_window'])}), {span(result['window_over_phases'])} "
-            f"over {phases[0]:+g} to {phases[-1]:+g} degree of excess phase")
+            f"over {phases[0]:+g} to {phases[-1]:+g} degree of excess phase; at the centre the "
+            f"common excess phase may lie in {span_deg(result['phase_window_deg'])}")
+
+
+def span_deg(edges):
+    return "no range" if edges is None else f"{edges[0]:+.3f} to {edges[1]:+.3f} degree"
 
 
 def _plain(value):

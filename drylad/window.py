@@ -123,6 +123,33 @@ def window(prototype, limits, which="both", phases=(0.0,)):
     return tuple(edges)
 
 
+def phase_window(prototype, limits, step=0.01, span=5.0):
+    """Common excess phase (degree) around zero over which the limits hold at the exact centre."""
+    zpk = prototype.zpk
+
+    def holds(phase):
+        return bool(_passes(prototype, limits, [0.0], zpk, "both", (phase,))[0])
+
+    if not holds(0.0):
+        return None
+    edges = []
+    for sign in (-1, 1):
+        inside = 0.0
+        while holds(inside + sign * step):
+            inside += sign * step
+            if abs(inside) > span:
+                raise WindowError(f"the phase window reaches the scan limit of {sign * span:+g} degree")
+        outside = inside + sign * step
+        for _ in range(BISECTIONS):
+            middle = (inside + outside) / 2
+            if holds(middle):
+                inside = middle
+            else:
+                outside = middle
+        edges.append(float(inside))
+    return tuple(edges)
+
+
 def report(prototype, limits, phases):
     ripple, attenuation = figures(prototype, limits, [0.0])
     return {
@@ -134,6 +161,7 @@ def report(prototype, limits, phases):
         "stopband_window": window(prototype, limits, "stopband"),
         "phases_deg": list(phases),
         "window_over_phases": window(prototype, limits, phases=phases),
+        "phase_window_deg": phase_window(prototype, limits),
     }
 
 

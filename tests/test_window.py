@@ -162,3 +162,26 @@ def test_search_widens_the_window():
     assert window.margin(edges) > 2.5 * window.margin(example)
     _, attenuation = window.figures(best, LIMITS, [0.0])
     assert attenuation[0] >= 45.0
+
+
+# Phase window at the exact centre
+
+def test_phase_window_of_the_worked_example():
+    lag, lead = window.phase_window(EXAMPLE, LIMITS)
+    print(f"phase window {lag:+.4f} to {lead:+.4f} degree")
+    # The study gives 0.28 dB at -0.1 and 0.53 dB at -0.2 degree, 0.40 dB at +0.1 degree
+    assert -0.2 < lag < -0.1
+    assert 0.1 < lead < 0.2
+    for phase, good in ((lag, True), (lead, True), (lag - 1e-4, False), (lead + 1e-4, False)):
+        ripple = ripple_at(EXAMPLE, phase=phase)
+        print(f"{phase:+.5f} degree: ripple {ripple:.5f} dB")
+        assert (ripple <= 0.5) == good
+
+
+def test_phase_window_empty_when_the_centre_fails():
+    assert window.phase_window(EXAMPLE, limits(ripple_max_db=0.1)) is None
+
+
+def test_phase_window_scan_limit_is_an_error():
+    with pytest.raises(window.WindowError, match="scan limit"):
+        window.phase_window(EXAMPLE, limits(ripple_max_db=30.0, attenuation_min_db=1.0), span=0.5)

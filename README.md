@@ -83,6 +83,7 @@ The worked example of the thesis (elliptic, 400 kHz centre, 40 kHz bandwidth, 0.
 | Ripple over 380 to 420 kHz at the centre | 0.155 dB |
 | Centre-frequency window | -0.71% to +0.47% |
 | Window over -0.10 to +0.05 degree of excess phase | -0.56% to +0.31% |
+| Common excess phase that holds the limits at the centre | -0.189 to +0.143 degree |
 
 The centre-frequency window is the range of centre error over which the ripple over 380
 to 420 kHz stays at or below 0.5 dB and the least attenuation over both whole stopband
@@ -94,7 +95,10 @@ error budget of the centre frequency (design review R5), so the command searches
 elliptic prototypes (ripple, attenuation and bandwidth) for the widest window over that
 phase span. A prototype counts only if it keeps 45 dB over both stopband ranges at the
 exact centre. Its window is taken as the smaller of its two sides, because the error
-budget is symmetric.
+budget is symmetric. The command also gives the range of common excess phase over which
+the limits hold at the exact centre. The block prototype tolerates less lead than the
+worked example (+0.076 degree), which still covers the +0.05 degree top of the
+gm_fc_phase row.
 
 | Block prototype (from `make synth`) | Value |
 |---|---|
@@ -106,6 +110,7 @@ budget is symmetric.
 | Ripple and least stopband attenuation at the centre | 0.244 dB, 45.31 dB |
 | Centre-frequency window | -1.56% to +1.59% |
 | Window over -0.10 to +0.05 degree of excess phase | -1.50% to +1.50% |
+| Common excess phase that holds the limits at the centre | -0.217 to +0.076 degree |
 
 Both ladders are written with their Left Inverse type 2 sections as fully differential
 ideal netlists (`build/ideal/bpf400k_worked_example.spice` and `build/ideal/bpf400k.spice`)
