@@ -134,8 +134,8 @@ extracted from build/gds/gm_fc.gds.
        310.7 kHz and at and above 515.0 kHz, and stopband_db is the least attenuation
        over both ranges.
      - The synthesis window and search (tests/test_window.py, a prototype with its
-       zeros on the edges). The ac bench's stopband_db is not built yet and stays
-       listed in signoff/pending.
+       zeros on the edges). The ac bench's stopband_db is part of the filter benches,
+       which signoff/pending lists as not built (bpf400k:spec:*).
    * - R11
      - high
      - A 0.6 pF dominant-pole capacitor on each cascode gate made g at 400 kHz lag by
