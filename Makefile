@@ -20,7 +20,7 @@ SYNTH := build/synth/bpf400k.json
 
 TABLES := build/gmid/tables.done
 
-.PHONY: all venv synth tables netlist layout test pytest signoff guard-ring lock pending clean
+.PHONY: all venv synth tables size netlist layout test pytest signoff guard-ring lock pending clean
 
 all: synth netlist
 
@@ -54,6 +54,11 @@ $(TABLES): build/gmid/dut/index.json drylad/gmid.py drylad/passives.py drylad/ra
 	$(PYTHON) -m drylad tables --dut build/gmid/dut --out build/gmid
 	touch $@
 
+size: build/size/bpf400k.json
+
+build/size/bpf400k.json: $(SYNTH) $(TABLES) cells/gm_fc.sizes.toml drylad/size.py | $(PYTHON)
+	$(PYTHON) -m drylad size $(SPEC) --build build
+
 netlist: $(CELLS)
 
 cells/gm_fc.spice: cells/gm_fc.sizes.toml drylad/gmfc.py | $(PYTHON)
@@ -73,7 +78,7 @@ pytest: | $(PYTHON)
 signoff: all layout
 	signoff run signoff/bpf400k.toml
 
-test: all layout guard-ring tables pytest signoff
+test: all layout guard-ring tables size pytest signoff
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

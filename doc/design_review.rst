@@ -136,6 +136,17 @@ extracted from build/gds/gm_fc.gds.
      - The synthesis window and search (tests/test_window.py, a prototype with its
        zeros on the edges). The ac bench's stopband_db is part of the filter benches,
        which signoff/pending lists as not built (bpf400k:spec:*).
+   * - C4
+     - high
+     - The block prototype's coupling puts up to 0.53 Cu per side on a z input (the X2
+       cell), 1.06 pF at Cu = 2 pF and 1.46 pF at the 2.75 pF that the current budget
+       allows, before device capacitance. The gm and loops benches load the z inputs
+       with 0.8 pF, and the loop Q grows with the z-node capacitance (R19).
+     - Not fixed yet. The sizing must take the padded z-node capacitance from the
+       synthesis, set the cascode and amplifier currents for Q and phase at that load,
+       and choose Cu with them in the budget.
+     - tests/test_size.py keeps the case as a listed miss (drylad:miss:z_load in
+       signoff/pending), figures from ``make size``.
    * - R11
      - high
      - A 0.6 pF dominant-pole capacitor on each cascode gate made g at 400 kHz lag by

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from . import (corners, decompose, gmfc, gmid, ideal, ladder, ngspice, passives, proof, ratios,
-               spec, synth, window)
+               size, spec, synth, window)
 
 
 def netlist(args):
@@ -42,6 +42,16 @@ def tables(args):
     return 0
 
 
+def sizing(args):
+    try:
+        size.run(args.spec, args.synth, args.tables, args.sizes, args.build)
+    except (spec.SpecError, size.SizeError, gmid.TableError, passives.PassiveError,
+            corners.KitError) as error:
+        print(f"drylad size: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="drylad")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -61,6 +71,13 @@ def main(argv=None):
     step.add_argument("--kit", default="ihp-sg13g2")
     step.add_argument("--workers", type=int)
     step.set_defaults(run=tables)
+    step = commands.add_parser("size", help="trade Cu against current and noise from the tables")
+    step.add_argument("spec", nargs="?", default="specs/bpf400k.toml")
+    step.add_argument("--synth")
+    step.add_argument("--tables", default="build/gmid")
+    step.add_argument("--sizes", default="cells/gm_fc.sizes.toml")
+    step.add_argument("--build", default="build")
+    step.set_defaults(run=sizing)
     args = parser.parse_args(argv)
     return args.run(args)
 

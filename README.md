@@ -43,6 +43,7 @@ python3 -m venv .venv
 | `make pending` | prints the open items |
 | `drylad netlist` | writes the gm_fc schematic from its sizes file |
 | `drylad tables` | sweeps the tables from the device sets in `build/gmid/dut/` |
+| `make size` | runs `drylad size`, the Cu, current and noise trade from the tables |
 | `python -m drylad.ratios` | prints the corner ratios of the input pair from the tables |
 | `drylad synth [SPEC]` | derives the ladders, matrices, sections and windows, writes `build/synth/NAME.json` and the ideal netlists in `build/ideal/` |
 
@@ -185,6 +186,34 @@ was 0.729, 0.944 and 0.531 uA at tt, ss_85c and ff_m40c, ratios of 1.295 and 0.7
 against 1.268 and 0.743 from the tables. The g of 4.946 uS at 0.5 uA and tt matches the
 gm bench's 4.96 uS within 0.3%. A full `make tables` took 1 min 23 s of wall time on the 8
 cores of this machine (5 min 37 s of processor time).
+
+## Sizing study
+
+`drylad size specs/bpf400k.toml` (`make size`) reads the synthesis output and the tables
+and trades the integrating capacitance Cu against current and noise. For each Cu it sets
+g = 2 pi 400 kHz Cu, finds the tail current per side that gives that g at tt, ss_85c and
+ff_m40c with the corner's rppd and cmim (the tail follows itune, everything else is fixed),
+and adds up six cells and 1.5 uA of bias. The noise is the survey's resonator figure
+sqrt((kT/C)(1 + F Q)) with F = 4 (Voorman, section 4 and Figure 25) and Q = 7.71 of the
+block prototype. It writes `build/size/bpf400k.json`.
+
+| Cu (pF) | g (uS) | Noise (uV) | Tail tt (uA) | Tail ss_85c (uA) | Filter tt (uA) | Filter ss_85c (uA) |
+|---|---|---|---|---|---|---|
+| 1.50 | 3.770 | 296.5 | 0.348 | 0.490 | 27.28 | 28.98 |
+| 2.00 | 5.027 | 256.8 | 0.511 | 0.735 | 29.23 | 31.92 |
+| 2.50 | 6.283 | 229.7 | 0.705 | 1.039 | 31.56 | 35.57 |
+| 2.75 | 6.912 | 219.0 | 0.816 | 1.218 | 32.89 | 37.72 |
+| 3.00 | 7.540 | 209.7 | 0.937 | 1.419 | 34.35 | 40.13 |
+
+These figures are from `make size` on the tables of `make tables`, with the present
+branch currents (1.6, 0.05 and 0.15 uA per side). The largest Cu whose ss_85c total stays
+within 38 uA is 2.75 pF, and its itune span reaches 136 to 591 kHz at ss_85c and 247 to
+971 kHz at ff_m40c with 10% of current to spare. The block prototype's coupling puts up to
+0.53 Cu per side on a z input (X2), 1.46 pF at 2.75 pF before any device capacitance,
+which is above the 0.8 pF that the gm and loops benches load the z inputs with. The
+cascode current that the loop Q and the phase need at that load is not yet part of the
+trade, so the study does not yet write `cells/gm_fc.sizes.toml`. The cell's present sizes
+stay the hand-sized ones.
 
 ## gm_fc
 
