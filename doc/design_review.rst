@@ -141,7 +141,12 @@ extracted from build/gds/gm_fc.gds.
      - The block prototype's coupling puts up to 0.53 Cu per side on a z input (the X2
        cell), 1.06 pF at Cu = 2 pF and 1.46 pF at the 2.75 pF that the current budget
        allows, before device capacitance. The gm and loops benches load the z inputs
-       with 0.8 pF, and the loop Q grows with the z-node capacitance (R19).
+       with 0.8 pF, and the loop Q grows with the z-node capacitance (R19). In schematic
+       gm bench runs of the present cell with every 0.8 pF z load of benches/gm.sp set to
+       1.5 pF (a scratch copy, ``signoff sim signoff/bpf400k.toml gm --schematic
+       --corner C``) the loaded Q was 0.754, 0.729 and 0.759 at tt, ss_85c and ff_m40c,
+       and the excess phase -0.086, -0.188 and -0.029 degree, so loop_q fails at every
+       corner and the phase at ss_85c.
      - Not fixed yet. The sizing must take the padded z-node capacitance from the
        synthesis, set the cascode and amplifier currents for Q and phase at that load,
        and choose Cu with them in the budget.
