@@ -140,18 +140,20 @@ extracted from build/gds/gm_fc.gds.
      - high
      - The block prototype's coupling puts up to 0.53 Cu per side on a z input (the X2
        cell), 1.06 pF at Cu = 2 pF and 1.46 pF at the 2.75 pF that the current budget
-       allows, before device capacitance. The gm and loops benches load the z inputs
+       alone allows. The gm and loops benches load the z inputs
        with 0.8 pF, and the loop Q grows with the z-node capacitance (R19). In schematic
        gm bench runs of the present cell with every 0.8 pF z load of benches/gm.sp set to
        1.5 pF (a scratch copy, ``signoff sim signoff/bpf400k.toml gm --schematic
        --corner C``) the loaded Q was 0.754, 0.729 and 0.759 at tt, ss_85c and ff_m40c,
        and the excess phase -0.086, -0.188 and -0.029 degree, so loop_q fails at every
        corner and the phase at ss_85c.
-     - Not fixed yet. The sizing must take the padded z-node capacitance from the
-       synthesis, set the cascode and amplifier currents for Q and phase at that load,
-       and choose Cu with them in the budget.
-     - tests/test_size.py keeps the case as a listed miss (drylad:miss:z_load in
-       signoff/pending), figures from ``make size``.
+     - In part. ``drylad size`` pads every z input to the largest coupling, scales
+       the loaded Q as the square root of that load (within 1.6% of the 1.5 pF runs)
+       and keeps Q within 0.7, which limits Cu to 2.25 pF (z load 1.19 pF, Q 0.687).
+       The phase at that load, Cf and the loop currents are not yet part of the sizing,
+       and the benches still load the z inputs with 0.8 pF.
+     - tests/test_size.py keeps the bench load against the chosen Cu as a listed miss
+       (drylad:miss:z_load in signoff/pending), figures from ``make size``.
    * - R11
      - high
      - A 0.6 pF dominant-pole capacitor on each cascode gate made g at 400 kHz lag by

@@ -22,6 +22,13 @@ CELLS = 6
 SPAN_SPARE = 0.10
 TUNE_LOW, TUNE_HIGH = 0.3, 3.5
 CU_PF = np.round(np.arange(1.0, 4.001, 0.25), 3)
+
+# Loaded z-node Q of the present cell's regulating loop with 0.8 pF on each z input, from
+# schematic gm bench runs (signoff sim signoff/bpf400k.toml gm --schematic --corner C).
+# The z input is a parallel RLC with Q^2 = Cz gm_a / (Cg gm_c), so Q follows sqrt(Cz).
+LOOP_Q_REF = {"tt": 0.5591, "ss_85c": 0.5411, "ff_m40c": 0.5630}
+Z_REF_PF = 0.8
+LOOP_Q_LIMIT = 0.7
 SIGNOFF_CORNERS = ("tt", "ss_85c", "ff_m40c")
 
 
@@ -63,6 +70,13 @@ def z_coupling(sections):
 def noise_uvrms(cu_pf, quality):
     """Output noise of one resonator, sqrt(kT/C (1 + F Q)), at 300 K."""
     return math.sqrt(BOLTZMANN * 300.0 / (cu_pf * 1e-12) * (1 + NOISE_FACTOR * quality)) * 1e6
+
+
+def loop_q(z_pf, corner, amplifier_ratio=1.0):
+    """Loaded Q at z_pf per side, with the amplifier current scaled by amplifier_ratio."""
+    if not z_pf > 0 or not amplifier_ratio > 0:
+        raise SizeError(f"z load {z_pf!r} pF and amplifier ratio {amplifier_ratio!r} must be positive")
+    return LOOP_Q_REF[corner] * math.sqrt(z_pf / Z_REF_PF * amplifier_ratio)
 
 
 def budget(sizes_path):
@@ -115,13 +129,18 @@ class Pair:
         return math.exp((low + high) / 2)
 
 
-def trade(pair, branches, centre_hz, quality, corners=SIGNOFF_CORNERS):
-    """Tail, cell and filter current and noise against Cu, with the cmim corner applied."""
+def trade(pair, branches, centre_hz, quality, z_per_cu, corners=SIGNOFF_CORNERS):
+    """Tail, cell and filter current, noise and loop Q against Cu, with the cmim corner applied.
+
+    Every z input is padded to the largest coupling capacitance, z_per_cu times Cu per side.
+    """
     rows = []
     for cu_pf in CU_PF:
         g = 2 * math.pi * centre_hz * cu_pf * 1e-12
-        row = {"cu_pf": float(cu_pf), "g_us": g * 1e6,
-               "noise_uvrms": noise_uvrms(cu_pf, quality)}
+        z_pf = z_per_cu * cu_pf
+        row = {"cu_pf": float(cu_pf), "g_us": g * 1e6, "z_pf": z_pf,
+               "noise_uvrms": noise_uvrms(cu_pf, quality),
+               "loop_q": max(loop_q(z_pf, corner) for corner in LOOP_Q_REF)}
         try:
             for corner in corners:
                 tail = pair.tail_for(corner, g * pair.cap[corner])
@@ -133,13 +152,17 @@ def trade(pair, branches, centre_hz, quality, corners=SIGNOFF_CORNERS):
     return rows
 
 
-def choose(rows, limit_ua):
-    """Largest Cu whose slow-corner filter current fits the limit."""
+def choose(rows, limit_ua, q_limit=LOOP_Q_LIMIT):
+    """Largest Cu whose slow-corner filter current and loaded loop Q fit their limits."""
     fitting = [row for row in rows if "error" not in row and row["filter_ua_ss_85c"] <= limit_ua]
     if not fitting:
         raise SizeError(f"filter current at ss_85c: no Cu from {CU_PF[0]:g} to {CU_PF[-1]:g} pF "
                         f"fits {limit_ua:g} uA")
-    return max(fitting, key=lambda row: row["cu_pf"])
+    damped = [row for row in fitting if row["loop_q"] <= q_limit]
+    if not damped:
+        raise SizeError(f"loop Q: no Cu that fits {limit_ua:g} uA keeps the loaded Q within "
+                        f"{q_limit:g} at the present loop currents")
+    return max(damped, key=lambda row: row["cu_pf"])
 
 
 def check_span(pair, corner, tail_tt_ua, cu_pf, low_hz=300e3, high_hz=530e3):
@@ -178,20 +201,28 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
     say(f"drylad size: {filter_spec.name}, block prototype of {prototype['bandwidth_hz'] / 1e3:g} kHz "
         f"(Q {quality:.2f}), tables in {tables}")
 
-    # Trade Cu against current and noise
-    rows = trade(pair, branches, centre, quality)
-    say(f"{'Cu pF':>6} {'g uS':>7} {'noise uV':>9} {'tail tt':>8} {'tail ss':>8} {'tail ff':>8} "
-        f"{'filter tt':>10} {'filter ss':>10}")
+    # Find the largest coupling capacitance that a z input carries
+    coupling = z_coupling(synth["sections"])
+    worst = max(coupling, key=coupling.get)
+    say(f"coupling capacitance per side into the z inputs: largest {coupling[worst]:.3f} Cu on "
+        f"{worst}, the padding target of every z input")
+
+    # Trade Cu against current, noise and loop Q
+    rows = trade(pair, branches, centre, quality, coupling[worst])
+    say(f"{'Cu pF':>6} {'g uS':>7} {'z pF':>6} {'loop Q':>7} {'noise uV':>9} {'tail tt':>8} "
+        f"{'tail ss':>8} {'tail ff':>8} {'filter tt':>10} {'filter ss':>10}")
     for row in rows:
+        head = (f"{row['cu_pf']:6.2f} {row['g_us']:7.3f} {row['z_pf']:6.3f} {row['loop_q']:7.3f} "
+                f"{row['noise_uvrms']:9.1f}")
         if "error" in row:
-            say(f"{row['cu_pf']:6.2f} {row['g_us']:7.3f} {row['noise_uvrms']:9.1f}  {row['error']}")
+            say(f"{head}  {row['error']}")
             continue
-        say(f"{row['cu_pf']:6.2f} {row['g_us']:7.3f} {row['noise_uvrms']:9.1f} "
-            f"{row['tail_ua_tt']:8.3f} {row['tail_ua_ss_85c']:8.3f} {row['tail_ua_ff_m40c']:8.3f} "
-            f"{row['filter_ua_tt']:10.2f} {row['filter_ua_ss_85c']:10.2f}")
+        say(f"{head} {row['tail_ua_tt']:8.3f} {row['tail_ua_ss_85c']:8.3f} "
+            f"{row['tail_ua_ff_m40c']:8.3f} {row['filter_ua_tt']:10.2f} {row['filter_ua_ss_85c']:10.2f}")
     chosen = choose(rows, filter_spec.budget.supply_ss_ua)
-    say(f"largest Cu with the ss_85c filter current within {filter_spec.budget.supply_ss_ua:g} uA: "
-        f"{chosen['cu_pf']:g} pF, g {chosen['g_us']:.3f} uS")
+    say(f"largest Cu with the ss_85c filter current within {filter_spec.budget.supply_ss_ua:g} uA "
+        f"and the loaded Q within {LOOP_Q_LIMIT:g}: {chosen['cu_pf']:g} pF, g "
+        f"{chosen['g_us']:.3f} uS, z inputs padded to {chosen['z_pf']:.3f} pF")
 
     # Check the span and the z-node capacitance that the prototype puts on each cell
     spans = {corner: check_span(pair, corner, chosen["tail_ua_tt"], chosen["cu_pf"])
@@ -199,11 +230,7 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
     for corner, (bottom, top) in spans.items():
         say(f"tuning span at {corner}: {bottom / 1e3:.1f} to {top / 1e3:.1f} kHz over "
             f"{TUNE_LOW:g} to {TUNE_HIGH:g} times the tt tail, 10% of current to spare")
-    coupling = z_coupling(synth["sections"])
-    worst = max(coupling, key=coupling.get)
-    z_pf = coupling[worst] * chosen["cu_pf"]
-    say(f"coupling capacitance per side into the z inputs: largest {coupling[worst]:.3f} Cu on "
-        f"{worst}, {z_pf:.3f} pF at the chosen Cu, before device capacitance")
+    z_pf = chosen["z_pf"]
 
     # Predict the present cell at its nominal tail
     nominal = branches["tail"]

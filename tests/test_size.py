@@ -45,15 +45,36 @@ def test_z_coupling_is_twice_the_sum_per_side():
 
 @pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
 def test_choose_takes_the_largest_cu_that_fits(order):
-    rows = [{"cu_pf": 1.0, "filter_ua_ss_85c": 30.0}, {"cu_pf": 2.0, "filter_ua_ss_85c": 37.99},
-            {"cu_pf": 3.0, "filter_ua_ss_85c": 38.01}]
+    rows = [{"cu_pf": 1.0, "filter_ua_ss_85c": 30.0, "loop_q": 0.5},
+            {"cu_pf": 2.0, "filter_ua_ss_85c": 37.99, "loop_q": 0.6},
+            {"cu_pf": 3.0, "filter_ua_ss_85c": 38.01, "loop_q": 0.6}]
     picked = size.choose([rows[i] for i in order], 38.0)
     assert picked["cu_pf"] == 2.0
 
 
 def test_choose_with_nothing_inside_is_an_error():
     with pytest.raises(size.SizeError, match="ss_85c"):
-        size.choose([{"cu_pf": 1.0, "filter_ua_ss_85c": 38.01}], 38.0)
+        size.choose([{"cu_pf": 1.0, "filter_ua_ss_85c": 38.01, "loop_q": 0.5}], 38.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_choose_keeps_the_loop_q_limit(order):
+    rows = [{"cu_pf": 1.0, "filter_ua_ss_85c": 30.0, "loop_q": 0.6},
+            {"cu_pf": 2.0, "filter_ua_ss_85c": 31.0, "loop_q": 0.7},
+            {"cu_pf": 3.0, "filter_ua_ss_85c": 32.0, "loop_q": 0.7001}]
+    assert size.choose([rows[i] for i in order], 38.0)["cu_pf"] == 2.0
+    with pytest.raises(size.SizeError, match="loop Q"):
+        size.choose([rows[2]], 38.0)
+
+
+def test_loop_q_scaling():
+    # Q^2 = Cz gm_a / (Cg gm_c): four times the load or the amplifier current doubles Q
+    for corner, reference in size.LOOP_Q_REF.items():
+        assert size.loop_q(0.8, corner) == pytest.approx(reference)
+        assert size.loop_q(3.2, corner) == pytest.approx(2 * reference)
+        assert size.loop_q(0.8, corner, 4.0) == pytest.approx(2 * reference)
+    with pytest.raises(size.SizeError):
+        size.loop_q(0.0, "tt")
 
 
 @pytest.mark.parametrize("value, above, fails", [
@@ -129,7 +150,7 @@ def test_run_writes_the_study(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="the block prototype puts 0.53 Cu per side on the z "
-                   "inputs of X2, 1.46 pF at the chosen Cu of 2.75 pF, above the 0.8 pF that the "
+                   "inputs of X2, 1.19 pF at the chosen Cu of 2.25 pF, above the 0.8 pF that the "
                    "gm and loops benches load the z inputs with")
 def test_z_load_of_the_benches_covers_the_chosen_cu(tmp_path):
     bench = (ROOT / "benches/gm.sp").read_text()

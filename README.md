@@ -190,30 +190,37 @@ cores of this machine (5 min 37 s of processor time).
 ## Sizing study
 
 `drylad size specs/bpf400k.toml` (`make size`) reads the synthesis output and the tables
-and trades the integrating capacitance Cu against current and noise. For each Cu it sets
-g = 2 pi 400 kHz Cu, finds the tail current per side that gives that g at tt, ss_85c and
-ff_m40c with the corner's rppd and cmim (the tail follows itune, everything else is fixed),
-and adds up six cells and 1.5 uA of bias. The noise is the survey's resonator figure
-sqrt((kT/C)(1 + F Q)) with F = 4 (Voorman, section 4 and Figure 25) and Q = 7.71 of the
-block prototype. It writes `build/size/bpf400k.json`.
+and trades the integrating capacitance Cu against current, noise and the damping of the
+regulating loop. For each Cu it sets g = 2 pi 400 kHz Cu, finds the tail current per side
+that gives that g at tt, ss_85c and ff_m40c with the corner's rppd and cmim (the tail
+follows itune, everything else is fixed), and adds up six cells and 1.5 uA of bias. The
+noise is the survey's resonator figure sqrt((kT/C)(1 + F Q)) with F = 4 (Voorman, section
+4 and Figure 25) and Q = 7.71 of the block prototype.
 
-| Cu (pF) | g (uS) | Noise (uV) | Tail tt (uA) | Tail ss_85c (uA) | Filter tt (uA) | Filter ss_85c (uA) |
-|---|---|---|---|---|---|---|
-| 1.50 | 3.770 | 296.5 | 0.348 | 0.490 | 27.28 | 28.98 |
-| 2.00 | 5.027 | 256.8 | 0.511 | 0.735 | 29.23 | 31.92 |
-| 2.50 | 6.283 | 229.7 | 0.705 | 1.039 | 31.56 | 35.57 |
-| 2.75 | 6.912 | 219.0 | 0.816 | 1.218 | 32.89 | 37.72 |
-| 3.00 | 7.540 | 209.7 | 0.937 | 1.419 | 34.35 | 40.13 |
+Every z input is padded to the largest coupling capacitance of the block, 0.53 Cu per side
+on the X2 cell. The z input is a parallel RLC with Q^2 = Cz gm_a / (Cg gm_c), so the loaded
+Q of the present loop follows the square root of that load from its value at 0.8 pF in the
+schematic gm bench runs (0.559, 0.541 and 0.563 at tt, ss_85c and ff_m40c). With every
+0.8 pF z load of the bench set to 1.5 pF in a scratch copy, the same runs read 0.754, 0.729
+and 0.759 against 0.766, 0.741 and 0.771 from the scaling.
+
+| Cu (pF) | g (uS) | z load (pF) | Loop Q | Noise (uV) | Tail tt (uA) | Tail ss_85c (uA) | Filter tt (uA) | Filter ss_85c (uA) |
+|---|---|---|---|---|---|---|---|---|
+| 1.50 | 3.770 | 0.795 | 0.561 | 296.5 | 0.348 | 0.490 | 27.28 | 28.98 |
+| 2.00 | 5.027 | 1.060 | 0.648 | 256.8 | 0.511 | 0.735 | 29.23 | 31.92 |
+| 2.25 | 5.655 | 1.192 | 0.687 | 242.1 | 0.604 | 0.879 | 30.35 | 33.65 |
+| 2.50 | 6.283 | 1.325 | 0.725 | 229.7 | 0.705 | 1.039 | 31.56 | 35.57 |
+| 2.75 | 6.912 | 1.457 | 0.760 | 219.0 | 0.816 | 1.218 | 32.89 | 37.72 |
 
 These figures are from `make size` on the tables of `make tables`, with the present
-branch currents (1.6, 0.05 and 0.15 uA per side). The largest Cu whose ss_85c total stays
-within 38 uA is 2.75 pF, and its itune span reaches 136 to 591 kHz at ss_85c and 247 to
-971 kHz at ff_m40c with 10% of current to spare. The block prototype's coupling puts up to
-0.53 Cu per side on a z input (X2), 1.46 pF at 2.75 pF before any device capacitance,
-which is above the 0.8 pF that the gm and loops benches load the z inputs with. The
-cascode current that the loop Q and the phase need at that load is not yet part of the
-trade, so the study does not yet write `cells/gm_fc.sizes.toml`. The cell's present sizes
-stay the hand-sized ones.
+branch currents (1.6, 0.05 and 0.15 uA per side). The largest Cu that keeps the ss_85c
+total within 38 uA and the loaded Q within 0.7 is 2.25 pF (g 5.655 uS), and its itune span
+reaches 129 to 626 kHz at ss_85c and 237 to 1040 kHz at ff_m40c with 10% of current to
+spare. The excess phase also moves with the z load: the scratch runs at 1.5 pF read -0.086,
+-0.188 and -0.029 degree against -0.011, -0.061 and +0.013 at 0.8 pF, so at 1.19 pF the
+ss_85c phase would leave the gm_fc_phase window unless Cf and the loop currents change.
+The study does not yet size the device groups, predict the phase or write
+`cells/gm_fc.sizes.toml`, so the cell's present sizes stay the hand-sized ones.
 
 ## gm_fc
 
