@@ -45,8 +45,8 @@ def tables(args):
 def sizing(args):
     try:
         size.run(args.spec, args.synth, args.tables, args.sizes, args.build)
-    except (spec.SpecError, size.SizeError, gmid.TableError, passives.PassiveError,
-            corners.KitError) as error:
+    except (spec.SpecError, size.SizeError, ratios.RatioError, gmid.TableError,
+            passives.PassiveError, corners.KitError) as error:
         print(f"drylad size: {error}", file=sys.stderr)
         return 1
     return 0

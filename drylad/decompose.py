@@ -48,19 +48,20 @@ class Sections:
         return {"decomposition": self.decomposition, "output": self.names[self.output],
                 "output_scale": _number(self.output_scale), "sections": self.rows()}
 
-    def transfer(self, s):
-        """Numeric output over input of the sections at each complex frequency."""
+    def nodes(self, s):
+        """Numeric value of every section output over input, one row per complex frequency."""
         cint = np.diag(np.array([float(c) for c in self.cint]))
         gm = _float(self.gm)
         coupling = _float(self.coupling)
         gin = _float(self.gin).ravel()
         cin = _float(self.cin).ravel()
         s = np.atleast_1d(np.asarray(s, dtype=complex))
-        out = np.empty(len(s), dtype=complex)
-        for k, value in enumerate(s):
-            system = value * (cint - coupling) - gm
-            out[k] = np.linalg.solve(system, gin + value * cin)[self.output]
-        return out * float(self.output_scale)
+        return np.array([np.linalg.solve(value * (cint - coupling) - gm, gin + value * cin)
+                         for value in s])
+
+    def transfer(self, s):
+        """Numeric output over input of the sections at each complex frequency."""
+        return self.nodes(s)[:, self.output] * float(self.output_scale)
 
 
 def _number(value):

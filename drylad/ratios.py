@@ -45,49 +45,55 @@ def pair_g(table, resistance, tail, sizes):
     return gm / (2 + (gm + gmb) * resistance), values["gm_id"]
 
 
-def report(folder="build/gmid", sizes_path="cells/gm_fc.sizes.toml", corners=None):
-    sizes = pair_sizes(sizes_path)
-    corners = list(CORNERS) if corners is None else corners
-    tables, passive = {}, {}
-    for name in corners:
-        tables[name] = gmid.Table.load("sg13_hv_pmos", name, folder)
-        passive[name] = passives.load(name, folder)
-    if "tt" not in tables:
-        raise RatioError("the ratios need the tt tables")
-    resistance = {name: passive[name].rppd(sizes["r_w"], sizes["r_l"]) for name in corners}
-    cap = {name: passive[name].cmim_area / passive["tt"].cmim_area for name in corners}
+class Pair:
+    """g of the sized pair against tail current at each corner, with the corner's rppd and cmim."""
 
-    # Tabulate g against the tail current
-    curves = {}
-    for name in corners:
-        curves[name] = [pair_g(tables[name], resistance[name], tail * 1e-6, sizes)
-                        for tail in TAILS_UA]
+    def __init__(self, folder, sizes_path, corners):
+        if "tt" not in corners:
+            raise RatioError("the ratios need the tt tables")
+        self.sizes = pair_sizes(sizes_path)
+        self.tables, self.resistance, area = {}, {}, {}
+        for name in corners:
+            self.tables[name] = gmid.Table.load("sg13_hv_pmos", name, folder)
+            passive = passives.load(name, folder)
+            self.resistance[name] = passive.rppd(self.sizes["r_w"], self.sizes["r_l"])
+            area[name] = passive.cmim_area
+        self.cap = {name: value / area["tt"] for name, value in area.items()}
 
-    # Solve for the tail that gives the same g / Cu as tt, by bisection in log current
-    def tail_for(name, target):
-        low, high = np.log(0.1e-6), np.log(3.0e-6)
+    def g(self, corner, tail_ua):
+        value, _ = pair_g(self.tables[corner], self.resistance[corner], tail_ua * 1e-6, self.sizes)
+        return value
+
+    def tail_for(self, corner, g_target, low_ua=0.05, high_ua=5.0):
+        """Tail current (uA) that gives g_target (S), by bisection in log current."""
+        if self.g(corner, high_ua) < g_target:
+            raise RatioError(f"{corner}: g of {g_target * 1e6:.3f} uS needs more than {high_ua:g} uA "
+                             "per tail")
+        low, high = np.log(low_ua), np.log(high_ua)
         for _ in range(40):
             middle = (low + high) / 2
-            g, _ = pair_g(tables[name], resistance[name], np.exp(middle), sizes)
-            if g / cap[name] < target:
+            if self.g(corner, np.exp(middle)) < g_target:
                 low = middle
             else:
                 high = middle
-        return np.exp((low + high) / 2)
+        return float(np.exp((low + high) / 2))
 
-    # The gm bench's resonator uses ideal 2.1 pF capacitors, so its tuned tails are compared
-    # with the ratios for a fixed Cu as well
+
+def report(folder="build/gmid", sizes_path="cells/gm_fc.sizes.toml", corners=None):
+    corners = list(CORNERS) if corners is None else corners
+    pair = Pair(folder, sizes_path, corners)
+    curves = {name: [pair_g(pair.tables[name], pair.resistance[name], tail * 1e-6, pair.sizes)
+                     for tail in TAILS_UA] for name in corners}
+
+    # Solve for the tail that gives the same g / Cu as tt. The gm bench's resonator uses
+    # ideal 2.1 pF capacitors, so its tuned tails are compared with a fixed Cu as well.
     ratios = {}
-    for reference in (sizes["tail"], 0.73):
-        g_tt, _ = pair_g(tables["tt"], resistance["tt"], reference * 1e-6, sizes)
-        ratios[f"{reference:g} uA"] = {name: tail_for(name, g_tt) / (reference * 1e-6)
-                                      for name in corners}
-    actual = dict(cap)
-    cap.update({name: 1.0 for name in corners})
-    g_tt, _ = pair_g(tables["tt"], resistance["tt"], 0.73e-6, sizes)
-    ratios["0.73 uA, fixed Cu"] = {name: tail_for(name, g_tt) / 0.73e-6 for name in corners}
-    cap.update(actual)
-    return sizes, resistance, cap, curves, ratios
+    for reference, label, scaled in ((pair.sizes["tail"], f"{pair.sizes['tail']:g} uA", True),
+                                     (0.73, "0.73 uA", True), (0.73, "0.73 uA, fixed Cu", False)):
+        g_tt = pair.g("tt", reference)
+        ratios[label] = {name: pair.tail_for(name, g_tt * (pair.cap[name] if scaled else 1.0))
+                         / reference for name in corners}
+    return pair.sizes, pair.resistance, pair.cap, curves, ratios
 
 
 def lines(result):

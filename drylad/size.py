@@ -96,39 +96,6 @@ def filter_current_ua(tail_ua, branches):
     return CELLS * cell_current_ua(tail_ua, branches) + BIAS_UA
 
 
-class Pair:
-    """g of the sized pair against tail current at each corner, from the tables."""
-
-    def __init__(self, tables, sizes_path, corners):
-        self.sizes = ratios.pair_sizes(sizes_path)
-        self.tables, self.resistance, self.cap = {}, {}, {}
-        for name in corners:
-            self.tables[name] = gmid.Table.load("sg13_hv_pmos", name, tables)
-            passive = passives.load(name, tables)
-            self.resistance[name] = passive.rppd(self.sizes["r_w"], self.sizes["r_l"])
-            self.cap[name] = passive.cmim_area
-        self.cap = {name: value / self.cap["tt"] for name, value in self.cap.items()}
-
-    def g(self, corner, tail_ua):
-        value, _ = ratios.pair_g(self.tables[corner], self.resistance[corner], tail_ua * 1e-6,
-                                 self.sizes)
-        return value
-
-    def tail_for(self, corner, g_target, low_ua=0.05, high_ua=5.0):
-        """Tail current (uA) that gives g_target (S), by bisection in log current."""
-        if self.g(corner, high_ua) < g_target:
-            raise SizeError(f"{corner}: g of {g_target * 1e6:.3f} uS needs more than {high_ua:g} uA "
-                            "per tail")
-        low, high = math.log(low_ua), math.log(high_ua)
-        for _ in range(40):
-            middle = (low + high) / 2
-            if self.g(corner, math.exp(middle)) < g_target:
-                low = middle
-            else:
-                high = middle
-        return math.exp((low + high) / 2)
-
-
 def trade(pair, branches, centre_hz, quality, z_per_cu, corners=SIGNOFF_CORNERS):
     """Tail, cell and filter current, noise and loop Q against Cu, with the cmim corner applied.
 
@@ -146,7 +113,7 @@ def trade(pair, branches, centre_hz, quality, z_per_cu, corners=SIGNOFF_CORNERS)
                 tail = pair.tail_for(corner, g * pair.cap[corner])
                 row[f"tail_ua_{corner}"] = tail
                 row[f"filter_ua_{corner}"] = filter_current_ua(tail, branches)
-        except SizeError as error:
+        except (SizeError, ratios.RatioError) as error:
             row["error"] = str(error)
         rows.append(row)
     return rows
@@ -194,7 +161,7 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
     synth_path = Path(synth_path or Path(build) / "synth" / f"{filter_spec.name}.json")
     synth = load_synth(synth_path)
     branches = budget(sizes_path)
-    pair = Pair(tables, sizes_path, list(CORNERS))
+    pair = ratios.Pair(tables, sizes_path, list(CORNERS))
     centre = filter_spec.centre_hz
     prototype = synth["prototype"]
     quality = centre / prototype["bandwidth_hz"]

@@ -24,17 +24,8 @@ def bandpass_frequency(omega, centre_hz, bandwidth_hz):
 
 def node_peaks(sections, fraction, points=2001):
     """Peak gain of every section output over the band (normalised frequency)."""
-    cint = np.diag([float(c) for c in sections.cint])
-    gm = np.array(sections.gm, dtype=float)
-    coupling = np.array(sections.coupling, dtype=float)
-    gin = np.array(sections.gin, dtype=float).ravel()
-    cin = np.array(sections.cin, dtype=float).ravel()
-    peaks = np.zeros(len(sections.names))
-    for omega in np.geomspace(1 - 3 * fraction, 1 + 3 * fraction, points):
-        s = 1j * omega
-        values = np.linalg.solve(s * (cint - coupling) - gm, gin + s * cin)
-        peaks = np.maximum(peaks, np.abs(values))
-    return peaks
+    omega = np.geomspace(1 - 3 * fraction, 1 + 3 * fraction, points)
+    return np.max(np.abs(sections.nodes(1j * omega)), axis=0)
 
 
 def coupling_sums(sections):

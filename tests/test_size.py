@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from drylad import cli, size
+from drylad import cli, ratios, size
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/gmid"
@@ -18,7 +18,7 @@ BRANCHES = {"tail": 0.5, "cascode": 1.6, "regulator": 0.05, "cmfb": 0.15}
 
 @pytest.fixture(scope="module")
 def pair():
-    return size.Pair(TABLES, SIZES, ["tt", "ss_85c", "ff_m40c"])
+    return ratios.Pair(TABLES, SIZES, ["tt", "ss_85c", "ff_m40c"])
 
 
 def test_currents_match_the_plan():
@@ -93,7 +93,7 @@ def test_tail_for_inverts_g(pair):
         tail = pair.tail_for(corner, 5e-6)
         print(f"{corner}: 5 uS at {tail:.4f} uA")
         assert pair.g(corner, tail) == pytest.approx(5e-6, rel=1e-6)
-    with pytest.raises(size.SizeError, match="needs more"):
+    with pytest.raises(ratios.RatioError, match="needs more"):
         pair.tail_for("tt", 1e-3)
 
 
