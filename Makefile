@@ -22,7 +22,7 @@ TABLES := build/gmid/tables.done
 
 .PHONY: all venv synth tables size netlist layout test pytest signoff guard-ring lock pending clean
 
-all: synth netlist
+all: synth size netlist
 
 # Make the virtual environment on first use
 venv: $(PYTHON)
@@ -50,14 +50,18 @@ $(HDL21_PYTHON):
 build/gmid/dut/index.json: drylad/hdl21_duts.py | $(HDL21_PYTHON)
 	$(HDL21_PYTHON) drylad/hdl21_duts.py --out build/gmid/dut
 
-$(TABLES): build/gmid/dut/index.json drylad/gmid.py drylad/passives.py drylad/ratios.py drylad/ngspice.py drylad/corners.py $(wildcard drylad/templates/*.j2) cells/gm_fc.sizes.toml | $(PYTHON)
+$(TABLES): build/gmid/dut/index.json drylad/gmid.py drylad/passives.py drylad/ngspice.py drylad/corners.py $(wildcard drylad/templates/*.j2) | $(PYTHON)
 	$(PYTHON) -m drylad tables --dut build/gmid/dut --out build/gmid
 	touch $@
 
 size: build/size/bpf400k.json
 
-build/size/bpf400k.json: $(SYNTH) $(TABLES) cells/gm_fc.sizes.toml drylad/size.py | $(PYTHON)
+# The sizing writes the cell's sizes, the gm bench's parameters and the corner ratios
+build/size/bpf400k.json: $(SYNTH) $(TABLES) drylad/size.py drylad/cellmodel.py drylad/mismatch.py drylad/ratios.py | $(PYTHON)
 	$(PYTHON) -m drylad size $(SPEC) --build build
+	$(PYTHON) -m drylad.ratios --tables build/gmid --sizes cells/gm_fc.sizes.toml
+
+cells/gm_fc.sizes.toml build/size/gm_bench.inc: build/size/bpf400k.json
 
 netlist: $(CELLS)
 

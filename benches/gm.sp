@@ -1,117 +1,93 @@
 * gm_fc transconductance, excess phase at the tuned tail current, z input and saturation
 
-* Bias generator, one per copy so that the AC sources of one copy never reach another.
-* xtail matches device.tail at 1:1, xvbp is four 0.5 um fingers of the vbp mirrors
-* (0.05 uA a finger), and xvcn is two 1 um fingers of the sink (0.1 uA a finger).
-.subckt gmbias itail vbp vcp vcn vdd vss
-xtail itail itail vdd vdd sg13_hv_pmos w=4u l=4u ng=1
-xvbp vbp vbp vdd vdd sg13_hv_pmos w=2u l=10u ng=4
-ivbp vbp vss 0.2u
-xvcp1 vc1 vc1 vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1
-xvcp2 vcp vcp vc1 vdd sg13_hv_pmos w=1u l=1u ng=1
-ivcp vcp vss 0.05u
-xvcn vcn vcn vss vss sg13_hv_nmos w=2u l=10u ng=2
-ivcn vdd vcn 0.2u
-.ends gmbias
+* Bias replicas (gmbias), the padded z load (cz), the nominal tail current (itail_nom)
+* and the side of the resonator's floating cmim, Cu less the cells' own capacitance
+* (cu_side), as sized.
+* One gmbias per copy, so that the AC sources of one copy never reach another.
+.include ../build/size/gm_bench.inc
 
 vcm vcm 0 1.4
 
 * Copy 1: short-circuit g and supply current at the nominal tail current
 vdd1 vdd1 0 {vdd}
 xb1 it1 vbp1 vcp1 vcn1 vdd1 0 gmbias
-itail1 it1 0 0.5u
+itail1 it1 0 {itail_nom}
 vip1 inp1 0 dc 1.4 ac 0.5
 vin1 inn1 0 dc 1.4 ac -0.5
 vop1 outp1 hp1 0
 von1 outn1 hn1 0
 chp1 hp1 vcm 1
 chn1 hn1 vcm 1
-czp1 zp1 0 0.8p
-czn1 zn1 0 0.8p
+czp1 zp1 0 {cz}
+czn1 zn1 0 {cz}
 vdut1 vdut1 0 {vdd}
 xdut1 inp1 inn1 zp1 zn1 outp1 outn1 vcm it1 vbp1 vcp1 vcn1 vdut1 0 gm_fc
 
 * Copy 2: short-circuit g and its phase at the tuned tail current
 vdd2 vdd2 0 {vdd}
 xb2 it2 vbp2 vcp2 vcn2 vdd2 0 gmbias
-itail2 it2 0 0.5u
+itail2 it2 0 {itail_nom}
 vip2 inp2 0 dc 1.4 ac 0.5
 vin2 inn2 0 dc 1.4 ac -0.5
 vop2 outp2 hp2 0
 von2 outn2 hn2 0
 chp2 hp2 vcm 1
 chn2 hn2 vcm 1
-czp2 zp2 0 0.8p
-czn2 zn2 0 0.8p
+czp2 zp2 0 {cz}
+czn2 zn2 0 {cz}
 xdut2 inp2 inn2 zp2 zn2 outp2 outn2 vcm it2 vbp2 vcp2 vcn2 vdd2 0 gm_fc
 
 * Copy 3: differential output resistance at the nominal tail current
 vdd3 vdd3 0 {vdd}
 xb3 it3 vbp3 vcp3 vcn3 vdd3 0 gmbias
-itail3 it3 0 0.5u
-czp3 zp3 0 0.8p
-czn3 zn3 0 0.8p
+itail3 it3 0 {itail_nom}
+czp3 zp3 0 {cz}
+czn3 zn3 0 {cz}
 iop3 0 outp3 dc 0 ac 0.5
 ion3 0 outn3 dc 0 ac -0.5
 xdut3 vcm vcm zp3 zn3 outp3 outn3 vcm it3 vbp3 vcp3 vcn3 vdd3 0 gm_fc
 
-* Resonator of two cells, 2.1 pF floating on each output pair and the same z padding
+* Resonator of two cells, Cu floating on each output pair and the same z padding
 vdd4 vdd4 0 {vdd}
 xb4a it4a vbp4a vcp4a vcn4a vdd4 0 gmbias
 xb4b it4b vbp4b vcp4b vcn4b vdd4 0 gmbias
-itail4a it4a 0 0.5u
-itail4b it4b 0 0.5u
+itail4a it4a 0 {itail_nom}
+itail4b it4b 0 {itail_nom}
 xra bp bn zap zan ap an vcm it4a vbp4a vcp4a vcn4a vdd4 0 gm_fc
 xrb an ap zbp zbn bp bn vcm it4b vbp4b vcp4b vcn4b vdd4 0 gm_fc
-cua ap an 2.1p
-cub bp bn 2.1p
+xcua ap an cap_cmim w={cu_side} l={cu_side}
+xcub bp bn cap_cmim w={cu_side} l={cu_side}
 
 * 100 Mohm across each Cu closes the resonator's DC loop at a gain of about 4e5 instead
 * of (g rout)^2, where an extracted cell's operating point failed to converge. It adds no
 * reactance, so the imaginary part of the admittance at 400 kHz is unchanged.
 rua ap an 100meg
 rub bp bn 100meg
-czap zap 0 0.8p
-czan zan 0 0.8p
-czbp zbp 0 0.8p
-czbn zbn 0 0.8p
+czap zap 0 {cz}
+czan zan 0 {cz}
+czbp zbp 0 {cz}
+czbn zbn 0 {cz}
 ires an ap dc 0 ac 1
 
 * Copies 5 and 6: loaded z-node impedance of each side at the tuned tail current
 vdd5 vdd5 0 {vdd}
 xb5 it5 vbp5 vcp5 vcn5 vdd5 0 gmbias
-itail5 it5 0 0.5u
+itail5 it5 0 {itail_nom}
 chp5 outp5 vcm 1
 chn5 outn5 vcm 1
-czp5 zp5 0 0.8p
-czn5 zn5 0 0.8p
+czp5 zp5 0 {cz}
+czn5 zn5 0 {cz}
 izp5 0 zp5 dc 0 ac 1
 xdut5 vcm vcm zp5 zn5 outp5 outn5 vcm it5 vbp5 vcp5 vcn5 vdd5 0 gm_fc
 vdd6 vdd6 0 {vdd}
 xb6 it6 vbp6 vcp6 vcn6 vdd6 0 gmbias
-itail6 it6 0 0.5u
+itail6 it6 0 {itail_nom}
 chp6 outp6 vcm 1
 chn6 outn6 vcm 1
-czp6 zp6 0 0.8p
-czn6 zn6 0 0.8p
+czp6 zp6 0 {cz}
+czn6 zn6 0 {cz}
 izn6 0 zn6 dc 0 ac 1
 xdut6 vcm vcm zp6 zn6 outp6 outn6 vcm it6 vbp6 vcp6 vcn6 vdd6 0 gm_fc
-
-* Copy 7: lone pair device and degeneration resistor at the nominal tail current
-vdd7 vdd7 0 {vdd}
-vg7 g7 0 dc 1.4 ac 1
-vd7 d7 0 0.7
-is7 vdd7 s7 0.5u
-cs7 s7 0 1
-xpair7 d7 g7 s7 vdd7 sg13_hv_pmos w=20u l=1u ng=4
-vdd8 vdd8 0 {vdd}
-vb8 b8 vdd8 dc 0 ac 1
-vd8 d8 0 0.7
-is8 vdd8 s8 0.5u
-cs8 s8 0 1
-xpair8 d8 vcm s8 b8 sg13_hv_pmos w=20u l=1u ng=4
-ir9 0 r9 1u
-xr9 r9 0 0 rppd w=0.5u l=40u b=0
 
 * A 1e15 ohm shunt on every node gives the extracted rppd body, which Magic leaves
 * joined to capacitors only, a DC path without loading any real node.
@@ -121,7 +97,7 @@ xr9 r9 0 0 rppd w=0.5u l=40u b=0
 .nodeset v(zbp)=0.7 v(zbn)=0.7 v(zp5)=0.7 v(zn5)=0.7 v(zp6)=0.7 v(zn6)=0.7
 
 .control
-* Bisect the resonator's tail current for 400 kHz, from 0.3 to 3.5 times nominal.
+* Bisect the resonator's tail current for 400 kHz, from 0.15 to 1.75 uA.
 * Above resonance the resonator's admittance is capacitive, so the sign of its
 * imaginary part at 400 kHz tells which half to keep.
 set lo = 0.15e-6
@@ -152,10 +128,8 @@ alter itail6 dc = $tunedv
 * Operating point, supply current and saturation of every device
 op
 let idd_ua = -i(vdut1)*1e6
-let pair_vs_v = v(s7)
-let rdeg_kohm = v(r9)/1e-6/1e3
 let itail_ua = $tunedv*1e6
-print idd_ua pair_vs_v rdeg_kohm itail_ua
+print idd_ua itail_ua
 show all : vds vdss ids
 
 * Excess phase and magnitude at 400 kHz, negative phase for lag
@@ -186,8 +160,9 @@ let gout = real(1/(v(outp3)-v(outn3)))
 meas ac gout1k find gout at=1k
 let rout_mohm = 1/gout1k/1e6
 
-* z-input impedance of the cell alone, without its 0.8 pF load
-let zcell = 1/(1/v(zp5) - j(2*pi*frequency*0.8e-12))
+* z-input impedance of the cell alone, without its padding
+let czval = @czp5[capacitance]
+let zcell = 1/(1/v(zp5) - j(2*pi*frequency*czval))
 let zmag = mag(zcell)
 let zre = real(zcell)
 meas ac z300 find zmag at=300k
@@ -220,16 +195,7 @@ let zloadp = mag(v(zp5))
 let zloadn = mag(v(zn6))
 wrdata zload.txt zloadp zloadn
 
-* Lone pair device and resistor for the prediction
-let gd7 = real(-i(vd7))
-let gd8 = real(-i(vd8))
-meas ac gm7 find gd7 at=1k
-meas ac gmb8 find gd8 at=1k
-let pair_gm_us = abs(gm7)*1e6
-let pair_n = 1 + abs(gmb8)/abs(gm7)
-
 print g_us g_tuned_us mag_err_pct fres_hz rout_mohm zin_kohm rz_g
 print zg300 zg400 zg530 zrg300 zrg400 zrg530
-print pair_gm_us pair_n
 .endc
 .end

@@ -1,14 +1,17 @@
 """gm bench predictions"""
 
+import json
 import math
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-NEEDED = ("g_us", "idd_ua", "pair_gm_us", "pair_n", "rdeg_kohm")
+NEEDED = ("g_us", "idd_ua", "phase_deg", "rz_g", "rout_mohm")
+
+# Figures of the sizing's prediction that the bench prints beside its own
+PREDICTED = ("g_us", "idd_ua", "phase_deg", "rz_g", "loop_q", "gout_ns", "tail_tuned_ua")
 
 # Copies of the cell whose devices count for the saturation margin
 SATURATION_COPIES = ("xdut1", "xdut2")
@@ -138,51 +141,55 @@ def loop_q(path):
     return max(resonance_q(frequency, curve)[0] for curve in curves)
 
 
-def predict_g(gm, n, resistance):
-    """Short-circuit g of the degenerated pair, per side, gm/(2 + n gm R)."""
-    if gm <= 0 or n < 1 or resistance <= 0:
-        raise BenchError(f"no prediction for gm={gm}, n={n}, R={resistance}")
-    return gm / (2 + n * gm * resistance)
-
-
-def predict_current(budget):
-    """Cell supply current from the branch currents, uA."""
+def predictions(path, corner):
+    """The sizing's predicted figures of the cell at one corner."""
     try:
-        return 2 * (budget["tail"] + budget["cascode"] + budget["regulator"] + budget["cmfb"])
-    except KeyError as error:
-        raise BenchError(f"budget.{error.args[0]} is missing") from None
+        data = json.loads(Path(path).read_text())
+        values = data["predictions"][corner]
+        return {name: float(values[name]) for name in PREDICTED}
+    except OSError as error:
+        raise BenchError(f"{path}: {error}; run make size") from None
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path}: not valid JSON ({error})") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path}: no readable prediction {error} at {corner}") from None
 
 
 def error_pct(value, prediction):
+    if not prediction > 0:
+        raise BenchError(f"a prediction of {prediction} cannot be compared")
     return 100.0 * (value - prediction) / prediction
 
 
-def report(figures, budget):
-    g_pred = predict_g(figures["pair_gm_us"] * 1e-6, figures["pair_n"],
-                       figures["rdeg_kohm"] * 1e3) * 1e6
-    idd_pred = predict_current(budget)
+def report(figures, predicted):
+    """Errors of the measured g and current, and each predicted figure beside its measure."""
     return {
-        "g_pred_us": g_pred,
-        "g_err_pct": error_pct(figures["g_us"], g_pred),
-        "idd_pred_ua": idd_pred,
-        "idd_err_pct": error_pct(figures["idd_ua"], idd_pred),
+        "g_pred_us": predicted["g_us"],
+        "g_err_pct": error_pct(figures["g_us"], predicted["g_us"]),
+        "idd_pred_ua": predicted["idd_ua"],
+        "idd_err_pct": error_pct(figures["idd_ua"], predicted["idd_ua"]),
+        "phase_pred_deg": predicted["phase_deg"],
+        "rz_g_pred": predicted["rz_g"],
+        "loop_q_pred": predicted["loop_q"],
+        "gout_pred_ns": predicted["gout_ns"],
+        "gout_ns": 1e3 / figures["rout_mohm"],
+        "itail_pred_ua": predicted["tail_tuned_ua"],
     }
 
 
 def main():
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
-    sizes = Path(os.environ.get("GM_SIZES", "cells/gm_fc.sizes.toml"))
+    source = Path(os.environ.get("GM_PREDICTIONS", "build/size/bpf400k.json"))
     try:
+        corner = os.environ.get("SIGNOFF_CORNER")
+        if not corner:
+            raise BenchError("SIGNOFF_CORNER is not set")
         log = run_dir / "run.log"
         if not log.is_file():
             raise BenchError(f"{log} is missing")
-        figures = read_figures(log.read_text(errors="replace"))
-        try:
-            budget = tomllib.loads(sizes.read_text())["budget"]
-        except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-            raise BenchError(f"{sizes}: no readable [budget] ({error})") from None
-        results = report(figures, budget)
-        margin, _ = saturation_margin(log.read_text(errors="replace"))
+        text = log.read_text(errors="replace")
+        results = report(read_figures(text), predictions(source, corner))
+        margin, _ = saturation_margin(text)
         results["sat_margin_v"] = margin
         results["loop_q"] = loop_q(run_dir / "zload.txt")
     except BenchError as error:

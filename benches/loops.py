@@ -16,9 +16,8 @@ REG_LOADS = {
 }
 CMFB_LOADS = {"light": "0.1p", "heavy": "2p"}
 
-# Padded z-node load and nominal tail current of the gm bench
-Z_LOAD = "0.8p"
-TAIL = "0.5u"
+# Bias replicas, padded z-node load and nominal tail current, as sized
+BENCH_PARAMETERS = Path("build/size/gm_bench.inc")
 
 
 class LoopError(RuntimeError):
@@ -93,12 +92,14 @@ def break_gate(text, cell, new_name, new_port, gates, drains, sources=None,
     return "\n".join([header, *lines, f".ends {new_name}", ""]), moved
 
 
-def bias_subcircuit(deck):
-    """Take the bench bias generator from the gm deck."""
-    match = re.search(r"^\.subckt gmbias\b.*?^\.ends gmbias\s*$", deck, re.S | re.M)
-    if not match:
-        raise LoopError("benches/gm.sp has no gmbias subcircuit")
-    return match.group(0)
+def bias_subcircuit(text):
+    """The sized bench parameters, which must hold the bias generator and the loads."""
+    if not re.search(r"^\.subckt gmbias\b.*?^\.ends gmbias\s*$", text, re.S | re.M):
+        raise LoopError(f"{BENCH_PARAMETERS} has no gmbias subcircuit")
+    for name in ("itail_nom", "cz"):
+        if not re.search(rf"^\.param {name}=\S+", text, re.M):
+            raise LoopError(f"{BENCH_PARAMETERS} has no .param {name}")
+    return text
 
 
 def copy_lines(tag, cell, outputs, returned):
@@ -112,9 +113,9 @@ def copy_lines(tag, cell, outputs, returned):
         f"* {tag}",
         f"vdd_{tag} vdd_{tag} 0 {{vdd}}",
         f"xb_{tag} it_{tag} vbp_{tag} vcp_{tag} vcn_{tag} vdd_{tag} 0 gmbias",
-        f"i_{tag} it_{tag} 0 {TAIL}",
-        f"cz1_{tag} zp_{tag} 0 {Z_LOAD}",
-        f"cz2_{tag} zn_{tag} 0 {Z_LOAD}",
+        f"i_{tag} it_{tag} 0 {{itail_nom}}",
+        f"cz1_{tag} zp_{tag} 0 {{cz}}",
+        f"cz2_{tag} zn_{tag} 0 {{cz}}",
         *outputs,
         f"x_{tag} vcm vcm zp_{tag} zn_{tag} op_{tag} on_{tag} vcm it_{tag} vbp_{tag} vcp_{tag} "
         f"vcn_{tag} vdd_{tag} 0 {ports} {cell}",
@@ -224,7 +225,7 @@ def main():
         print(f"loops: {error}", file=sys.stderr)
         return 1
     try:
-        text, broken = deck(header, netlist, bias_subcircuit(Path("benches/gm.sp").read_text()))
+        text, broken = deck(header, netlist, bias_subcircuit(BENCH_PARAMETERS.read_text()))
         (folder / "cells_broken.spice").write_text(netlist + "\n" + broken)
         (folder / "loops.sp").write_text(text)
         spiceinit(folder)

@@ -3,8 +3,8 @@
 import argparse
 import sys
 
-from . import (corners, decompose, gmfc, gmid, ideal, ladder, ngspice, passives, proof, ratios,
-               size, spec, synth, window)
+from . import (cellmodel, corners, decompose, gmfc, gmid, ideal, ladder, ngspice, passives, proof,
+               ratios, size, spec, synth, window)
 
 
 def netlist(args):
@@ -33,8 +33,6 @@ def tables(args):
         tables = passives.sweep(args.dut, args.out, args.corners, args.kit, args.workers)
         if args.corners is None or "tt" in args.corners:
             print("\n".join(passives.ratio_lines(tables)))
-        if args.devices is None and args.corners is None:
-            ratios.main(["--tables", args.out])
     except (gmid.TableError, corners.KitError, ngspice.RunError, passives.PassiveError,
             ratios.RatioError) as error:
         print(f"drylad tables: {error}", file=sys.stderr)
@@ -46,7 +44,8 @@ def sizing(args):
     try:
         size.run(args.spec, args.synth, args.tables, args.sizes, args.build)
     except (spec.SpecError, size.SizeError, ratios.RatioError, gmid.TableError,
-            passives.PassiveError, corners.KitError) as error:
+            passives.PassiveError, corners.KitError, cellmodel.ModelError,
+            gmfc.SizesError) as error:
         print(f"drylad size: {error}", file=sys.stderr)
         return 1
     return 0

@@ -73,6 +73,11 @@ def read_sizes(path):
         raise SizesError(f"{path}: no such sizes file") from None
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{path}: not valid TOML ({error})") from None
+    return check(data, path)
+
+
+def check(data, path):
+    """Every group of the topology once, with its kind and a positive size."""
     devices = data.get("device")
     if not isinstance(devices, dict):
         raise SizesError(f"{path}: no [device.*] tables")

@@ -12,15 +12,19 @@ from . import ngspice
 from .corners import CORNERS, KitError, corner as corner_of, kit_root
 
 DEVICES = {"sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
-QUANTITIES = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgs", "cgd", "cdd", "sid", "sfl")
+# Intrinsic capacitances of the gate, drain and bulk rows, which leave out the overlap
+# and junction capacitances, so those come as quantities of their own
+CAPACITANCES = ("cgg", "cgs", "cgd", "cdd", "cdg", "cds", "cbb", "cbg", "cbd", "cbs",
+                "cgsol", "cgdol", "cjs", "cjd")
+QUANTITIES = ("ids", "gm", "gds", "gmb", "vth", "vdss", "sid", "sfl") + CAPACITANCES
 
 # Quantities that scale with width; the others are voltages
-PER_WIDTH = ("ids", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "sid", "sfl")
+PER_WIDTH = ("ids", "gm", "gds", "gmb", "sid", "sfl") + CAPACITANCES
 VDS = (0.2, 0.5, 1.0, 1.6, 2.2)
 VSB = (0.0, 0.25, 0.5, 0.75, 1.0)
 VGS_STOP = 3.3
 VGS_STEP = 0.01
-FORMAT = 1
+FORMAT = 2
 
 # Surface potential 2 phi used to mix across vsb points
 BODY_POTENTIAL = 0.7

@@ -21,6 +21,8 @@ class RatioError(ValueError):
 
 
 def pair_sizes(path="cells/gm_fc.sizes.toml"):
+    if isinstance(path, dict):
+        return dict(path)
     data = tomllib.loads(Path(path).read_text())
     pair = data["device"]["pair"]
     degeneration = data["device"]["degeneration"]

@@ -1,5 +1,6 @@
-"""Transconductor sizing study"""
+"""Transconductor sizing"""
 
+import copy
 import json
 import math
 import tomllib
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gmid, passives, ratios, spec
+from . import cellmodel, gmfc, gmid, mismatch, passives, ratios, spec
 from .corners import CORNERS
 
 BOLTZMANN = 1.380649e-23
@@ -22,14 +23,53 @@ CELLS = 6
 SPAN_SPARE = 0.10
 TUNE_LOW, TUNE_HIGH = 0.3, 3.5
 CU_PF = np.round(np.arange(1.0, 4.001, 0.25), 3)
-
-# Loaded z-node Q of the present cell's regulating loop with 0.8 pF on each z input, from
-# schematic gm bench runs (signoff sim signoff/bpf400k.toml gm --schematic --corner C).
-# The z input is a parallel RLC with Q^2 = Cz gm_a / (Cg gm_c), so Q follows sqrt(Cz).
-LOOP_Q_REF = {"tt": 0.5591, "ss_85c": 0.5411, "ff_m40c": 0.5630}
-Z_REF_PF = 0.8
-LOOP_Q_LIMIT = 0.7
 SIGNOFF_CORNERS = ("tt", "ss_85c", "ff_m40c")
+LOOP_Q_LIMIT = 0.7
+SATURATION_LIMIT = 0.1
+PEAK_INPUT_V = 0.2
+
+# Mirror units of the bias lines: one 0.5/10 um PMOS finger of vbp carries 0.05 uA and
+# one 1/10 um NMOS finger of vcn carries 0.1 uA
+VBP_UNIT = {"w": 0.5, "l": 10.0, "ua": 0.05}
+VCN_UNIT = {"w": 1.0, "l": 10.0, "ua": 0.1}
+
+# Cascode branch steps, and what the fixed sinks leave to the CMFB sinks at the lowest tail
+CASCODE_UA = np.round(np.arange(1.2, 3.001, 0.1), 3)
+SINK_SPARE_UA = 0.2
+CMFB_UA = 0.15
+VCM = 1.4
+
+# The loops bench read 55.5 to 62.3 degrees of regulating-loop margin at a loaded Q of
+# 0.61 to 0.65, under the 60 degrees of gm_fc_pm_reg, so the gate capacitance is sized
+# for a Q of 0.55
+LOOP_Q_TARGET = 0.55
+
+# Room kept between the predicted phase and each edge of the window
+PHASE_GUARD_DEG = 0.02
+
+# Lengths, finger widths and gm/ID at tt of the groups that are not mirror units
+PLAN = {
+    "tail": {"kind": "pmos", "l": 4.0, "finger": 2.0, "gm_id": 8.0},
+    "pair": {"kind": "pmos", "l": 1.0, "finger": 5.0, "ng": 4},
+    "cascode_n": {"kind": "nmos", "l": 0.45, "finger": 3.0, "gm_id": 27.0},
+    "cascode_p": {"kind": "pmos", "l": 1.0, "finger": 4.0, "gm_id": 10.5},
+    "regulator": {"kind": "nmos", "l": 10.0, "finger": 0.5},
+    "cmfb_pair": {"kind": "pmos", "l": 10.0, "finger": 1.0, "gm_id": 8.0},
+    "cmfb_load": {"kind": "nmos", "l": 4.0, "finger": 1.0, "gm_id": 12.5},
+}
+
+# The tail mirror may take this share of the narrower side of the centre-frequency window
+# at three sigma, and it grows over these steps of length and gm/ID until it does
+TAIL_SHARE = 0.5
+TAIL_STEPS = ((4.0, 8.0), (6.0, 8.0), (10.0, 8.0), (10.0, 10.0), (10.0, 12.0))
+
+# Degeneration for the linearity row and CMFB compensation for its loop, as drawn
+FIXED = {
+    "degeneration": {"kind": "rppd", "w": 0.5, "l": 40.0},
+    "cmfb_comp": {"kind": "cmim", "w": 24.0, "l": 24.0},
+}
+GATE_CAP_START_UM = 3.4
+CMIM_LEAST_UM = 2.0
 
 
 class SizeError(ValueError):
@@ -45,14 +85,17 @@ def load_synth(path):
         block = data["block"]
         sections = block["decompositions"]["left_inverse_2"]["sections"]
         prototype = block["prototype"]
-        phase_window = block["window"]["phase_window_deg"]
-        window = block["window"]["window_over_phases"]
-    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        phase_window = [float(value) for value in block["window"]["phase_window_deg"]]
+        window = [float(value) for value in block["window"]["window_over_phases"]]
+        peaks = {key: float(value) for key, value in block["node_peaks"].items()}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise SizeError(f"{path}: unreadable synthesis output ({error})") from None
     if not sections or not isinstance(sections, list):
         raise SizeError(f"{path}: the block has no sections")
+    if len(phase_window) != 2 or not phase_window[0] < phase_window[1]:
+        raise SizeError(f"{path}: the phase window {phase_window} is not a range")
     return {"sections": sections, "prototype": prototype, "phase_window": phase_window,
-            "window": window}
+            "window": window, "peaks": peaks}
 
 
 def z_coupling(sections):
@@ -72,21 +115,6 @@ def noise_uvrms(cu_pf, quality):
     return math.sqrt(BOLTZMANN * 300.0 / (cu_pf * 1e-12) * (1 + NOISE_FACTOR * quality)) * 1e6
 
 
-def loop_q(z_pf, corner, amplifier_ratio=1.0):
-    """Loaded Q at z_pf per side, with the amplifier current scaled by amplifier_ratio."""
-    if not z_pf > 0 or not amplifier_ratio > 0:
-        raise SizeError(f"z load {z_pf!r} pF and amplifier ratio {amplifier_ratio!r} must be positive")
-    return LOOP_Q_REF[corner] * math.sqrt(z_pf / Z_REF_PF * amplifier_ratio)
-
-
-def budget(sizes_path):
-    data = tomllib.loads(Path(sizes_path).read_text())
-    try:
-        return {key: float(data["budget"][key]) for key in ("tail", "cascode", "regulator", "cmfb")}
-    except KeyError as error:
-        raise SizeError(f"{sizes_path}: budget lacks {error}") from None
-
-
 def cell_current_ua(tail_ua, branches):
     """Supply current of one cell, both sides of every branch."""
     return 2 * (tail_ua + branches["cascode"] + branches["regulator"] + branches["cmfb"])
@@ -96,40 +124,12 @@ def filter_current_ua(tail_ua, branches):
     return CELLS * cell_current_ua(tail_ua, branches) + BIAS_UA
 
 
-def trade(pair, branches, centre_hz, quality, z_per_cu, corners=SIGNOFF_CORNERS):
-    """Tail, cell and filter current, noise and loop Q against Cu, with the cmim corner applied.
-
-    Every z input is padded to the largest coupling capacitance, z_per_cu times Cu per side.
-    """
-    rows = []
-    for cu_pf in CU_PF:
-        g = 2 * math.pi * centre_hz * cu_pf * 1e-12
-        z_pf = z_per_cu * cu_pf
-        row = {"cu_pf": float(cu_pf), "g_us": g * 1e6, "z_pf": z_pf,
-               "noise_uvrms": noise_uvrms(cu_pf, quality),
-               "loop_q": max(loop_q(z_pf, corner) for corner in LOOP_Q_REF)}
-        try:
-            for corner in corners:
-                tail = pair.tail_for(corner, g * pair.cap[corner])
-                row[f"tail_ua_{corner}"] = tail
-                row[f"filter_ua_{corner}"] = filter_current_ua(tail, branches)
-        except (SizeError, ratios.RatioError) as error:
-            row["error"] = str(error)
-        rows.append(row)
-    return rows
-
-
-def choose(rows, limit_ua, q_limit=LOOP_Q_LIMIT):
-    """Largest Cu whose slow-corner filter current and loaded loop Q fit their limits."""
-    fitting = [row for row in rows if "error" not in row and row["filter_ua_ss_85c"] <= limit_ua]
-    if not fitting:
-        raise SizeError(f"filter current at ss_85c: no Cu from {CU_PF[0]:g} to {CU_PF[-1]:g} pF "
-                        f"fits {limit_ua:g} uA")
-    damped = [row for row in fitting if row["loop_q"] <= q_limit]
-    if not damped:
-        raise SizeError(f"loop Q: no Cu that fits {limit_ua:g} uA keeps the loaded Q within "
-                        f"{q_limit:g} at the present loop currents")
-    return max(damped, key=lambda row: row["cu_pf"])
+def check_limit(name, value, limit, above=True):
+    """Stop with a message naming the figure when it passes its limit."""
+    if (value > limit) if above else (value < limit):
+        sense = "above" if above else "below"
+        raise SizeError(f"{name}: {value:.4g} is {sense} its limit of {limit:.4g}")
+    return value
 
 
 def check_span(pair, corner, tail_tt_ua, cu_pf, low_hz=300e3, high_hz=530e3):
@@ -147,12 +147,337 @@ def check_span(pair, corner, tail_tt_ua, cu_pf, low_hz=300e3, high_hz=530e3):
     return bottom, top
 
 
-def check_limit(name, value, limit, above=True):
-    """Stop with a message naming the figure when it passes its limit."""
-    if (value > limit) if above else (value < limit):
-        sense = "above" if above else "below"
-        raise SizeError(f"{name}: {value:.4g} is {sense} its limit of {limit:.4g}")
-    return value
+def check_phase(phases, window, guard=0.0):
+    """Every corner's predicted excess phase inside the window, less the guard."""
+    low, high = window
+    for corner, value in phases.items():
+        if not low + guard <= value <= high - guard:
+            raise SizeError(f"excess phase at {corner}: {value:+.4f} degree is outside "
+                            f"{low + guard:+.4f} to {high - guard:+.4f} degree")
+    return phases
+
+
+def check_cascode(cascode_ua, signal_ua, z_ua):
+    """The cascode branch must carry the peak signal and z-input currents."""
+    if cascode_ua < signal_ua + z_ua:
+        raise SizeError(f"cascode branch: {cascode_ua:.3f} uA is below the peak signal "
+                        f"{signal_ua:.3f} uA plus the z-input {z_ua:.3f} uA at ff_m40c")
+    return cascode_ua
+
+
+def check_margins(margins, limit=SATURATION_LIMIT):
+    worst = min(margins, key=margins.get)
+    if margins[worst] < limit:
+        raise SizeError(f"saturation margin of {worst}: {margins[worst]:.3f} V is below "
+                        f"{limit:g} V")
+    return worst, margins[worst]
+
+
+def cmim_side(capacitance, passive):
+    """Side in um, on a 0.05 um grid, of a square cmim of the capacitance (F)."""
+    area, edge = passive.cmim_area * 1e-12, passive.cmim_perimeter * 1e-6
+    side = (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * capacitance)) / (2 * area)
+    return max(CMIM_LEAST_UM, round(side / 0.05) * 0.05)
+
+
+def _density(table, gm_id, length, finger, vds, vsb=0.0):
+    try:
+        return table.lookup("ids", gm_id, length, vds, vsb, finger)
+    except gmid.TableError as error:
+        raise SizeError(f"gm/ID {gm_id:g} at L {length:g} um: {error}") from None
+
+
+def _free_group(plan, current_ua, table, vds, vsb):
+    """Whole fingers of a group at its gm/ID and current."""
+    width = current_ua * 1e-6 / _density(table, plan["gm_id"], plan["l"], plan["finger"], vds, vsb)
+    fingers = max(1, round(width / plan["finger"]))
+    return {"kind": plan["kind"], "w": round(fingers * plan["finger"], 3), "l": plan["l"],
+            "ng": fingers}
+
+
+def devices(budget, tables, passive, lead_ff, gate_cap_um, tail_step=TAIL_STEPS[0]):
+    """Device groups for the branch currents of the budget, from the tt tables."""
+    nmos, pmos = tables["sg13_hv_nmos"], tables["sg13_hv_pmos"]
+    out = {}
+    plans = dict(PLAN, tail=dict(PLAN["tail"], l=tail_step[0], gm_id=tail_step[1]))
+
+    # Size each free group from its gm/ID at the nominal current
+    currents = {"tail": budget["tail"], "cascode_n": budget["cascode"],
+                "cascode_p": budget["cascode"], "cmfb_pair": budget["cmfb"] / 2,
+                "cmfb_load": budget["cmfb"]}
+    bias = {"tail": (0.9, 0.0), "cascode_n": (0.6, 0.8),
+            "cascode_p": (1.1, 0.8), "cmfb_pair": (1.6, 0.8), "cmfb_load": (0.7, 0.0)}
+    for group, current in currents.items():
+        plan = plans[group]
+        out[group] = _free_group(plan, current, nmos if plan["kind"] == "nmos" else pmos,
+                                 *bias[group])
+    if out["cascode_p"]["ng"] == 1 and out["cascode_p"]["w"] < 0.5:
+        raise SizeError("cascode_p came out under one finger of 0.5 um")
+
+    # Mirror groups, whole units of the bias lines
+    def units(current, unit, what):
+        count = current / unit["ua"]
+        if abs(count - round(count)) > 1e-6 or round(count) < 1:
+            raise SizeError(f"{what}: {current:g} uA is not a whole number of "
+                            f"{unit['ua']:g} uA units")
+        return int(round(count))
+
+    sink_ua = budget["cascode"] - SINK_SPARE_UA
+    sink = units(sink_ua, VCN_UNIT, "sink")
+    sink_cmfb = max(1, round((budget["tail"] + SINK_SPARE_UA) / VCN_UNIT["ua"]))
+    for group, count, unit in (("sink", sink, VCN_UNIT), ("sink_cmfb", sink_cmfb, VCN_UNIT)):
+        out[group] = {"kind": "nmos", "w": round(count * unit["w"], 3), "l": unit["l"], "ng": count}
+    for group, current in (("source_p", budget["cascode"]), ("regulator_load", budget["regulator"]),
+                           ("cmfb_tail", budget["cmfb"])):
+        count = units(current, VBP_UNIT, group)
+        out[group] = {"kind": "pmos", "w": round(count * VBP_UNIT["w"], 3), "l": VBP_UNIT["l"],
+                      "ng": count}
+
+    # Pair, amplifier, capacitors and resistor
+    plan = PLAN["pair"]
+    out["pair"] = {"kind": "pmos", "w": plan["finger"] * plan["ng"], "l": plan["l"], "ng": plan["ng"]}
+    plan = PLAN["regulator"]
+    out["regulator"] = {"kind": "nmos", "w": plan["finger"], "l": plan["l"], "ng": 1}
+    side = cmim_side(lead_ff * 1e-15, passive)
+    out["lead"] = {"kind": "cmim", "w": side, "l": side}
+    out["gate_cap"] = {"kind": "cmim", "w": gate_cap_um, "l": gate_cap_um}
+    out.update(copy.deepcopy(FIXED))
+    return {group: out[group] for group in gmfc.KINDS}, sink_ua
+
+
+def tail_mirror(pair, tables, tail_ua, window, say=None):
+    """Shortest tail length whose mirror spread keeps its share of the centre window.
+
+    A resonator's centre moves by half the relative change of its two cells' g, each of
+    which moves by d(ln g)/d(ln I) times its tail's own spread, so sigma(f0) is that
+    over sqrt(2). The kit's mismatch coefficients give the tail's spread."""
+    slope = (math.log(pair.g("tt", tail_ua * 1.01)) - math.log(pair.g("tt", tail_ua / 1.01))) \
+        / (2 * math.log(1.01))
+    target = TAIL_SHARE * min(abs(window[0]), abs(window[1])) / 3
+    rows = []
+    for step in TAIL_STEPS:
+        plan = dict(PLAN["tail"], l=step[0], gm_id=step[1])
+        tail = _free_group(plan, tail_ua, tables["sg13_hv_pmos"], 0.9, 0.0)
+        gm_id = tables["sg13_hv_pmos"].at_current(tail_ua * 1e-6, tail["w"], tail["l"], 0.9, 0.0,
+                                                  tail["w"] / tail["ng"])["gm_id"]
+        spread = mismatch.mirror_sigma("sg13_hv_pmos", tail["w"], tail["l"], tail["ng"], gm_id)
+        sigma = spread * slope / math.sqrt(2)
+        rows.append((step, tail, spread, sigma))
+        if say:
+            say(f"  tail {tail['w']:g}/{tail['l']:g} um at gm/ID {gm_id:.2f}: mirror sigma {spread:.3%}, g slope "
+                f"{slope:.3f}, centre sigma {sigma:.3%} against {target:.3%}")
+        if sigma <= target:
+            break
+    return rows[-1][0], {"slope": slope, "target": target, "mirror_sigma": rows[-1][2],
+                         "centre_sigma": rows[-1][3], "met": rows[-1][3] <= target}
+
+
+def replicas(tables, sink_ua):
+    """Bias voltages that the replicas give: vcp two PMOS diodes below vdd."""
+    pmos = tables["sg13_hv_pmos"]
+    unit = pmos.at_current(VBP_UNIT["ua"] * 1e-6, VBP_UNIT["w"], VBP_UNIT["l"], 0.8, 0.0,
+                           VBP_UNIT["w"])
+    upper = cellmodel.VDD - unit["vgs"]
+    lower = pmos.at_current(0.05e-6, 1.0, 1.0, 0.8, cellmodel.VDD - upper, 1.0)
+    return {"vcp": upper - lower["vgs"], "sink_ua": sink_ua}
+
+
+class Study:
+    """The cell at the signoff corners, from the tables."""
+
+    def __init__(self, folder, corners=SIGNOFF_CORNERS):
+        self.corners = corners
+        self.tables, self.passive = {}, {}
+        for corner in corners:
+            self.tables[corner], self.passive[corner] = cellmodel.load(corner, folder)
+
+    def cell(self, corner, sizes, budget, tail_ua, z_pf, sink_ua):
+        currents = dict(budget, tail=tail_ua)
+        try:
+            return cellmodel.Cell({"device": sizes}, self.tables[corner], self.passive[corner],
+                                  currents, z_pf, replicas(self.tables[corner], sink_ua))
+        except (cellmodel.ModelError, gmid.TableError) as error:
+            raise SizeError(f"{corner}: {error}") from None
+
+
+def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
+    """Size one cell for Cu and a cascode branch; the phase is centred by Cf."""
+    g = 2 * math.pi * 400e3 * cu_pf * 1e-12
+    budget = {"tail": round(tails["tt"], 3), "cascode": float(cascode_ua),
+              "regulator": VBP_UNIT["ua"], "cmfb": CMFB_UA}
+    tt = study.tables["tt"]
+    gate = GATE_CAP_START_UM
+
+    # Set the loop Q at the padded load, then Cf from the lag without it
+    for _ in range(4):
+        sizes, sink_ua = devices(budget, tt, study.passive["tt"], 0.0, gate, tail_step)
+        sizes["lead"] = {"kind": "cmim", "w": 1e-9, "l": 1e-9}
+        cells = {corner: study.cell(corner, sizes, budget, tails[corner], z_pf, sink_ua)
+                 for corner in study.corners}
+        quality = {corner: cell.loop_q() for corner, cell in cells.items()}
+        worst = max(quality.values())
+        if abs(worst / LOOP_Q_TARGET - 1) < 0.02 or (gate <= CMIM_LEAST_UM and worst < LOOP_Q_TARGET):
+            break
+        gate_f = study.passive["tt"].cmim(gate, gate) * (worst / LOOP_Q_TARGET) ** 2
+        gate = cmim_side(gate_f, study.passive["tt"])
+    lag = {corner: cell.phase_deg() for corner, cell in cells.items()}
+    centre = (window[0] + window[1]) / 2 - (max(lag.values()) + min(lag.values())) / 2
+    lead_ff = 2 * cu_pf * 1e3 * math.radians(centre)
+    if lead_ff <= 0:
+        raise SizeError(f"the cell leads by {-centre:.4f} degree without Cf")
+    sizes, sink_ua = devices(budget, tt, study.passive["tt"], lead_ff, gate, tail_step)
+    cells = {corner: study.cell(corner, sizes, budget, tails[corner], z_pf, sink_ua)
+             for corner in study.corners}
+    phases = {corner: cell.phase_deg() for corner, cell in cells.items()}
+    spread = max(lag.values()) - min(lag.values())
+    if say:
+        say(f"  Cu {cu_pf:g} pF, cascode {cascode_ua:.1f} uA: loop Q "
+            + " ".join(f"{quality[c]:.3f}" for c in study.corners)
+            + f", lag without Cf " + " ".join(f"{lag[c]:+.3f}" for c in study.corners)
+            + f" degree, spread {spread:.3f}")
+    return {"cu_pf": cu_pf, "g_us": g * 1e6, "z_pf": z_pf, "budget": budget, "tails": tails,
+            "sizes": sizes, "sink_ua": sink_ua, "quality": quality, "lag_deg": lag,
+            "lead_ff": lead_ff, "phases": phases, "spread_deg": spread, "gate_um": gate}
+
+
+def fits(candidate, window, limit_ua):
+    """Whether a candidate holds the window, the loop Q and the ss_85c total."""
+    width = window[1] - window[0] - 2 * PHASE_GUARD_DEG
+    total = filter_current_ua(candidate["tails"]["ss_85c"], candidate["budget"])
+    candidate["filter_ua_ss_85c"] = total
+    candidate["filter_ua_tt"] = filter_current_ua(candidate["tails"]["tt"], candidate["budget"])
+    reasons = []
+    if candidate["spread_deg"] > width:
+        reasons.append(f"phase spread {candidate['spread_deg']:.3f} above {width:.3f} degree")
+    if max(candidate["quality"].values()) > LOOP_Q_LIMIT:
+        reasons.append(f"loop Q {max(candidate['quality'].values()):.3f}")
+    if total > limit_ua:
+        reasons.append(f"ss_85c total {total:.2f} uA")
+    return reasons
+
+
+def trade(pair, centre_hz, quality, z_per_cu, cascode_ua=1.6):
+    """Tail, filter current and noise against Cu at one cascode branch."""
+    rows = []
+    branches = {"cascode": cascode_ua, "regulator": VBP_UNIT["ua"], "cmfb": CMFB_UA}
+    for cu_pf in CU_PF:
+        g = 2 * math.pi * centre_hz * cu_pf * 1e-12
+        row = {"cu_pf": float(cu_pf), "g_us": g * 1e6, "z_pf": z_per_cu * cu_pf,
+               "noise_uvrms": noise_uvrms(cu_pf, quality)}
+        try:
+            for corner in SIGNOFF_CORNERS:
+                tail = pair.tail_for(corner, g * pair.cap[corner])
+                row[f"tail_ua_{corner}"] = tail
+                row[f"filter_ua_{corner}"] = filter_current_ua(tail, branches)
+        except ratios.RatioError as error:
+            row["error"] = str(error)
+        rows.append(row)
+    return rows
+
+
+def search(study, pair, rows, z_per_cu, window, centre_window, limit_ua, say):
+    """Largest Cu that holds the phase and the loop Q with the largest cascode branch that fits.
+
+    The lag spread and the z-input impedance both fall as the cascode branch grows, and the
+    z-input row needs more than any branch inside the budget, so every Cu gets the largest."""
+    for row in sorted(rows, key=lambda row: -row["cu_pf"]):
+        if "error" in row:
+            continue
+        tails = {corner: row[f"tail_ua_{corner}"] for corner in SIGNOFF_CORNERS}
+        allowed = [cascode for cascode in CASCODE_UA if filter_current_ua(
+            tails["ss_85c"], {"cascode": cascode, "regulator": VBP_UNIT["ua"], "cmfb": CMFB_UA})
+            <= limit_ua]
+        if not allowed:
+            say(f"  Cu {row['cu_pf']:g} pF: no cascode branch fits {limit_ua:g} uA")
+            continue
+
+        tail_step, _ = tail_mirror(pair, study.tables["tt"], tails["tt"], centre_window)
+        candidate = design(study, tails, row["cu_pf"], z_per_cu * row["cu_pf"], allowed[-1],
+                           window, tail_step, say)
+        reasons = fits(candidate, window, limit_ua)
+        if not reasons:
+            return candidate
+        say("    misses: " + ", ".join(reasons))
+    raise SizeError(f"filter current at ss_85c: no Cu from {CU_PF[0]:g} to {CU_PF[-1]:g} pF "
+                    f"holds the phase window and the loop Q within {limit_ua:g} uA")
+
+
+def predict(study, pair, chosen):
+    """Figures of the chosen cell at each corner, at the nominal and the tuned tails."""
+    out = {}
+    budget, sizes = chosen["budget"], chosen["sizes"]
+    for corner in study.corners:
+        nominal = study.cell(corner, sizes, budget, budget["tail"], chosen["z_pf"], chosen["sink_ua"])
+        tuned = study.cell(corner, sizes, budget, chosen["tails"][corner], chosen["z_pf"],
+                           chosen["sink_ua"])
+        g_tuned = abs(tuned.g(1e3))
+        margins = {**{f"nominal {k}": v for k, v in nominal.margins().items()},
+                   **{f"tuned {k}": v for k, v in tuned.margins().items()}}
+        c_out, c_in = tuned.capacitance()
+        out[corner] = {
+            "g_us": float(nominal.g(1e3).real) * 1e6,
+            "pair_g_us": pair.g(corner, budget["tail"]) * 1e6,
+            "idd_ua": cell_current_ua(budget["tail"], budget),
+            "tail_tuned_ua": chosen["tails"][corner],
+            "g_tuned_us": g_tuned * 1e6,
+            "phase_deg": tuned.phase_deg(),
+            "loop_q": tuned.loop_q(),
+            "rz_g": tuned.zg(g_tuned),
+            "gout_ns": nominal.output_conductance() * 1e9,
+            "sat_margin_v": min(margins.values()),
+            "sat_worst": min(margins, key=margins.get),
+            "c_out_ff": c_out * 1e15, "c_in_ff": c_in * 1e15,
+        }
+    return out
+
+
+def sizes_text(sizes, budget, source):
+    lines = ["# gm_fc sizes",
+             f"# Generated by drylad size (drylad/size.py) from {source} and the gm/ID tables.",
+             "# Do not edit. The schematic writer and the layout script read this file.",
+             "# Widths and lengths in um, w is the total width over ng fingers.", "",
+             "# Branch currents at tt, uA, per side", "[budget]"]
+    for key in ("tail", "cascode", "regulator", "cmfb"):
+        lines.append(f"{key} = {budget[key]:g}")
+    lines += [f"vcm = {VCM:g}", ""]
+    for group, device in sizes.items():
+        lines.append(f"[device.{group}]")
+        lines.append(f'kind = "{device["kind"]}"')
+        lines.append(f"w = {float(device['w']):g}")
+        lines.append(f"l = {float(device['l']):g}")
+        if "ng" in device:
+            lines.append(f"ng = {int(device['ng'])}")
+        lines.append("")
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def bench_text(chosen, prediction, passive):
+    """Parameters and bias replicas of the gm bench for the chosen cell."""
+    tail = chosen["sizes"]["tail"]
+    drawn = chosen["cu_pf"] - (prediction["tt"]["c_out_ff"] + prediction["tt"]["c_in_ff"]) / 1e3
+    side = cmim_side(drawn * 1e-12, passive)
+    sink_fingers = 2
+    return "\n".join([
+        "* gm bench parameters and bias replicas",
+        "* Generated by drylad size (drylad/size.py). Do not edit.",
+        f".param itail_nom={chosen['budget']['tail']:g}u",
+        f".param cz={chosen['z_pf']:.4g}p",
+        f"* Floating Cu of the resonator, {chosen['cu_pf']:g} pF less the cells' own "
+        f"{chosen['cu_pf'] - drawn:.4g} pF",
+        f"* as one cap_cmim of {side:g} um square, so that it follows the capacitor corner",
+        f".param cu_side={side:g}u",
+        "",
+        ".subckt gmbias itail vbp vcp vcn vdd vss",
+        f"xtail itail itail vdd vdd sg13_hv_pmos w={tail['w']:g}u l={tail['l']:g}u ng={tail['ng']}",
+        f"xvbp vbp vbp vdd vdd sg13_hv_pmos w={4 * VBP_UNIT['w']:g}u l={VBP_UNIT['l']:g}u ng=4",
+        f"ivbp vbp vss {4 * VBP_UNIT['ua']:g}u",
+        f"xvcp1 vc1 vc1 vdd vdd sg13_hv_pmos w={VBP_UNIT['w']:g}u l={VBP_UNIT['l']:g}u ng=1",
+        "xvcp2 vcp vcp vc1 vdd sg13_hv_pmos w=1u l=1u ng=1",
+        f"ivcp vcp vss {VBP_UNIT['ua']:g}u",
+        f"xvcn vcn vcn vss vss sg13_hv_nmos w={sink_fingers * VCN_UNIT['w']:g}u "
+        f"l={VCN_UNIT['l']:g}u ng={sink_fingers}",
+        f"ivcn vdd vcn {sink_fingers * VCN_UNIT['ua']:g}u",
+        ".ends gmbias", ""])
 
 
 def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
@@ -160,13 +485,22 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
     filter_spec = spec.read(spec_path)
     synth_path = Path(synth_path or Path(build) / "synth" / f"{filter_spec.name}.json")
     synth = load_synth(synth_path)
-    branches = budget(sizes_path)
-    pair = ratios.Pair(tables, sizes_path, list(CORNERS))
+    study = Study(tables)
     centre = filter_spec.centre_hz
     prototype = synth["prototype"]
     quality = centre / prototype["bandwidth_hz"]
+    # Hold the cell's own phase row inside the filter's phase window
+    cell_window = tuple(filter_spec.window.phase_deg)
+    window = (max(cell_window[0], synth["phase_window"][0]), min(cell_window[1], synth["phase_window"][1]))
+    if not window[0] < window[1]:
+        raise SizeError(f"the cell's phase span {cell_window} misses the filter's phase window "
+                        f"{synth['phase_window']}")
+    limit = filter_spec.budget.supply_ss_ua
     say(f"drylad size: {filter_spec.name}, block prototype of {prototype['bandwidth_hz'] / 1e3:g} kHz "
         f"(Q {quality:.2f}), tables in {tables}")
+    say(f"phase window of the prototype {synth['phase_window'][0]:+.3f} to "
+        f"{synth['phase_window'][1]:+.3f} degree, of the cell {cell_window[0]:+.3f} to "
+        f"{cell_window[1]:+.3f} degree, held {window[0]:+.3f} to {window[1]:+.3f} degree")
 
     # Find the largest coupling capacitance that a z input carries
     coupling = z_coupling(synth["sections"])
@@ -174,47 +508,74 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
     say(f"coupling capacitance per side into the z inputs: largest {coupling[worst]:.3f} Cu on "
         f"{worst}, the padding target of every z input")
 
-    # Trade Cu against current, noise and loop Q
-    rows = trade(pair, branches, centre, quality, coupling[worst])
-    say(f"{'Cu pF':>6} {'g uS':>7} {'z pF':>6} {'loop Q':>7} {'noise uV':>9} {'tail tt':>8} "
-        f"{'tail ss':>8} {'tail ff':>8} {'filter tt':>10} {'filter ss':>10}")
+    # Trade Cu against current and noise at the starting cascode branch
+    plan = PLAN["pair"]
+    pair = ratios.Pair(tables, {"w": plan["finger"] * plan["ng"], "l": plan["l"],
+                                "ng": plan["ng"], "r_w": FIXED["degeneration"]["w"],
+                                "r_l": FIXED["degeneration"]["l"], "vcm": VCM}, list(CORNERS))
+    rows = trade(pair, centre, quality, coupling[worst])
+    say(f"{'Cu pF':>6} {'g uS':>7} {'z pF':>6} {'noise uV':>9} {'tail tt':>8} {'tail ss':>8} "
+        f"{'tail ff':>8} {'filter tt':>10} {'filter ss':>10}   at a 1.6 uA cascode branch")
     for row in rows:
-        head = (f"{row['cu_pf']:6.2f} {row['g_us']:7.3f} {row['z_pf']:6.3f} {row['loop_q']:7.3f} "
-                f"{row['noise_uvrms']:9.1f}")
+        head = f"{row['cu_pf']:6.2f} {row['g_us']:7.3f} {row['z_pf']:6.3f} {row['noise_uvrms']:9.1f}"
         if "error" in row:
             say(f"{head}  {row['error']}")
             continue
         say(f"{head} {row['tail_ua_tt']:8.3f} {row['tail_ua_ss_85c']:8.3f} "
             f"{row['tail_ua_ff_m40c']:8.3f} {row['filter_ua_tt']:10.2f} {row['filter_ua_ss_85c']:10.2f}")
-    chosen = choose(rows, filter_spec.budget.supply_ss_ua)
-    say(f"largest Cu with the ss_85c filter current within {filter_spec.budget.supply_ss_ua:g} uA "
-        f"and the loaded Q within {LOOP_Q_LIMIT:g}: {chosen['cu_pf']:g} pF, g "
-        f"{chosen['g_us']:.3f} uS, z inputs padded to {chosen['z_pf']:.3f} pF")
 
-    # Check the span and the z-node capacitance that the prototype puts on each cell
-    spans = {corner: check_span(pair, corner, chosen["tail_ua_tt"], chosen["cu_pf"])
+    # Search Cu downwards for the least cascode branch that holds phase and loop Q
+    say("cascode branch and Cf for each Cu, largest first:")
+    chosen = search(study, pair, rows, coupling[worst], window, synth["window"], limit, say)
+    say("tail mirror against the centre-frequency window:")
+    _, chosen["tail_mirror"] = tail_mirror(pair, study.tables["tt"], chosen["tails"]["tt"],
+                                           synth["window"], say)
+    say(f"chosen: Cu {chosen['cu_pf']:g} pF, g {chosen['g_us']:.3f} uS, cascode "
+        f"{chosen['budget']['cascode']:.1f} uA, tail {chosen['budget']['tail']:.3f} uA at tt, Cf "
+        f"{chosen['lead_ff']:.2f} fF, gate cap {chosen['gate_um']:g} um, z inputs padded to "
+        f"{chosen['z_pf']:.3f} pF, ss_85c total {chosen['filter_ua_ss_85c']:.2f} uA")
+
+    # Check the span, the cascode branch, the saturation margins and the phase
+    spans = {corner: check_span(pair, corner, chosen["tails"]["tt"], chosen["cu_pf"])
              for corner in SIGNOFF_CORNERS}
     for corner, (bottom, top) in spans.items():
         say(f"tuning span at {corner}: {bottom / 1e3:.1f} to {top / 1e3:.1f} kHz over "
             f"{TUNE_LOW:g} to {TUNE_HIGH:g} times the tt tail, 10% of current to spare")
-    z_pf = chosen["z_pf"]
+    peak = max(synth["peaks"].values())
+    omega = 2 * math.pi * centre
+    signal = chosen["g_us"] * pair.cap["ff_m40c"] * peak
+    z_current = omega * chosen["z_pf"] * 1e-12 * peak / 2 * 1e6
+    check_cascode(chosen["budget"]["cascode"], signal, z_current)
+    prediction = predict(study, pair, chosen)
+    check_margins({corner: value["sat_margin_v"] for corner, value in prediction.items()})
+    check_phase({corner: value["phase_deg"] for corner, value in prediction.items()}, window)
+    check_limit("loop Q", max(value["loop_q"] for value in prediction.values()), LOOP_Q_LIMIT)
+    check_limit("filter current at ss_85c", chosen["filter_ua_ss_85c"], limit)
+    say(f"cascode branch {chosen['budget']['cascode']:.2f} uA against {signal:.3f} uA of peak "
+        f"signal and {z_current:.3f} uA into the z inputs at ff_m40c")
+    say(f"{'corner':<9} {'g uS':>7} {'idd uA':>7} {'tuned uA':>9} {'phase':>8} {'loop Q':>7} "
+        f"{'|Z| g':>7} {'gout nS':>8} {'margin V':>9}")
+    for corner, value in prediction.items():
+        say(f"{corner:<9} {value['g_us']:7.3f} {value['idd_ua']:7.3f} {value['tail_tuned_ua']:9.3f} "
+            f"{value['phase_deg']:+8.4f} {value['loop_q']:7.3f} {value['rz_g']:7.4f} "
+            f"{value['gout_ns']:8.4f} {value['sat_margin_v']:9.3f}")
 
-    # Predict the present cell at its nominal tail
-    nominal = branches["tail"]
-    predictions = {corner: {"g_us": pair.g(corner, nominal) * 1e6,
-                            "idd_ua": cell_current_ua(nominal, branches)}
-                   for corner in SIGNOFF_CORNERS}
-    for corner, value in predictions.items():
-        say(f"present cell at {nominal:g} uA per tail, {corner}: g {value['g_us']:.3f} uS, "
-            f"cell current {value['idd_ua']:.2f} uA")
-
+    # Write the sizes, the bench parameters and the study
+    sizes_path = Path(sizes_path)
+    text = sizes_text(chosen["sizes"], chosen["budget"], spec_path)
+    gmfc.check(tomllib.loads(text), sizes_path)
+    out = Path(build) / "size" / f"{filter_spec.name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
     result = {"generated_by": "drylad size", "spec": str(spec_path), "synth": str(synth_path),
               "noise_factor": NOISE_FACTOR, "quality": quality, "trade": rows,
               "chosen": chosen, "spans_hz": spans, "z_coupling_cu": coupling,
-              "z_coupling_pf": z_pf, "predictions": predictions,
-              "phase_window_deg": synth["phase_window"], "window": synth["window"]}
-    out = Path(build) / "size" / f"{filter_spec.name}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
+              "z_coupling_pf": chosen["z_pf"], "predictions": prediction,
+              "phase_window_deg": window, "window": synth["window"],
+              "noise_uvrms": noise_uvrms(chosen["cu_pf"], quality)}
     out.write_text(json.dumps(result, indent=1) + "\n")
-    say(f"drylad size: wrote {out}")
+
+    # Write the files that make reads as products of the study after it
+    (out.parent / "gm_bench.inc").write_text(bench_text(chosen, prediction, study.passive["tt"]))
+    sizes_path.write_text(text)
+    say(f"drylad size: wrote {sizes_path}, {out} and {out.parent / 'gm_bench.inc'}")
     return result
