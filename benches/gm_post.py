@@ -146,7 +146,14 @@ def predictions(path, corner):
     try:
         data = json.loads(Path(path).read_text())
         values = data["predictions"][corner]
-        return {name: float(values[name]) for name in PREDICTED}
+        out = {}
+        for name in PREDICTED:
+            value = values[name]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise BenchError(f"{path}: {name} at {corner} is {value!r}, not a number")
+            out[name] = float(value)
+        return out
     except OSError as error:
         raise BenchError(f"{path}: {error}; run make size") from None
     except json.JSONDecodeError as error:

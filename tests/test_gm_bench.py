@@ -1,5 +1,6 @@
 """gm bench post script and loop-gain parser tests"""
 
+import json
 import math
 import re
 import subprocess
@@ -12,75 +13,217 @@ from benchmods import loops, post
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# Trimmed log of `signoff sim signoff/bpf400k.toml gm --schematic --corner tt` on the
+# sized bench, and the sizing's predictions it was run against
 CASES = ROOT / "tests/cases"
-RUN_LOG = (CASES / "gm_tt_run.log").read_text()
+RUN_LOG = (CASES / "gm_tt_sized_run.log").read_text()
+PREDICTIONS = json.loads((CASES / "gm_predictions.json").read_text())
 LOG = "\n".join(line for line in RUN_LOG.splitlines()
-                if re.match(r"^(idd_ua|g_us|pair_gm_us|pair_n|rdeg_kohm) = ", line))
-BUDGET = {"tail": 0.5, "cascode": 1.6, "regulator": 0.05, "cmfb": 0.15}
+                if re.match(rf"^({'|'.join(post.NEEDED)}) = ", line))
+
+# Log of the older bench, from before rz_g and rout_mohm were printed
+OLD_RUN_LOG = (CASES / "gm_tt_run.log").read_text()
 
 
-# Check the prediction against a hand calculation
-def test_prediction_by_hand():
-    # n gm R = 1.36 * 20 uS * 10 kohm = 0.272, so g = 20 uS / 2.272 = 8.8028 uS.
-    # A gm/(1 + n gm R) slip would give 15.7 uS and a missing factor 2 twice that.
-    assert post.predict_g(20e-6, 1.36, 10e3) == pytest.approx(8.8028e-6, rel=1e-4)
+def write_predictions(path, corners=None):
+    """Write a predictions file holding the given corners, by default the recorded ones."""
+    data = {"predictions": PREDICTIONS["predictions"] if corners is None else corners}
+    path.write_text(json.dumps(data))
+    return path
 
 
-def test_prediction_matches_recorded_tt_run():
-    # Figures of `signoff sim signoff/bpf400k.toml gm --schematic --corner tt`,
-    # where the cell's short-circuit g came out at 4.9556 uS.
-    results = post.report(post.read_figures(LOG), BUDGET)
-    assert results["g_pred_us"] == pytest.approx(4.9553, rel=1e-3)
-    assert abs(results["g_err_pct"]) < 0.1
-    assert results["idd_pred_ua"] == pytest.approx(4.6)
+def tt_with(**changes):
+    return {"tt": {**PREDICTIONS["predictions"]["tt"], **changes}}
 
 
-def test_doubled_g_reads_as_error():
-    results = post.report(post.read_figures(LOG.replace("g_us = 4.9556220000e+00", "g_us = 9.911")),
-                          BUDGET)
-    assert results["g_err_pct"] == pytest.approx(100, abs=0.5)
+def run_post(folder, predictions, corner="tt"):
+    env = {"SIGNOFF_DIR": str(folder), "GM_PREDICTIONS": str(predictions)}
+    if corner is not None:
+        env["SIGNOFF_CORNER"] = corner
+    print(f"running gm_post.py at corner {corner}", flush=True)
+    return subprocess.run([sys.executable, str(ROOT / "benches/gm_post.py")], cwd=ROOT, env=env,
+                          capture_output=True, text=True)
 
 
-def test_missing_figure_fails():
-    with pytest.raises(post.BenchError, match="pair_n"):
-        post.read_figures(LOG.replace("pair_n", "pair_x"))
+# Relative error by hand
+def test_error_of_one_percent():
+    assert post.error_pct(5.05, 5.00) == pytest.approx(1.0, abs=1e-9)
+    assert post.error_pct(4.95, 5.00) == pytest.approx(-1.0, abs=1e-9)
 
 
-def test_garbled_figure_fails():
-    with pytest.raises(post.BenchError, match="not a number"):
-        post.read_figures(LOG.replace("1.3622976526e+00", "nan(0x)"))
+def test_doubled_and_halved_values():
+    assert post.error_pct(8.8, 4.4) == pytest.approx(100.0, abs=1e-9)
+    assert post.error_pct(2.2, 4.4) == pytest.approx(-50.0, abs=1e-9)
 
 
-def test_bad_budget_fails():
-    with pytest.raises(post.BenchError, match="cmfb"):
-        post.predict_current({"tail": 1.0, "cascode": 0.6, "regulator": 0.2})
+@pytest.mark.parametrize("prediction", [0.0, -4.4, math.nan])
+def test_prediction_not_above_zero_fails(prediction):
+    with pytest.raises(post.BenchError, match="cannot be compared"):
+        post.error_pct(4.4, prediction)
+
+
+# Report of the recorded run
+def test_report_of_recorded_tt_run():
+    # The sign-off's own post script printed 0.176922 % and -0.0187965 % for this run:
+    # 4.404252 uS against 4.396474 uS, and 5.650938 uA against 5.652 uA.
+    results = post.report(post.read_figures(LOG), post.predictions(CASES / "gm_predictions.json",
+                                                                   "tt"))
+    assert results["g_pred_us"] == pytest.approx(4.396474, rel=1e-6)
+    assert results["g_err_pct"] == pytest.approx(0.176922, rel=1e-5)
+    assert results["idd_pred_ua"] == pytest.approx(5.652)
+    assert results["idd_err_pct"] == pytest.approx(-0.0187965, rel=1e-5)
+    assert results["gout_ns"] == pytest.approx(1e3 / 99964.812386)
+    assert results["itail_pred_ua"] == pytest.approx(0.426119, rel=1e-5)
+    assert results["phase_pred_deg"] == pytest.approx(-0.015836, rel=1e-4)
+    assert results["rz_g_pred"] == pytest.approx(0.0175778, rel=1e-5)
+    assert results["loop_q_pred"] == pytest.approx(0.542965, rel=1e-5)
+    assert results["gout_pred_ns"] == pytest.approx(0.0109514, rel=1e-5)
+
+
+def test_doubled_and_halved_g_read_as_errors():
+    predicted = post.predictions(CASES / "gm_predictions.json", "tt")
+    figures = post.read_figures(LOG)
+
+    # Give the current its own prediction, so that g and idd swapped would show
+    predicted["idd_ua"] = figures["idd_ua"] / 3
+    doubled = post.report({**figures, "g_us": 2 * predicted["g_us"]}, predicted)
+    halved = post.report({**figures, "g_us": predicted["g_us"] / 2}, predicted)
+    assert doubled["g_err_pct"] == pytest.approx(100.0)
+    assert halved["g_err_pct"] == pytest.approx(-50.0)
+    assert doubled["idd_err_pct"] == pytest.approx(200.0)
+
+
+# Predictions file
+def test_predictions_of_each_corner(tmp_path):
+    path = write_predictions(tmp_path / "bpf400k.json")
+    for corner, values in PREDICTIONS["predictions"].items():
+        predicted = post.predictions(path, corner)
+        assert set(predicted) == set(post.PREDICTED)
+        assert predicted == {name: values[name] for name in post.PREDICTED}
+
+
+def test_missing_predictions_fail(tmp_path):
+    with pytest.raises(post.BenchError, match="run make size"):
+        post.predictions(tmp_path / "bpf400k.json", "tt")
+
+
+def test_garbled_predictions_fail(tmp_path):
+    path = write_predictions(tmp_path / "bpf400k.json")
+    path.write_text(path.read_text()[:-20])
+    with pytest.raises(post.BenchError, match="not valid JSON"):
+        post.predictions(path, "tt")
+
+
+def test_missing_corner_fails(tmp_path):
+    path = write_predictions(tmp_path / "bpf400k.json", tt_with())
+    with pytest.raises(post.BenchError, match="ss_85c"):
+        post.predictions(path, "ss_85c")
+
+
+def test_missing_figure_of_prediction_fails(tmp_path):
+    corners = tt_with()
+    del corners["tt"]["rz_g"]
+    path = write_predictions(tmp_path / "bpf400k.json", corners)
+    with pytest.raises(post.BenchError, match="rz_g"):
+        post.predictions(path, "tt")
+
+
+@pytest.mark.parametrize("value", [
+    "n/a",
+    None,
+    [4.4],
+    {"value": 4.4},
+    True,
+    "4.4",
+    math.nan,
+])
+def test_prediction_not_a_number_fails(tmp_path, value):
+    path = write_predictions(tmp_path / "bpf400k.json", tt_with(phase_deg=value))
+    with pytest.raises(post.BenchError, match="phase_deg|no readable prediction|not a number"):
+        post.predictions(path, "tt")
+
+
+# Post script
+def test_post_prints_figures(tmp_path):
+    (tmp_path / "run.log").write_text(RUN_LOG)
+    write_curves(tmp_path / "zload.txt", [rlc(0.55), rlc(0.5)])
+    result = run_post(tmp_path, write_predictions(tmp_path / "bpf400k.json"))
+    assert result.returncode == 0, result.stderr
+    figures = {name: float(value)
+               for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
+    expected = ("g_pred_us", "g_err_pct", "idd_pred_ua", "idd_err_pct", "phase_pred_deg",
+                "rz_g_pred", "loop_q_pred", "gout_pred_ns", "gout_ns", "itail_pred_ua",
+                "sat_margin_v", "loop_q")
+    assert set(figures) == set(expected)
+
+    # Figures the sign-off printed for the recorded run
+    assert figures["g_err_pct"] == pytest.approx(0.176922)
+    assert figures["idd_err_pct"] == pytest.approx(-0.0187965)
+    assert figures["gout_ns"] == pytest.approx(0.0100035)
+    assert figures["sat_margin_v"] == pytest.approx(0.515347)
+    assert figures["loop_q"] == pytest.approx(0.55, rel=2e-3)
+
+
+def test_post_without_corner_fails(tmp_path):
+    (tmp_path / "run.log").write_text(RUN_LOG)
+    write_curves(tmp_path / "zload.txt", [rlc(0.55), rlc(0.5)])
+    result = run_post(tmp_path, write_predictions(tmp_path / "bpf400k.json"), corner=None)
+    assert result.returncode == 1
+    assert "SIGNOFF_CORNER" in result.stderr
+
+
+@pytest.mark.parametrize("name", ["g_us", "idd_ua"])
+@pytest.mark.parametrize("value", [0.0, -4.4])
+def test_post_with_prediction_not_above_zero_fails(tmp_path, name, value):
+    (tmp_path / "run.log").write_text(RUN_LOG)
+    write_curves(tmp_path / "zload.txt", [rlc(0.55), rlc(0.5)])
+    result = run_post(tmp_path, write_predictions(tmp_path / "bpf400k.json",
+                                                  tt_with(**{name: value})))
+    assert result.returncode == 1
+    assert f"a prediction of {value} cannot be compared" in result.stderr
+
+
+def test_post_without_predictions_fails(tmp_path):
+    (tmp_path / "run.log").write_text(RUN_LOG)
+    write_curves(tmp_path / "zload.txt", [rlc(0.55), rlc(0.5)])
+    result = run_post(tmp_path, tmp_path / "bpf400k.json")
+    assert result.returncode == 1
+    assert "make size" in result.stderr
 
 
 def test_post_without_log_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "benches/gm_post.py")], cwd=ROOT,
-                            env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    result = run_post(tmp_path, write_predictions(tmp_path / "bpf400k.json"))
     assert result.returncode == 1
     assert "run.log" in result.stderr
 
 
-def test_post_prints_figures(tmp_path):
-    (tmp_path / "run.log").write_text(RUN_LOG)
-    write_curves(tmp_path / "zload.txt", [rlc(0.55), rlc(0.5)])
-    result = subprocess.run([sys.executable, str(ROOT / "benches/gm_post.py")], cwd=ROOT,
-                            env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    assert "g_err_pct = " in result.stdout
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M))
-    assert float(figures["loop_q"]) == pytest.approx(0.55, rel=2e-3)
-    assert float(figures["sat_margin_v"]) == pytest.approx(0.48645)
-
-
 def test_post_without_curves_fails(tmp_path):
     (tmp_path / "run.log").write_text(RUN_LOG)
-    result = subprocess.run([sys.executable, str(ROOT / "benches/gm_post.py")], cwd=ROOT,
-                            env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    result = run_post(tmp_path, write_predictions(tmp_path / "bpf400k.json"))
     assert result.returncode == 1
     assert "zload.txt" in result.stderr
+
+
+# Figures of the run log
+def test_recorded_log_holds_every_needed_figure():
+    figures = post.read_figures(RUN_LOG)
+    assert figures == {"g_us": 4.404252, "idd_ua": 5.650937619, "phase_deg": 0.014896010344,
+                       "rz_g": 0.016663530292, "rout_mohm": 99964.812386}
+
+
+def test_log_of_older_bench_fails():
+    with pytest.raises(post.BenchError, match="rz_g, rout_mohm"):
+        post.read_figures(OLD_RUN_LOG)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(post.BenchError, match="rout_mohm"):
+        post.read_figures(LOG.replace("rout_mohm", "rout_kohm"))
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(post.BenchError, match="not a number"):
+        post.read_figures(LOG.replace("4.4042520000e+00", "nan(0x)"))
 
 
 # Loop Q from the loaded z-node impedance
@@ -162,7 +305,7 @@ def show(first, second, dummy=0):
     return SHOW.format(first=first, second=second, dummy=dummy)
 
 
-def test_least_margin_in_both_orders():
+def test_least_saturation_margin_in_both_orders():
     assert post.saturation_margin(show(0.5, 0.4))[0] == pytest.approx(0.2)
     assert post.saturation_margin(show(0.4, 0.5))[0] == pytest.approx(0.2)
 
@@ -184,7 +327,14 @@ def test_margin_just_under_limit():
 
 
 def test_margin_of_recorded_run():
+    # sat_margin_v of the sign-off's own post script for the sized run
     margin, count = post.saturation_margin(RUN_LOG)
+    assert count == 52
+    assert margin == pytest.approx(0.515347)
+
+
+def test_margin_of_older_recorded_run():
+    margin, count = post.saturation_margin(OLD_RUN_LOG)
     assert count == 52
     assert margin == pytest.approx(0.48645)
 
@@ -257,7 +407,7 @@ def margins_from(first, second):
     return loops.margins(values)
 
 
-def test_least_margin_in_both_orders():
+def test_least_phase_margin_in_both_orders():
     assert margins_from(-130.0, -110.0)["pm_reg_deg"] == pytest.approx(50.0)
     assert margins_from(-110.0, -130.0)["pm_reg_deg"] == pytest.approx(50.0)
     assert margins_from(-130.0, -110.0)["pm_cmfb_deg"] == pytest.approx(50.0)

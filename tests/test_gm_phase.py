@@ -1,5 +1,6 @@
 """gm bench deck lines against stand-in cells with known answers"""
 
+import json
 import math
 import os
 import re
@@ -13,6 +14,8 @@ from benchmods import loops, post
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+SIZED_PARAMETERS = ROOT / "build/size/gm_bench.inc"
+INCLUDE = ".include ../build/size/gm_bench.inc"
 
 HEADER = f"""* gm bench with a stand-in cell at tt
 .lib {MODELS}/cornerMOShv.lib mos_tt
@@ -28,17 +31,54 @@ EXPECTED_DEG = math.degrees(math.atan(400e3 / 4e6))
 # z node of 20 kohm, 1 mH and 0.8 pF
 EXPECTED_Q = 20e3 * math.sqrt(0.8e-12 / 1e-3)
 
+# Side of a square cap_cmim of 2.1 pF at tt, from 1.5 fF/um2 and 40 aF/um of edge. The
+# stand-ins have no output capacitance, so Cu is the whole 2.1 pF.
+CU = 2.1e-12
+CMIM_AREA = 1.5e-15
+CMIM_EDGE = 40e-18
+CU_SIDE = (-4 * CMIM_EDGE + math.sqrt((4 * CMIM_EDGE) ** 2 + 4 * CMIM_AREA * CU)) / (2 * CMIM_AREA)
+
+# Figures of the deck's last print, which goes missing as a whole if one measure fails
+FIGURES = ("itail_ua", "phase_deg", "g_us", "g_tuned_us", "mag_err_pct", "fres_hz", "rout_mohm",
+           "zin_kohm", "rz_g")
+
 
 def z_kohm(frequency, resistance=20e3, inductance=1e-3):
     """|Z| of the stand-in's own z node, R in parallel with L."""
     reactance = 2 * math.pi * frequency * inductance
     return resistance * reactance / math.hypot(resistance, reactance) / 1e3
 
+
+def bench_parameters(folder):
+    """Write the stand-ins' tail current, z load and Cu beside the sized bias replicas."""
+    assert SIZED_PARAMETERS.is_file(), f"{SIZED_PARAMETERS} is missing, run make size"
+    replicas = re.search(r"^\.subckt gmbias\b.*?^\.ends gmbias\s*$", SIZED_PARAMETERS.read_text(),
+                         re.S | re.M)
+    assert replicas, f"{SIZED_PARAMETERS} has no gmbias subcircuit"
+    path = folder / "gm_bench.inc"
+    path.write_text("\n".join([
+        "* stand-in bench parameters",
+        ".param itail_nom=0.5u",
+        ".param cz=0.8p",
+        f".param cu_side={CU_SIDE:.4f}u",
+        replicas.group(0),
+        "",
+    ]))
+    return path
+
+
+def bench_deck(folder):
+    """benches/gm.sp with its sized include moved to the test's own."""
+    bench = (ROOT / "benches/gm.sp").read_text()
+    assert bench.count(INCLUDE) == 1, f"benches/gm.sp has no single '{INCLUDE}'"
+    return bench.replace(INCLUDE, f".include {bench_parameters(folder)}")
+
+
 def run_bench(folder, cell):
     """Run benches/gm.sp with a stand-in cell, return the printed figures."""
     assert MODELS.is_dir(), f"{MODELS} is missing"
     loops.spiceinit(folder)
-    deck = HEADER + (ROOT / "tests/cases" / cell).read_text() + (ROOT / "benches/gm.sp").read_text()
+    deck = HEADER + (ROOT / "tests/cases" / cell).read_text() + bench_deck(folder)
     (folder / "run.sp").write_text(deck)
     print(f"running ngspice on {cell}", flush=True)
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
@@ -48,7 +88,54 @@ def run_bench(folder, cell):
     figures = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M):
         figures[name] = float(value)
+    missing = [name for name in FIGURES if name not in figures]
+    assert not missing, f"not printed: {', '.join(missing)}, see {folder / 'run.log'}"
+
+    # The stand-in's tail (4/4 um) mirrors the sized replica's, so the bias current
+    # differs from its own. Check that the bisection still ended inside 0.15 to 1.75 uA.
+    assert 0.16 < figures["itail_ua"] < 1.7, f"tuning ended at {figures['itail_ua']} uA"
     return figures
+
+
+def resonator_cu(folder, parameters):
+    """Cu of the resonator's cmim lines in benches/gm.sp, as ngspice reads them."""
+    assert MODELS.is_dir(), f"{MODELS} is missing"
+    bench = (ROOT / "benches/gm.sp").read_text()
+    lines = re.findall(r"^xcu\w+ \w+ \w+ cap_cmim .*$", bench, re.M)
+    assert len(lines) == 2
+
+    # Drive each Cu alone from an AC current, read C from its reactance at 1 MHz
+    deck = [HEADER, f".include {parameters}"]
+    measures = []
+    for line in lines:
+        name, plus, minus = line.split()[:3]
+        deck += [line, f"i{name} 0 {plus} dc 0 ac 1", f"r{name} {plus} 0 1e12",
+                 f"v{name} {minus} 0 0"]
+        measures += [f"let cu_{name} = 1/(2*pi*1e6*mag(v({plus})))", f"print cu_{name}"]
+    deck += [".control", "ac lin 1 1meg 1meg", *measures, ".endc", ".end", ""]
+    (folder / "cu.sp").write_text("\n".join(deck))
+    print(f"running ngspice on the resonator's Cu with {parameters}", flush=True)
+    run = subprocess.run(["ngspice", "-b", "cu.sp"], cwd=folder, capture_output=True, text=True,
+                         timeout=60)
+    (folder / "cu.log").write_text(run.stdout + run.stderr)
+    assert run.returncode == 0, run.stderr[-2000:]
+    values = [float(value) for value in re.findall(r"^cu_\w+ = (\S+)$", run.stdout, re.M)]
+    assert len(values) == 2, run.stdout[-2000:]
+    return values
+
+
+def test_resonator_cu_of_stand_in_parameters(tmp_path):
+    for value in resonator_cu(tmp_path, bench_parameters(tmp_path)):
+        assert value == pytest.approx(CU, rel=1e-3)
+
+
+def test_resonator_cu_as_sized(tmp_path):
+    # Check that the sized side comes out as a fraction of the chosen Cu, the rest
+    # being the cells' own, so that a side off by a unit prefix is caught
+    assert SIZED_PARAMETERS.is_file(), f"{SIZED_PARAMETERS} is missing, run make size"
+    chosen = json.loads((ROOT / "build/size/bpf400k.json").read_text())["chosen"]["cu_pf"] * 1e-12
+    for value in resonator_cu(tmp_path, SIZED_PARAMETERS):
+        assert 0.5 * chosen < value < chosen
 
 
 def test_pole_reads_as_lag(tmp_path):

@@ -1,14 +1,17 @@
 """gm_fc schematic writer tests"""
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from benchmods import loops
 from drylad import gmfc
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "cells/gm_fc.sizes.toml"
+BENCH_PARAMETERS = ROOT / "build/size/gm_bench.inc"
 
 
 def test_committed_schematic_is_current():
@@ -24,34 +27,43 @@ def test_only_kit_devices_and_no_multiplier():
 
 
 def test_bench_references_match_sizes():
-    sizes = gmfc.read_sizes(SIZES)["device"]
+    tail = gmfc.read_sizes(SIZES)["device"]["tail"]
     bench = (ROOT / "benches/gm.sp").read_text()
-    tail = sizes["tail"]
-    pair = sizes["pair"]
-    assert f"xtail itail itail vdd vdd sg13_hv_pmos w={tail['w']:g}u l={tail['l']:g}u" in bench
-    assert f"sg13_hv_pmos w={pair['w']:g}u l={pair['l']:g}u ng={pair['ng']}" in bench
-    degeneration = sizes["degeneration"]
-    assert f"rppd w={degeneration['w']:g}u l={degeneration['l']:g}u" in bench
+    parameters = BENCH_PARAMETERS.read_text()
+
+    # Check the bias replica's tail against the cell's own
+    assert re.findall(r"^\.include (\S+)$", bench, re.M) == ["../build/size/gm_bench.inc"]
+    replicas = re.findall(r"^xtail .*$", parameters, re.M)
+    assert replicas == [f"xtail itail itail vdd vdd sg13_hv_pmos "
+                        f"w={tail['w']:g}u l={tail['l']:g}u ng={tail['ng']}"]
 
 
 def test_bench_currents_and_loads_agree():
     budget = gmfc.read_sizes(SIZES)["budget"]
     bench = (ROOT / "benches/gm.sp").read_text()
+    parameters = BENCH_PARAMETERS.read_text()
     loops_text = (ROOT / "benches/loops.py").read_text()
-    tail = f"{budget['tail']:g}u"
 
-    # Every tail source and the lone pair device run at the budget's tail current
-    sources = re.findall(r"^(?:itail\w+ it\w+ 0|is[78] vdd[78] s[78]) (\S+)$", bench, re.M)
-    assert len(sources) == 9
-    assert set(sources) == {tail}
-    assert f'TAIL = "{tail}"' in loops_text
+    # Run every tail source at the sized nominal current, the budget's tail
+    sources = re.findall(r"^itail\w+ it\w+ 0 (\S+)$", bench, re.M)
+    assert len(sources) == 7
+    assert set(sources) == {"{itail_nom}"}
+    assert re.findall(r"^\.param itail_nom=(\S+)$", parameters, re.M) == [f"{budget['tail']:g}u"]
 
-    # Every z input carries the same padding, and the deck takes that value back off
+    # Pad every z input with the same load, which the deck takes back off by name
     loads = re.findall(r"^cz\w+ z\w+ 0 (\S+)$", bench, re.M)
     assert len(loads) == 14
-    assert set(loads) == {"0.8p"}
-    assert "2*pi*frequency*0.8e-12" in bench
-    assert 'Z_LOAD = "0.8p"' in loops_text
+    assert set(loads) == {"{cz}"}
+    assert len(re.findall(r"^\.param cz=\S+$", parameters, re.M)) == 1
+    assert "let czval = @czp5[capacitance]" in bench
+
+    # Give the loop copies the same current and load
+    assert 'f"i_{tag} it_{tag} 0 {{itail_nom}}"' in loops_text
+    assert 'f"cz1_{tag} zp_{tag} 0 {{cz}}"' in loops_text
+    assert 'f"cz2_{tag} zn_{tag} 0 {{cz}}"' in loops_text
+    copy = loops.copy_lines("t", "gm_fc", [], None)
+    assert "i_t it_t 0 {itail_nom}" in copy
+    assert {"cz1_t zp_t 0 {cz}", "cz2_t zn_t 0 {cz}"} <= set(copy)
 
 
 def test_missing_file_fails(tmp_path):
@@ -68,7 +80,11 @@ def test_garbled_file_fails(tmp_path):
 
 def test_negative_width_fails(tmp_path):
     path = tmp_path / "sizes.toml"
-    path.write_text(SIZES.read_text().replace("w = 20.0", "w = -20.0"))
+    text, count = re.subn(r"^(\[device\.pair\]\n(?:(?!\[).*\n)*?w = )", r"\1-", SIZES.read_text(),
+                          flags=re.M)
+    assert count == 1
+    path.write_text(text)
+    assert tomllib.loads(text)["device"]["pair"]["w"] < 0
     with pytest.raises(gmfc.SizesError, match="device.pair.w"):
         gmfc.read_sizes(path)
 
