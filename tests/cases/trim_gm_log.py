@@ -3,7 +3,7 @@
 import re
 import sys
 
-FIGURES = ("idd_ua", "g_us", "pair_gm_us", "pair_n", "rdeg_kohm", "phase_deg", "itail_ua")
+FIGURES = ("idd_ua", "itail_ua", "phase_deg", "g_us", "g_tuned_us", "fres_hz", "rout_mohm", "rz_g")
 
 
 def trim(text, copies=("xdut1", "xdut2")):
