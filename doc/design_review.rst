@@ -147,13 +147,14 @@ extracted from build/gds/gm_fc.gds.
        --corner C``) the loaded Q was 0.754, 0.729 and 0.759 at tt, ss_85c and ff_m40c,
        and the excess phase -0.086, -0.188 and -0.029 degree, so loop_q fails at every
        corner and the phase at ss_85c.
-     - In part. ``drylad size`` pads every z input to the largest coupling, scales
-       the loaded Q as the square root of that load (within 1.6% of the 1.5 pF runs)
-       and keeps Q within 0.7, which limits Cu to 2.25 pF (z load 1.19 pF, Q 0.687).
-       The phase at that load, Cf and the loop currents are not yet part of the sizing,
-       and the benches still load the z inputs with 0.8 pF.
-     - tests/test_size.py keeps the bench load against the chosen Cu as a listed miss
-       (drylad:miss:z_load in signoff/pending), figures from ``make size``.
+     - ``drylad size`` pads every z input to the largest coupling (0.53 Cu per side),
+       predicts the loaded Q and the excess phase at that load from its cell model, sizes
+       the cascode gate capacitor for a Q of 0.55 and centres the phase with Cf. The gm and
+       loops benches load every z input with the padded value from
+       build/size/gm_bench.inc (0.927 pF at the chosen Cu of 1.75 pF).
+     - gm bench rows gm_fc_loop_q and gm_fc_phase at three corners with the padded load,
+       and tests/test_size.py, which checks that every z load of benches/gm.sp is the
+       sized one.
    * - R11
      - high
      - A 0.6 pF dominant-pole capacitor on each cascode gate made g at 400 kHz lag by
@@ -223,7 +224,9 @@ extracted from build/gds/gm_fc.gds.
        (-0.51 degree at tt against -0.26 without Cf), which shows its sign. These
        three runs were the gm bench on copies of the schematic with Cf removed or
        moved.
-     - gm bench row gm_fc_phase. The sizing's phase prediction is not built yet.
+     - gm bench row gm_fc_phase. ``drylad size`` sets Cf from the predicted lag at each
+       corner's tuned tail with a lead of Cf / (2 Cu), and tests/test_cellmodel.py holds
+       the model's phase against ngspice at tt.
    * - R18
      - high
      - The pair's lag and the lead of Cf scale as 1/g, so the phase only means
@@ -238,10 +241,37 @@ extracted from build/gds/gm_fc.gds.
    * - R19
      - medium
      - At 1.6 uA cascode branches and 0.1 uA amplifiers the loaded Q was above 0.7.
-     - Amplifiers at 0.05 uA with a gate capacitor, set from Q at 0.8 pF (R12).
-     - gm bench row gm_fc_loop_q.
+     - The amplifier stays at one 0.05 uA unit of vbp, and ``drylad size`` sizes the
+       gate capacitor for a loaded Q of 0.55 at the real padded capacitance. The Q of 0.65
+       first chosen left the regulating loop 55.5 to 62.3 degrees of margin.
+     - gm bench row gm_fc_loop_q (0.542, 0.520 and 0.552 on the schematic), loops bench
+       row gm_fc_pm_reg (63.7 to 68.9 degrees), and tests/test_cellmodel.py (the model's Q
+       against ngspice within 20%).
    * - R20
      - high
      - A resonator with unpadded z nodes tunes the filter 0.4 to 0.6% high.
-     - The gm bench's resonator already has 0.8 pF on every z input and the same Cf.
+     - The gm bench's resonator has the sized padding on every z input and the same Cf.
      - The ac bench's resonator frequency against f0 is not built yet.
+   * - S1
+     - medium
+     - The tables kept only the magnitude of every capacitance but cgg, cgs, cgd and
+       cdd, while PSP gives cds below zero in saturation. The cell model's drain rows
+       then took dQd/dVs with the wrong sign, 0.017 degree of the phase error at tt.
+     - Every capacitance of the tables keeps the model's sign (drylad/gmid.py).
+     - tests/test_cellmodel.py, cds of the pair, sink and cascode against ngspice.
+   * - S2
+     - low
+     - The tables sweep one finger, and the kit's NMOS overlap capacitance per width falls
+       with the number of fingers (0.388 fF/um at ng 1, 0.271 at ng 20). The model's
+       overlap capacitance of the sinks and NMOS cascodes comes out 30 to 43% high.
+     - Open. The model's phase runs towards lag, so the sized cell sits towards the lead
+       edge of the window on the schematic.
+     - tests/test_cellmodel.py, a strict xfail listed as drylad:miss:table_overlap_fingers.
+   * - S3
+     - medium
+     - The tail mirror's spread moves each resonator's centre. Within the tables' 10 um
+       of length the best tail (18/10 um) gives 0.31% at one sigma, against its share of
+       half the narrower side of the centre window at three sigma, 0.25%.
+     - Open, listed as drylad:miss:tail_mirror. A longer tail needs tables beyond 10 um.
+     - tests/test_size.py (strict xfail) and the ripple yield row of the ac bench, which
+       is not built yet.

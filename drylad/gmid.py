@@ -12,6 +12,7 @@ from . import ngspice
 from .corners import CORNERS, KitError, corner as corner_of, kit_root
 
 DEVICES = {"sg13_hv_nmos": 1, "sg13_hv_pmos": -1}
+
 # Intrinsic capacitances of the gate, drain and bulk rows, which leave out the overlap
 # and junction capacitances, so those come as quantities of their own
 CAPACITANCES = ("cgg", "cgs", "cgd", "cdd", "cdg", "cds", "cbb", "cbg", "cbd", "cbs",
@@ -122,9 +123,10 @@ def sweep(dut_folder, out_folder, devices=None, corners=None, kit="ihp-sg13g2", 
             arrays = {q: np.stack([result[1][q] for _, result in parts], axis=1)
                       for q in QUANTITIES}
             # Take magnitudes of currents, conductances, noise and voltages so that both
-            # types read alike; the capacitances keep the model's own signs
+            # types read alike. Every capacitance keeps the model's own sign, because the
+            # transcapacitances (cds, cdg, cbd) change sign with the region.
             for q in QUANTITIES:
-                if q not in ("cgg", "cgs", "cgd", "cdd"):
+                if q not in CAPACITANCES:
                     arrays[q] = np.abs(arrays[q])
             for q in PER_WIDTH:
                 arrays[q] = arrays[q] / np.array(widths)[None, :, None, None, None]

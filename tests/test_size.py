@@ -2,25 +2,35 @@
 
 import json
 import math
-import shutil
+import re
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
-from drylad import cli, ratios, size
+from drylad import cli, gmfc, passives, ratios, size
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/gmid"
-SIZES = ROOT / "cells/gm_fc.sizes.toml"
+SPEC = ROOT / "specs/bpf400k.toml"
 SYNTH = ROOT / "build/synth/bpf400k.json"
+BENCH = ROOT / "benches/gm.sp"
 BRANCHES = {"tail": 0.5, "cascode": 1.6, "regulator": 0.05, "cmfb": 0.15}
+CORNERS = ("tt", "ss_85c", "ff_m40c")
+WINDOW = (-0.1, 0.05)
+FIGURES = ("g_us", "idd_ua", "phase_deg", "loop_q", "rz_g", "gout_ns", "sat_margin_v")
 
 
 @pytest.fixture(scope="module")
 def pair():
-    return ratios.Pair(TABLES, SIZES, ["tt", "ss_85c", "ff_m40c"])
+    plan = size.PLAN["pair"]
+    sizes = {"w": plan["finger"] * plan["ng"], "l": plan["l"], "ng": plan["ng"],
+             "r_w": size.FIXED["degeneration"]["w"], "r_l": size.FIXED["degeneration"]["l"],
+             "vcm": size.VCM}
+    return ratios.Pair(TABLES, sizes, list(CORNERS))
 
 
+# Currents, noise and coupling
 def test_currents_match_the_plan():
     # 6 cells of 4.6 uA and 1.5 uA of bias give the plan's 29 uA
     assert size.cell_current_ua(0.5, BRANCHES) == pytest.approx(4.6)
@@ -43,53 +53,151 @@ def test_z_coupling_is_twice_the_sum_per_side():
         size.z_coupling([{"node": "X1", "capacitive": {"V1": "x"}}])
 
 
-@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
-def test_choose_takes_the_largest_cu_that_fits(order):
-    rows = [{"cu_pf": 1.0, "filter_ua_ss_85c": 30.0, "loop_q": 0.5},
-            {"cu_pf": 2.0, "filter_ua_ss_85c": 37.99, "loop_q": 0.6},
-            {"cu_pf": 3.0, "filter_ua_ss_85c": 38.01, "loop_q": 0.6}]
-    picked = size.choose([rows[i] for i in order], 38.0)
-    assert picked["cu_pf"] == 2.0
-
-
-def test_choose_with_nothing_inside_is_an_error():
-    with pytest.raises(size.SizeError, match="ss_85c"):
-        size.choose([{"cu_pf": 1.0, "filter_ua_ss_85c": 38.01, "loop_q": 0.5}], 38.0)
-
-
-@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
-def test_choose_keeps_the_loop_q_limit(order):
-    rows = [{"cu_pf": 1.0, "filter_ua_ss_85c": 30.0, "loop_q": 0.6},
-            {"cu_pf": 2.0, "filter_ua_ss_85c": 31.0, "loop_q": 0.7},
-            {"cu_pf": 3.0, "filter_ua_ss_85c": 32.0, "loop_q": 0.7001}]
-    assert size.choose([rows[i] for i in order], 38.0)["cu_pf"] == 2.0
-    with pytest.raises(size.SizeError, match="loop Q"):
-        size.choose([rows[2]], 38.0)
-
-
-def test_loop_q_scaling():
-    # Q^2 = Cz gm_a / (Cg gm_c): four times the load or the amplifier current doubles Q
-    for corner, reference in size.LOOP_Q_REF.items():
-        assert size.loop_q(0.8, corner) == pytest.approx(reference)
-        assert size.loop_q(3.2, corner) == pytest.approx(2 * reference)
-        assert size.loop_q(0.8, corner, 4.0) == pytest.approx(2 * reference)
-    with pytest.raises(size.SizeError):
-        size.loop_q(0.0, "tt")
-
-
-@pytest.mark.parametrize("value, above, fails", [
-    (38.01, True, True), (38.0, True, False), (0.099, False, True), (0.1, False, False)])
-def test_check_limit_just_past(value, above, fails):
-    limit = 38.0 if above else 0.1
+# Each check just inside and just past its limit
+@pytest.mark.parametrize("name, value, limit, above, fails", [
+    ("filter current at ss_85c", 38.01, 38.0, True, True),
+    ("filter current at ss_85c", 38.0, 38.0, True, False),
+    ("loop Q", 0.7001, 0.7, True, True),
+    ("loop Q", 0.7, 0.7, True, False),
+    ("figure", 0.099, 0.1, False, True),
+    ("figure", 0.1, 0.1, False, False)])
+def test_check_limit_just_past(name, value, limit, above, fails):
+    print(f"{name} {value:g} against {limit:g}")
     if fails:
-        with pytest.raises(size.SizeError, match="figure"):
-            size.check_limit("figure", value, limit, above)
+        with pytest.raises(size.SizeError, match=f"^{name}: "):
+            size.check_limit(name, value, limit, above)
     else:
-        assert size.check_limit("figure", value, limit, above) == value
+        assert size.check_limit(name, value, limit, above) == value
 
 
+def test_cascode_branch_just_short():
+    # 0.75 uA of peak signal and 0.25 uA into the z inputs need 1 uA
+    assert size.check_cascode(1.0, 0.75, 0.25) == 1.0
+    with pytest.raises(size.SizeError, match="cascode branch"):
+        size.check_cascode(0.999, 0.75, 0.25)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_margin_in_both_orders(order):
+    margins = [("tt nominal sink_p", 0.3), ("ss_85c tuned cascode_n_p", 0.1),
+               ("ff_m40c tuned tail_p", 0.2)][::order]
+    assert size.check_margins(dict(margins)) == ("ss_85c tuned cascode_n_p", 0.1)
+    short = [(name, 0.0999 if value == 0.1 else value) for name, value in margins]
+    with pytest.raises(size.SizeError, match="saturation margin of ss_85c tuned cascode_n_p"):
+        size.check_margins(dict(short))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_window_edges_in_both_orders(order):
+    def ordered(phases):
+        return dict(list(phases.items())[::order])
+
+    inside = {"tt": WINDOW[0], "ss_85c": 0.0, "ff_m40c": WINDOW[1]}
+    assert size.check_phase(ordered(inside), WINDOW) == inside
+    with pytest.raises(size.SizeError, match="excess phase at ss_85c"):
+        size.check_phase(ordered(dict(inside, ss_85c=WINDOW[0] - 1e-4)), WINDOW)
+    with pytest.raises(size.SizeError, match="excess phase at ss_85c"):
+        size.check_phase(ordered(dict(inside, ss_85c=WINDOW[1] + 1e-4)), WINDOW)
+
+    # Take the guard off both edges
+    guard = size.PHASE_GUARD_DEG
+    inside = {"tt": WINDOW[0] + guard, "ss_85c": 0.0, "ff_m40c": WINDOW[1] - guard}
+    size.check_phase(ordered(inside), WINDOW, guard)
+    with pytest.raises(size.SizeError, match="excess phase at tt"):
+        size.check_phase(ordered(dict(inside, tt=WINDOW[0] + guard - 1e-4)), WINDOW, guard)
+    with pytest.raises(size.SizeError, match="excess phase at ff_m40c"):
+        size.check_phase(ordered(dict(inside, ff_m40c=WINDOW[1] - guard + 1e-4)), WINDOW, guard)
+
+
+# Candidates and the search
+def candidate(quality, spread=0.05, tail_ss=0.6):
+    return {"cu_pf": 2.0, "tails": {"tt": 0.5, "ss_85c": tail_ss, "ff_m40c": 0.3},
+            "budget": {"tail": 0.5, "cascode": 2.1, "regulator": 0.05, "cmfb": 0.15},
+            "spread_deg": spread, "quality": quality}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fits_takes_the_greatest_loop_q(order):
+    quality = [("tt", 0.5), ("ss_85c", 0.7001), ("ff_m40c", 0.6)][::order]
+    reasons = size.fits(candidate(dict(quality)), WINDOW, 38.0)
+    print(reasons)
+    assert reasons == ["loop Q 0.700"]
+    quality = [("tt", 0.5), ("ss_85c", 0.7), ("ff_m40c", 0.6)][::order]
+    assert size.fits(candidate(dict(quality)), WINDOW, 38.0) == []
+
+
+def test_fits_keeps_the_ss_85c_total():
+    # 6 cells of 2 (tail + 2.3 uA) and 1.5 uA of bias reach 38 uA at a tail of 0.74167 uA
+    quality = {corner: 0.6 for corner in CORNERS}
+    inside = candidate(quality, tail_ss=0.7416)
+    assert size.fits(inside, WINDOW, 38.0) == []
+    assert inside["filter_ua_ss_85c"] == pytest.approx(37.9992)
+    past = candidate(quality, tail_ss=0.7418)
+    assert size.fits(past, WINDOW, 38.0) == ["ss_85c total 38.00 uA"]
+    assert past["filter_ua_ss_85c"] == pytest.approx(38.0016)
+
+
+def test_fits_keeps_the_phase_spread():
+    quality = {corner: 0.6 for corner in CORNERS}
+    width = WINDOW[1] - WINDOW[0] - 2 * size.PHASE_GUARD_DEG
+    assert size.fits(candidate(quality, spread=width), WINDOW, 38.0) == []
+    reasons = size.fits(candidate(quality, spread=width + 1e-4), WINDOW, 38.0)
+    assert len(reasons) == 1 and reasons[0].startswith("phase spread")
+
+
+def search_rows():
+    def row(cu_pf, tail_ss):
+        return {"cu_pf": cu_pf, "tail_ua_tt": tail_ss * 0.7, "tail_ua_ss_85c": tail_ss,
+                "tail_ua_ff_m40c": tail_ss * 0.45}
+    return [{"cu_pf": 4.0, "error": "tt: g needs more than 5 uA per tail"},
+            row(3.0, 2.0), row(2.5, 1.0), row(2.0, 0.7), row(1.5, 0.5)]
+
+
+@pytest.fixture
+def stubbed(monkeypatch):
+    """search() with design() and tail_mirror() replaced, loop Q set per Cu."""
+    calls = []
+    quality = {}
+
+    def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
+        calls.append((cu_pf, cascode_ua))
+        return {"cu_pf": cu_pf, "tails": tails, "spread_deg": 0.05,
+                "budget": {"tail": tails["tt"], "cascode": cascode_ua,
+                           "regulator": size.VBP_UNIT["ua"], "cmfb": size.CMFB_UA},
+                "quality": {corner: quality[cu_pf] for corner in CORNERS}}
+
+    monkeypatch.setattr(size, "design", design)
+    monkeypatch.setattr(size, "tail_mirror", lambda *args, **kwargs: (size.TAIL_STEPS[0], {}))
+
+    def search(rows):
+        return size.search(SimpleNamespace(tables={"tt": None}), None, rows, 0.5, WINDOW,
+                           (-0.01, 0.01), 38.0, print)
+    return SimpleNamespace(search=search, calls=calls, quality=quality)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_search_takes_the_largest_cu_that_fits(stubbed, order):
+    # 3 pF finds no cascode branch within 38 uA, 2.5 pF misses the loop Q
+    stubbed.quality.update({3.0: 0.6, 2.5: 0.7001, 2.0: 0.7, 1.5: 0.5})
+    chosen = stubbed.search(search_rows()[::order])
+    print(f"chosen Cu {chosen['cu_pf']} pF after {stubbed.calls}")
+    assert chosen["cu_pf"] == 2.0
+    assert [cu for cu, _ in stubbed.calls] == [2.5, 2.0]
+
+    # 12 (0.7 + 2.1 + 0.2) + 1.5 = 37.5 uA, and the next step of 2.2 uA gives 38.7
+    assert stubbed.calls[-1][1] == pytest.approx(2.1)
+    assert chosen["filter_ua_ss_85c"] == pytest.approx(37.5)
+
+
+def test_search_with_nothing_inside_is_an_error(stubbed):
+    stubbed.quality.update({3.0: 0.7001, 2.5: 0.7001, 2.0: 0.7001, 1.5: 0.7001})
+    with pytest.raises(size.SizeError, match="filter current at ss_85c"):
+        stubbed.search(search_rows())
+
+
+# Tuning span
 def test_tail_for_inverts_g(pair):
-    for corner in ("tt", "ss_85c", "ff_m40c"):
+    for corner in CORNERS:
         tail = pair.tail_for(corner, 5e-6)
         print(f"{corner}: 5 uS at {tail:.4f} uA")
         assert pair.g(corner, tail) == pytest.approx(5e-6, rel=1e-6)
@@ -103,7 +211,7 @@ def test_span_just_short_of_530_khz(pair):
     _, top = size.check_span(pair, "ss_85c", tail_tt, 2.0)
     edge = 2.0 * top / 530e3
     size.check_span(pair, "ss_85c", tail_tt, edge * 0.999)
-    with pytest.raises(size.SizeError, match="high end"):
+    with pytest.raises(size.SizeError, match="tuning span at ss_85c.*high end"):
         size.check_span(pair, "ss_85c", tail_tt, edge * 1.001)
 
 
@@ -112,8 +220,23 @@ def test_span_just_short_of_300_khz(pair):
     bottom, _ = size.check_span(pair, "ff_m40c", tail_tt, 2.0)
     edge = 2.0 * bottom / 300e3
     size.check_span(pair, "ff_m40c", tail_tt, edge * 1.001)
-    with pytest.raises(size.SizeError, match="low end"):
+    with pytest.raises(size.SizeError, match="tuning span at ff_m40c.*low end"):
         size.check_span(pair, "ff_m40c", tail_tt, edge * 0.999)
+
+
+# Bad inputs stop drylad size before it writes anything
+def size_command(tmp_path, capsys, synth=SYNTH, tables=TABLES):
+    sizes = tmp_path / "gm_fc.sizes.toml"
+    build = tmp_path / "build"
+    code = cli.main(["size", str(SPEC), "--synth", str(synth), "--tables", str(tables),
+                     "--build", str(build), "--sizes", str(sizes)])
+    error = capsys.readouterr().err
+    print(error, end="")
+    assert code == 1
+    assert error.startswith("drylad size:") and error.count("\n") == 1
+    assert "Traceback" not in error
+    assert not build.exists() and not sizes.exists()
+    return error
 
 
 @pytest.mark.parametrize("text", [None, "", "{", "{\"block\": {}}"])
@@ -121,40 +244,138 @@ def test_bad_synthesis_output_stops_and_writes_nothing(tmp_path, capsys, text):
     synth = tmp_path / "synth.json"
     if text is not None:
         synth.write_text(text)
-    code = cli.main(["size", str(ROOT / "specs/bpf400k.toml"), "--synth", str(synth),
-                     "--tables", str(TABLES), "--build", str(tmp_path / "build")])
-    error = capsys.readouterr().err
-    print(error)
-    assert code == 1 and error.startswith("drylad size:")
-    assert not (tmp_path / "build").exists()
+    assert "synthesis output" in size_command(tmp_path, capsys, synth=synth)
 
 
-def test_missing_tables_stop(tmp_path, capsys):
-    code = cli.main(["size", str(ROOT / "specs/bpf400k.toml"), "--synth", str(SYNTH),
-                     "--tables", str(tmp_path), "--build", str(tmp_path / "build")])
-    assert code == 1
-    assert "no such table" in capsys.readouterr().err
+def linked_tables(folder, leave_out=()):
+    folder.mkdir()
+    for path in TABLES.glob("*.npz"):
+        if path.name not in leave_out:
+            (folder / path.name).symlink_to(path)
+    return folder
 
 
-def test_run_writes_the_study(tmp_path):
-    shutil.copy(SYNTH, tmp_path / "bpf400k.json")
-    result = size.run(synth_path=tmp_path / "bpf400k.json", tables=TABLES, build=tmp_path,
-                      say=print)
-    data = json.loads((tmp_path / "size/bpf400k.json").read_text())
-    assert data["chosen"]["filter_ua_ss_85c"] <= 38.0
-    assert data["chosen"]["cu_pf"] == result["chosen"]["cu_pf"]
-
-    # The present cell's g at 0.5 uA agrees with the schematic gm bench's 4.96 uS at tt
-    assert data["predictions"]["tt"]["g_us"] == pytest.approx(4.96, rel=0.01)
-    assert data["predictions"]["tt"]["idd_ua"] == pytest.approx(4.60, rel=1e-9)
+def test_empty_table_folder_stops(tmp_path, capsys):
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    assert "no such table" in size_command(tmp_path, capsys, tables=tables)
 
 
-@pytest.mark.xfail(strict=True, reason="the block prototype puts 0.53 Cu per side on the z "
-                   "inputs of X2, 1.19 pF at the chosen Cu of 2.25 pF, above the 0.8 pF that the "
-                   "gm and loops benches load the z inputs with")
-def test_z_load_of_the_benches_covers_the_chosen_cu(tmp_path):
-    bench = (ROOT / "benches/gm.sp").read_text()
-    assert "0.8p" in bench
-    result = size.run(synth_path=SYNTH, tables=TABLES, build=tmp_path, say=print)
-    print(f"coupling per side {result['z_coupling_pf']:.3f} pF at Cu {result['chosen']['cu_pf']} pF")
-    assert result["z_coupling_pf"] <= 0.8
+def test_missing_table_stops(tmp_path, capsys):
+    tables = linked_tables(tmp_path / "tables", leave_out=("sg13_hv_pmos_tt.npz",))
+    error = size_command(tmp_path, capsys, tables=tables)
+    assert "sg13_hv_pmos_tt.npz: no such table" in error
+
+
+@pytest.mark.parametrize("name", ["sg13_hv_nmos_tt.npz", "passives_tt.npz"])
+def test_garbled_table_stops(tmp_path, capsys, name):
+    tables = linked_tables(tmp_path / "tables", leave_out=(name,))
+    (tables / name).write_bytes(b"PK\x03\x04 not a table")
+    error = size_command(tmp_path, capsys, tables=tables)
+    assert f"{name}: unreadable table" in error
+
+
+# One full sizing into a temporary folder
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    assert match, f"{text} is not a SPICE number"
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+@pytest.fixture(scope="module")
+def study(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("size")
+    sizes = folder / "gm_fc.sizes.toml"
+    print(f"sizing into {folder}")
+    result = size.run(SPEC, SYNTH, TABLES, sizes_path=sizes, build=folder, say=print)
+    return SimpleNamespace(result=result, folder=folder, sizes=sizes,
+                           data=json.loads((folder / "size/bpf400k.json").read_text()),
+                           bench=(folder / "size/gm_bench.inc").read_text())
+
+
+def test_run_writes_the_sizes_file(study):
+    sizes = gmfc.read_sizes(study.sizes)
+    assert "Generated by drylad size" in study.sizes.read_text()
+    chosen = study.data["chosen"]
+    for key in ("tail", "cascode", "regulator", "cmfb"):
+        assert sizes["budget"][key] == pytest.approx(chosen["budget"][key])
+    assert set(sizes["device"]) == set(chosen["sizes"])
+    for group, device in chosen["sizes"].items():
+        written = sizes["device"][group]
+        assert written["kind"] == device["kind"] and written.get("ng") == device.get("ng")
+        assert (written["w"], written["l"]) == pytest.approx((device["w"], device["l"]), rel=1e-6)
+
+
+def test_run_predicts_every_figure(study):
+    predictions = study.data["predictions"]
+    for corner in CORNERS:
+        print(corner, " ".join(f"{key} {predictions[corner][key]:.4g}" for key in FIGURES))
+        for key in FIGURES:
+            assert math.isfinite(predictions[corner][key])
+    chosen = study.data["chosen"]
+    assert predictions["tt"]["g_us"] == pytest.approx(chosen["g_us"], rel=0.01)
+    assert predictions["tt"]["idd_ua"] == pytest.approx(
+        size.cell_current_ua(chosen["budget"]["tail"], chosen["budget"]), rel=1e-9)
+
+
+def test_run_keeps_the_limits(study):
+    chosen, predictions = study.data["chosen"], study.data["predictions"]
+    print(f"Cu {chosen['cu_pf']} pF, ss_85c total {chosen['filter_ua_ss_85c']:.2f} uA")
+    assert chosen["filter_ua_ss_85c"] <= 38.0
+    assert chosen["cu_pf"] == study.result["chosen"]["cu_pf"]
+    low, high = study.data["phase_window_deg"]
+    for corner in CORNERS:
+        print(f"{corner}: phase {predictions[corner]['phase_deg']:+.4f} degree in "
+              f"{low:+.3f} to {high:+.3f}, loop Q {predictions[corner]['loop_q']:.3f}, "
+              f"margin {predictions[corner]['sat_margin_v']:.3f} V")
+        assert low <= predictions[corner]["phase_deg"] <= high
+        assert predictions[corner]["loop_q"] <= 0.7
+        assert predictions[corner]["sat_margin_v"] >= 0.1
+
+
+def test_run_writes_the_bench_parameters(study):
+    print(study.bench)
+    params = dict(re.findall(r"^\.param (\w+)=(\S+)$", study.bench, re.M))
+    chosen, tt = study.data["chosen"], study.data["predictions"]["tt"]
+    assert spice_number(params["cz"]) == pytest.approx(chosen["z_pf"] * 1e-12, rel=1e-3, abs=0)
+    assert spice_number(params["itail_nom"]) == pytest.approx(chosen["budget"]["tail"] * 1e-6,
+                                                              rel=1e-9, abs=0)
+
+    # The floating cmim is Cu less the cells' own capacitance, within its 0.05 um grid
+    side = spice_number(params["cu_side"]) * 1e6
+    drawn = passives.load("tt", TABLES).cmim(side, side)
+    wanted = (chosen["cu_pf"] - (tt["c_out_ff"] + tt["c_in_ff"]) / 1e3) * 1e-12
+    print(f"cu_side {side:g} um gives {drawn * 1e12:.4f} pF for {wanted * 1e12:.4f} pF")
+    assert drawn == pytest.approx(wanted, rel=0.005, abs=0)
+    assert re.search(r"^\.subckt gmbias itail vbp vcp vcn vdd vss$", study.bench, re.M)
+    assert re.search(r"^\.ends gmbias$", study.bench, re.M)
+    tail = chosen["sizes"]["tail"]
+    assert (f"xtail itail itail vdd vdd sg13_hv_pmos w={tail['w']:g}u l={tail['l']:g}u "
+            f"ng={tail['ng']}") in study.bench
+
+    # Every parameter of the gm bench but vdd, which the signoff header gives
+    used = set(re.findall(r"\{(\w+)\}", BENCH.read_text())) - {"vdd"}
+    print(f"gm bench parameters: {', '.join(sorted(used))}")
+    assert used <= set(params)
+
+
+def test_z_load_of_the_benches_covers_the_chosen_cu():
+    bench = BENCH.read_text()
+    loads = re.findall(r"^(cz\w+) (\w+) (\w+) (\S+)", bench, re.M)
+    print(f"{len(loads)} z loads: " + ", ".join(f"{name} {value}" for name, _, _, value in loads))
+    assert loads
+    assert all(value in ("{cz}", "'cz'") for *_, value in loads)
+    assert "0.8p" not in bench and "0.8e-12" not in bench
+
+
+@pytest.mark.xfail(strict=True, reason="the tables stop at 10 um of length, and the longest tail "
+                   "mirror there (18/10 um) moves a resonator's centre by 0.31% at one sigma "
+                   "against its share of 0.25%")
+def test_tail_mirror_keeps_its_share_of_the_window(study):
+    mirror = study.data["chosen"]["tail_mirror"]
+    print(f"centre sigma {mirror['centre_sigma']:.3%} against {mirror['target']:.3%}")
+    assert mirror["met"]
+    assert mirror["centre_sigma"] <= mirror["target"]

@@ -43,7 +43,7 @@ python3 -m venv .venv
 | `make pending` | prints the open items |
 | `drylad netlist` | writes the gm_fc schematic from its sizes file |
 | `drylad tables` | sweeps the tables from the device sets in `build/gmid/dut/` |
-| `make size` | runs `drylad size`, the Cu, current and noise trade from the tables |
+| `make size` | runs `drylad size`, which sizes gm_fc from the tables and writes its sizes and predictions |
 | `python -m drylad.ratios` | prints the corner ratios of the input pair from the tables |
 | `drylad synth [SPEC]` | derives the ladders, matrices, sections and windows, writes `build/synth/NAME.json` and the ideal netlists in `build/ideal/` |
 
@@ -187,40 +187,82 @@ against 1.268 and 0.743 from the tables. The g of 4.946 uS at 0.5 uA and tt matc
 gm bench's 4.96 uS within 0.3%. A full `make tables` took 1 min 23 s of wall time on the 8
 cores of this machine (5 min 37 s of processor time).
 
-## Sizing study
+## Sizing
 
-`drylad size specs/bpf400k.toml` (`make size`) reads the synthesis output and the tables
-and trades the integrating capacitance Cu against current, noise and the damping of the
-regulating loop. For each Cu it sets g = 2 pi 400 kHz Cu, finds the tail current per side
-that gives that g at tt, ss_85c and ff_m40c with the corner's rppd and cmim (the tail
-follows itune, everything else is fixed), and adds up six cells and 1.5 uA of bias. The
-noise is the survey's resonator figure sqrt((kT/C)(1 + F Q)) with F = 4 (Voorman, section
-4 and Figure 25) and Q = 7.71 of the block prototype.
+`drylad size specs/bpf400k.toml` (`make size`) sizes gm_fc from the synthesis output and
+the tables, and writes `cells/gm_fc.sizes.toml` (generated, do not edit),
+`build/size/bpf400k.json` with its predictions at tt, ss_85c and ff_m40c, and
+`build/size/gm_bench.inc` with the gm bench's bias replicas, padded z load, nominal tail
+current and resonator capacitor. `make` runs synth, size and netlist in that order, and the
+layout script reads the generated sizes.
 
-Every z input is padded to the largest coupling capacitance of the block, 0.53 Cu per side
-on the X2 cell. The z input is a parallel RLC with Q^2 = Cz gm_a / (Cg gm_c), so the loaded
-Q of the present loop follows the square root of that load from its value at 0.8 pF in the
-schematic gm bench runs (0.559, 0.541 and 0.563 at tt, ss_85c and ff_m40c). With every
-0.8 pF z load of the bench set to 1.5 pF in a scratch copy, the same runs read 0.754, 0.729
-and 0.759 against 0.766, 0.741 and 0.771 from the scaling.
+The sizing works as follows:
 
-| Cu (pF) | g (uS) | z load (pF) | Loop Q | Noise (uV) | Tail tt (uA) | Tail ss_85c (uA) | Filter tt (uA) | Filter ss_85c (uA) |
-|---|---|---|---|---|---|---|---|---|
-| 1.50 | 3.770 | 0.795 | 0.561 | 296.5 | 0.348 | 0.490 | 27.28 | 28.98 |
-| 2.00 | 5.027 | 1.060 | 0.648 | 256.8 | 0.511 | 0.735 | 29.23 | 31.92 |
-| 2.25 | 5.655 | 1.192 | 0.687 | 242.1 | 0.604 | 0.879 | 30.35 | 33.65 |
-| 2.50 | 6.283 | 1.325 | 0.725 | 229.7 | 0.705 | 1.039 | 31.56 | 35.57 |
-| 2.75 | 6.912 | 1.457 | 0.760 | 219.0 | 0.816 | 1.218 | 32.89 | 37.72 |
+1. Cu and g. For each Cu, g = 2 pi 400 kHz Cu, and the tail current per side that gives
+   that g is found at each corner with the corner's rppd and cmim. Six cells and 1.5 uA of
+   bias are added up. The noise is the survey's resonator figure sqrt((kT/C)(1 + F Q)), with
+   F = 4 (Voorman, section 4 and Figure 25) and Q = 7.71 of the block prototype.
+2. Padding. Every z input is padded to the largest coupling capacitance of the block, 0.53
+   Cu per side on the X2 cell.
+3. Cell model. `drylad/cellmodel.py` builds the cell's operating point and its
+   small-signal nodal model from the tables. The model includes the intrinsic charge rows and
+   the overlap and junction capacitances (the tables carry cgsol, cgdol, cjs and cjd,
+   because the intrinsic cgd and cdd leave them out). From it the sizing reads the excess
+   phase at 400 kHz, the loaded z-node Q, |Z| g, the output conductance and the cell's own
+   output and input capacitance.
+4. Loop Q. The regulating amplifier runs at one unit of the vbp mirror (0.05 uA). The cascode
+   gate capacitor is sized for a loaded Q of 0.55 at the padded load, because the loops
+   bench read 55.5 to 62.3 degrees of regulating-loop margin at a Q of 0.61 to 0.65.
+5. Cascode branch. Each Cu gets the largest cascode branch that keeps the ss_85c total
+   within 38 uA. The lag spread over the corners and |Z| g both fall as that branch grows.
+6. Cf. The lag without Cf is predicted at each corner's tuned tail. Cf then gives a lead of
+   Cf / (2 Cu), which centres the corners in the phase window. The phase window is the
+   cell's span (-0.10 to +0.05 degree), inside the prototype's window (-0.217 to +0.076
+   degree). Cu is accepted when the spread leaves 0.02 degree at each edge.
+7. Tail mirror. The tail's length and gm/ID grow until the mirror's spread, from the kit's
+   own mismatch coefficients (`drylad/mismatch.py`), moves a resonator's centre by at most
+   half the narrower side of the centre-frequency window at three sigma.
+8. Other groups. The other groups follow their gm/ID at tt, and the mirror groups are whole
+   units of the vbp (0.5/10 um, 0.05 uA) and vcn (1/10 um, 0.1 uA) lines.
 
-These figures are from `make size` on the tables of `make tables`, with the present
-branch currents (1.6, 0.05 and 0.15 uA per side). The largest Cu that keeps the ss_85c
-total within 38 uA and the loaded Q within 0.7 is 2.25 pF (g 5.655 uS), and its itune span
-reaches 129 to 626 kHz at ss_85c and 237 to 1040 kHz at ff_m40c with 10% of current to
-spare. The excess phase also moves with the z load: the scratch runs at 1.5 pF read -0.086,
--0.188 and -0.029 degree against -0.011, -0.061 and +0.013 at 0.8 pF, so at 1.19 pF the
-ss_85c phase would leave the gm_fc_phase window unless Cf and the loop currents change.
-The study does not yet size the device groups, predict the phase or write
-`cells/gm_fc.sizes.toml`, so the cell's present sizes stay the hand-sized ones.
+The sizing stops with a message that names the figure if any of these fail:
+
+- the ss_85c total is above 38 uA;
+- the tuning span misses 300 or 530 kHz at any corner with 10% of current to spare;
+- the cascode branch is below the peak signal plus z-input current at ff_m40c;
+- a saturation margin is below 0.1 V;
+- a predicted phase falls outside the window;
+- the loop Q is above 0.7.
+
+| Chosen by `make size` | Value |
+|---|---|
+| Cu | 1.75 pF (g 4.398 uS), noise 275 uV |
+| z inputs padded to | 0.927 pF per side |
+| Tail at tt, ss_85c, ff_m40c | 0.426, 0.606, 0.279 uA per side |
+| Cascode, amplifier, CMFB branches | 2.2, 0.05, 0.15 uA per side |
+| Cf, cascode gate cmim | 3.2 and 3.8 um square (15.9 and 22.2 fF) |
+| Tail mirror | 18/10 um, centre sigma 0.309% against 0.249% (not met) |
+| Filter current | 35.41 uA at tt, 37.57 uA at ss_85c |
+
+Cu 2.0 pF, the largest before, fails the phase spread at a Q of 0.55 (0.135 degree against
+0.110 with its largest cascode branch of 2.1 uA). The tables stop at 10 um of length, so
+the tail mirror cannot reach its share of the window. It stays on the pending list as
+drylad:miss:tail_mirror.
+
+Predictions against the schematic gm bench (`signoff sim signoff/bpf400k.toml gm
+--schematic --corner C`) at the chosen sizes:
+
+| Corner | g uS, predicted / simulated | Supply uA | Tuned tail uA | Phase degree | Loop Q | Abs(Z) g |
+|---|---|---|---|---|---|---|
+| tt | 4.397 / 4.404 | 5.652 / 5.651 | 0.426 / 0.421 | -0.016 / +0.015 | 0.543 / 0.542 | 0.0176 / 0.0167 |
+| ss_85c | 3.730 / 3.736 | 5.652 / 5.651 | 0.606 / 0.594 | -0.074 / -0.034 | 0.521 / 0.520 | 0.0272 / 0.0257 |
+| ff_m40c | 5.430 / 5.440 | 5.652 / 5.651 | 0.279 / 0.278 | +0.017 / +0.041 | 0.553 / 0.552 | 0.0105 / 0.0099 |
+
+The model predicts 0.024 to 0.040 degree more lag than the schematic bench, so the
+simulated phases sit towards the lead edge of the window. The output conductance is
+predicted at 0.0110 to 0.0112 nS per side against 0.0100 to 0.0103 nS simulated. On the
+schematic the loops bench gives 63.7 to 68.9 degrees of regulating-loop margin and 66.3
+to 70.8 degrees of CMFB margin.
 
 ## gm_fc
 
@@ -230,20 +272,22 @@ The study does not yet size the device groups, predict the phase or write
 | zp, zn | input | low impedance current summing inputs at the folding nodes |
 | outp, outn | output | differential current output |
 | vcm | input | common-mode reference, 1.4 V |
-| itail | input | gate line of the PMOS tail mirror, 0.5 uA per tail at tt |
+| itail | input | gate line of the PMOS tail mirror, 0.426 uA per tail at tt |
 | vbp, vcp, vcn | input | source, cascode and sink bias voltages |
 | vdd, vss | supply | 3.3 V and ground |
 
 Two benches judge the cell on its extracted netlist at every corner. `benches/gm.sp`
-loads each z input with 0.8 pF, the padded z-node capacitance expected in the filter.
-It measures the short-circuit g (outputs held at vcm by 0 V sources and 1 F) and the
-supply current at the nominal tail current of 0.5 uA. It then bisects the tail current
-of a resonator of two cells with 2.1 pF floating on each output pair until it resonates
-at 400 kHz, and at that current measures the excess phase of g at 400 kHz (negative for
-lag), its magnitude against 1 kHz, and the impedance of each z node. `benches/gm_post.py`
-compares g with gm/(2 + n gm R) of a lone pair device and the current with the branch
-budget, reads the loop Q from the 3 dB points of the loaded z-node impedance, and takes
-the least vds - vdss over the cell's devices from ngspice's operating point.
+takes its bias replicas, z padding, nominal tail current and resonator capacitor from
+`build/size/gm_bench.inc`. It measures the short-circuit g (outputs held at vcm by 0 V
+sources and 1 F) and the supply current at the nominal tail current. It then bisects the
+tail current of a resonator of two cells until it resonates at 400 kHz. The resonator has a
+cap_cmim of Cu less the cells' own capacitance floating on each output pair, so that it
+follows the capacitor corner as the filter does. At that current the bench measures the
+excess phase of g at 400 kHz (negative for lag), its magnitude against 1 kHz, and the
+impedance of each z node. `benches/gm_post.py` compares g and the current with the
+predictions in `build/size/bpf400k.json` and prints each predicted figure beside its
+measure. It also reads the loop Q from the 3 dB points of the loaded z-node impedance, and
+takes the least vds - vdss over the cell's devices from ngspice's operating point.
 `benches/loops.py` breaks the regulating loop at the cascode gate and the CMFB loop at
 the gates of its input pair in a copy of the extracted netlist, and prints the least
 phase margin over the output loads.
