@@ -392,7 +392,7 @@ FILE_CASES = [
     ("missing file", load_synthetic, TableError),
     ("truncated file", truncated, TableError),
     ("garbled file", garbled, TableError),
-    ("format 2", bad_table(format=2), TableError),
+    ("format 3", bad_table(format=3), TableError),
     ("no gmb", bad_table(drop=("gmb",)), TableError),
     ("no vgs axis", bad_table(drop=("vgs",)), TableError),
     ("gds one point short", bad_table(gds=np.full((1, 1, 1, 1, 100), 1e-9)), TableError),

@@ -166,7 +166,7 @@ resistance with its temperature coefficients (`drylad/passives.py`), and
 `tests/test_passives.py` holds sizes outside the fit to within 0.06%.
 
 The corner ratios of the planned input pair (20/1 um in 4 fingers, rppd 0.5 by 40 um) come
-from `python -m drylad.ratios`, which `make tables` runs. g is gm / (2 + (gm + gmb) R) with
+from `python -m drylad.ratios`, which `make size` runs on the sized pair. g is gm / (2 + (gm + gmb) R) with
 R from the rppd table at each corner, and the tail needed for the same centre frequency as
 tt also scales with the cmim of the corner.
 
@@ -179,9 +179,9 @@ tt also scales with the cmim of the corner.
 | ff_85c | 18.75 | 0.900 | 4.438 | 5.859 | 1.004 | 0.983 | 1.144 |
 
 The full curve of g against tail current from 0.25 to 2.5 uA is in
-`build/gmid/corner_ratios.txt`. The gm bench's resonator uses ideal 2.1 pF capacitors, so
-its tuned tails compare with the fixed-Cu column. In the schematic gm bench runs of the
-repaired cell (`signoff sim signoff/bpf400k.toml gm --schematic --corner C`) the tuned tail
+`build/gmid/corner_ratios.txt`. The gm bench's resonator of the hand-sized cell used ideal
+2.1 pF capacitors, so its tuned tails compare with the fixed-Cu column. In the schematic gm
+bench runs of that cell (`signoff sim signoff/bpf400k.toml gm --schematic --corner C`) the tuned tail
 was 0.729, 0.944 and 0.531 uA at tt, ss_85c and ff_m40c, ratios of 1.295 and 0.728
 against 1.268 and 0.743 from the tables. The g of 4.946 uS at 0.5 uA and tt matches the
 gm bench's 4.96 uS within 0.3%. A full `make tables` took 1 min 23 s of wall time on the 8
@@ -240,7 +240,7 @@ The sizing stops with a message that names the figure if any of these fail:
 | z inputs padded to | 0.927 pF per side |
 | Tail at tt, ss_85c, ff_m40c | 0.426, 0.606, 0.279 uA per side |
 | Cascode, amplifier, CMFB branches | 2.2, 0.05, 0.15 uA per side |
-| Cf, cascode gate cmim | 3.2 and 3.8 um square (15.9 and 22.2 fF) |
+| Cf, cascode gate cmim | 3.1 and 3.8 um square (14.9 and 22.2 fF) |
 | Tail mirror | 18/10 um, centre sigma 0.309% against 0.249% (not met) |
 | Filter current | 35.41 uA at tt, 37.57 uA at ss_85c |
 
@@ -254,12 +254,13 @@ Predictions against the schematic gm bench (`signoff sim signoff/bpf400k.toml gm
 
 | Corner | g uS, predicted / simulated | Supply uA | Tuned tail uA | Phase degree | Loop Q | Abs(Z) g |
 |---|---|---|---|---|---|---|
-| tt | 4.397 / 4.404 | 5.652 / 5.651 | 0.426 / 0.421 | -0.016 / +0.015 | 0.543 / 0.542 | 0.0176 / 0.0167 |
-| ss_85c | 3.730 / 3.736 | 5.652 / 5.651 | 0.606 / 0.594 | -0.074 / -0.034 | 0.521 / 0.520 | 0.0272 / 0.0257 |
-| ff_m40c | 5.430 / 5.440 | 5.652 / 5.651 | 0.279 / 0.278 | +0.017 / +0.041 | 0.553 / 0.552 | 0.0105 / 0.0099 |
+| tt | 4.397 / 4.404 | 5.652 / 5.651 | 0.426 / 0.421 | -0.015 / -0.001 | 0.542 / 0.542 | 0.0176 / 0.0167 |
+| ss_85c | 3.730 / 3.736 | 5.652 / 5.651 | 0.606 / 0.594 | -0.069 / -0.049 | 0.521 / 0.519 | 0.0272 / 0.0257 |
+| ff_m40c | 5.430 / 5.440 | 5.652 / 5.651 | 0.279 / 0.278 | +0.016 / +0.025 | 0.552 / 0.552 | 0.0105 / 0.0099 |
 
-The model predicts 0.024 to 0.040 degree more lag than the schematic bench, so the
-simulated phases sit towards the lead edge of the window. The output conductance is
+The model predicts 0.009 to 0.020 degree more lag than the schematic bench. Part of it is
+the NMOS overlap capacitance, which the one-finger tables put 30 to 43% high on the
+multi-finger sinks and cascodes (drylad:miss:table_overlap_fingers). The output conductance is
 predicted at 0.0110 to 0.0112 nS per side against 0.0100 to 0.0103 nS simulated. On the
 schematic the loops bench gives 63.7 to 68.9 degrees of regulating-loop margin and 66.3
 to 70.8 degrees of CMFB margin.
