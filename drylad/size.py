@@ -309,6 +309,7 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
     gate = GATE_CAP_START_UM
 
     # Set the loop Q at the padded load, then Cf from the lag without it
+    start_quality = None
     for _ in range(4):
         sizes, sink_ua = devices(budget, tt, study.passive["tt"], 0.0, gate, tail_step)
         sizes["lead"] = {"kind": "cmim", "w": 1e-9, "l": 1e-9}
@@ -316,6 +317,7 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
                  for corner in study.corners}
         quality = {corner: cell.loop_q() for corner, cell in cells.items()}
         worst = max(quality.values())
+        start_quality = start_quality or worst
         if abs(worst / LOOP_Q_TARGET - 1) < 0.02 or (gate <= CMIM_LEAST_UM and worst < LOOP_Q_TARGET):
             break
         gate_f = study.passive["tt"].cmim(gate, gate) * (worst / LOOP_Q_TARGET) ** 2
@@ -337,7 +339,8 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
             + f" degree, spread {spread:.3f}")
     return {"cu_pf": cu_pf, "g_us": g * 1e6, "z_pf": z_pf, "budget": budget, "tails": tails,
             "sizes": sizes, "sink_ua": sink_ua, "quality": quality, "lag_deg": lag,
-            "lead_ff": lead_ff, "phases": phases, "spread_deg": spread, "gate_um": gate}
+            "lead_ff": lead_ff, "phases": phases, "spread_deg": spread, "gate_um": gate,
+            "start_quality": start_quality}
 
 
 def fits(candidate, window, limit_ua):
@@ -368,6 +371,7 @@ def trade(pair, centre_hz, quality, z_per_cu, cascode_ua=1.6):
             for corner in SIGNOFF_CORNERS:
                 tail = pair.tail_for(corner, g * pair.cap[corner])
                 row[f"tail_ua_{corner}"] = tail
+                row[f"cell_ua_{corner}"] = cell_current_ua(tail, branches)
                 row[f"filter_ua_{corner}"] = filter_current_ua(tail, branches)
         except ratios.RatioError as error:
             row["error"] = str(error)
@@ -515,16 +519,18 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
                                 "r_l": FIXED["degeneration"]["l"], "vcm": VCM}, list(CORNERS))
     rows = trade(pair, centre, quality, coupling[worst])
     say(f"{'Cu pF':>6} {'g uS':>7} {'z pF':>6} {'noise uV':>9} {'tail tt':>8} {'tail ss':>8} "
-        f"{'tail ff':>8} {'filter tt':>10} {'filter ss':>10}   at a 1.6 uA cascode branch")
+        f"{'tail ff':>8} {'cell tt':>8} {'cell ss':>8} {'filter tt':>10} {'filter ss':>10}"
+        "   uA, at a 1.6 uA cascode branch")
     for row in rows:
         head = f"{row['cu_pf']:6.2f} {row['g_us']:7.3f} {row['z_pf']:6.3f} {row['noise_uvrms']:9.1f}"
         if "error" in row:
             say(f"{head}  {row['error']}")
             continue
         say(f"{head} {row['tail_ua_tt']:8.3f} {row['tail_ua_ss_85c']:8.3f} "
-            f"{row['tail_ua_ff_m40c']:8.3f} {row['filter_ua_tt']:10.2f} {row['filter_ua_ss_85c']:10.2f}")
+            f"{row['tail_ua_ff_m40c']:8.3f} {row['cell_ua_tt']:8.3f} {row['cell_ua_ss_85c']:8.3f} "
+            f"{row['filter_ua_tt']:10.2f} {row['filter_ua_ss_85c']:10.2f}")
 
-    # Search Cu downwards for the least cascode branch that holds phase and loop Q
+    # Search Cu downwards, each with the largest cascode branch that fits
     say("cascode branch and Cf for each Cu, largest first:")
     chosen = search(study, pair, rows, coupling[worst], window, synth["window"], limit, say)
     say("tail mirror against the centre-frequency window:")
@@ -559,6 +565,27 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
         say(f"{corner:<9} {value['g_us']:7.3f} {value['idd_ua']:7.3f} {value['tail_tuned_ua']:9.3f} "
             f"{value['phase_deg']:+8.4f} {value['loop_q']:7.3f} {value['rz_g']:7.4f} "
             f"{value['gout_ns']:8.4f} {value['sat_margin_v']:9.3f}")
+
+    # Print every group at tt and the amplifier current that the loop Q would allow
+    cell = study.cell("tt", chosen["sizes"], chosen["budget"], chosen["budget"]["tail"],
+                      chosen["z_pf"], chosen["sink_ua"])
+    say(f"{'group':<15} {'w um':>6} {'l um':>6} {'ng':>3} {'id uA':>7} {'gm/ID':>6} "
+        f"{'vdsat V':>8} {'margin V':>9}   tt, nominal tail, p side")
+    seen = set()
+    for device in cell.instances:
+        if device.group in seen:
+            continue
+        seen.add(device.group)
+        size_of, values = chosen["sizes"][device.group], device.values
+        say(f"{device.group:<15} {size_of['w']:6g} {size_of['l']:6g} {size_of['ng']:3d} "
+            f"{values['ids_ua']:7.3f} {values['gm_id']:6.2f} {values['vdss']:8.3f} "
+            f"{values['vds'] - values['vdss']:9.3f}")
+    allowed = VBP_UNIT["ua"] * (LOOP_Q_TARGET / chosen["start_quality"]) ** 2
+    say(f"loop Q {chosen['start_quality']:.3f} at one {VBP_UNIT['ua']:g} uA amplifier unit and a "
+        f"{GATE_CAP_START_UM:g} um gate cmim: a Q of {LOOP_Q_TARGET:g} would need "
+        f"{allowed:.3f} uA, so the amplifier keeps one unit and the gate cmim grows to "
+        f"{chosen['gate_um']:g} um (at a fixed Q the loop's lag does not depend on the "
+        "amplifier current)")
 
     # Write the sizes, the bench parameters and the study
     sizes_path = Path(sizes_path)
