@@ -47,7 +47,8 @@ def test_corner_ratios_from_the_tables():
         assert all(b > a for a, b in zip(values, values[1:])), name
 
     # The slow corner needs more tail current and the fast one less, in either reference
-    for key in ("0.5 uA", "0.73 uA"):
+    nominal = f"{ratios.pair_sizes(SIZES)['tail']:g} uA"
+    for key in (nominal, "0.73 uA"):
         reference = tails[key]
         assert reference["tt"] == pytest.approx(1.0, abs=1e-6)
         assert 1.2 < reference["ss_85c"] < 1.8
@@ -59,8 +60,10 @@ def test_tail_solution_gives_the_same_centre_frequency():
     sizes, resistance, cap, _, tails = result
     table_tt = gmid.Table.load("sg13_hv_pmos", "tt", TABLES)
     table_ss = gmid.Table.load("sg13_hv_pmos", "ss_85c", TABLES)
-    g_tt, _ = ratios.pair_g(table_tt, resistance["tt"], 0.5e-6, sizes)
-    g_ss, _ = ratios.pair_g(table_ss, resistance["ss_85c"], 0.5e-6 * tails["0.5 uA"]["ss_85c"], sizes)
+    nominal = sizes["tail"] * 1e-6
+    g_tt, _ = ratios.pair_g(table_tt, resistance["tt"], nominal, sizes)
+    g_ss, _ = ratios.pair_g(table_ss, resistance["ss_85c"],
+                            nominal * tails[f"{sizes['tail']:g} uA"]["ss_85c"], sizes)
     print(f"tt {g_tt * 1e6:.4f} uS, ss_85c {g_ss * 1e6:.4f} uS with Cu x {cap['ss_85c']:.4f}")
     assert g_ss / cap["ss_85c"] == pytest.approx(g_tt, rel=1e-6)
 
