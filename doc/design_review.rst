@@ -244,9 +244,9 @@ extracted from build/gds/gm_fc.gds.
      - The amplifier stays at one 0.05 uA unit of vbp, and ``drylad size`` sizes the
        gate capacitor for a loaded Q of 0.55 at the real padded capacitance. The Q of 0.65
        first chosen left the regulating loop 55.5 to 62.3 degrees of margin.
-     - gm bench row gm_fc_loop_q (0.542, 0.520 and 0.552 on the schematic), loops bench
-       row gm_fc_pm_reg (63.7 to 68.9 degrees), and tests/test_cellmodel.py (the model's Q
-       against ngspice within 20%).
+     - gm bench row gm_fc_loop_q (0.527, 0.506 and 0.537 on the schematic at tt, ss_85c
+       and ff_m40c), loops bench row gm_fc_pm_reg (65.1 to 69.9 degrees), and
+       tests/test_cellmodel.py (the model's Q against ngspice within 20%).
    * - R20
      - high
      - A resonator with unpadded z nodes tunes the filter 0.4 to 0.6% high.
@@ -264,9 +264,13 @@ extracted from build/gds/gm_fc.gds.
      - The tables sweep one finger, and the kit's NMOS overlap capacitance per width falls
        with the number of fingers (0.388 fF/um at ng 1, 0.271 at ng 20). The model's
        overlap capacitance of the sinks and NMOS cascodes comes out 30 to 43% high.
-     - Open. The model's phase runs towards lag, so the sized cell sits towards the lead
-       edge of the window on the schematic.
-     - tests/test_cellmodel.py, a strict xfail listed as drylad:miss:table_overlap_fingers.
+     - ``make tables`` also runs one tt deck of every device at 1 to 48 fingers and keeps
+       the ratio of cgsol, cgdol, cjs and cjd per width to one finger's
+       (build/gmid/fingers.json). The cell model scales the four by that ratio at each
+       device's finger count. The model's excess phase at tt then agrees with ngspice
+       within 0.001 degree, against 0.031 degree before S1 and S2.
+     - tests/test_cellmodel.py, the four capacitances of the pair, sink and NMOS cascode
+       against ngspice within 5%, and the phase within 0.03 degree.
    * - S3
      - medium
      - The tail mirror's spread moves each resonator's centre. Within the tables' 10 um

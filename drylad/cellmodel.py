@@ -60,6 +60,8 @@ class Cell:
             raise ModelError(f"{group}: {error}") from None
         values = {key: value * device["w"] if key in gmid.PER_WIDTH else value
                   for key, value in values.items()}
+        for key in gmid.EXTRINSIC:
+            values[key] *= table.finger_ratio(key, _finger(device), device["ng"])
         values["vds"] = vds
         values["ids_ua"] = current_ua
         return values

@@ -27,6 +27,14 @@ VGS_STOP = 3.3
 VGS_STEP = 0.01
 FORMAT = 2
 
+# The table devices have one finger, and the kit's overlap and junction capacitances per
+# width change with the finger count (shared diffusions, and NMOS overlap edges), so a
+# run at tt gives their ratio to one finger against the count
+EXTRINSIC = ("cgsol", "cgdol", "cjs", "cjd")
+FINGER_COUNTS = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32, 48)
+FINGER_BIAS = {"sg13_hv_nmos": "d g 0 0", "sg13_hv_pmos": "dp gp vdd vdd"}
+FINGERS_FILE = "fingers.json"
+
 # Surface potential 2 phi used to mix across vsb points
 BODY_POTENTIAL = 0.7
 
@@ -139,7 +147,71 @@ def sweep(dut_folder, out_folder, devices=None, corners=None, kit="ihp-sg13g2", 
                                 **{q: arrays[q].astype(np.float32) for q in QUANTITIES})
             written.append(path)
             progress(f"gmid: wrote {path}")
+    written.append(sweep_fingers(out_folder, kit, devices, progress))
     return written
+
+
+def _finger_name(device, width, count):
+    return f"x{device[-4]}_{str(width).replace('.', 'p')}_{count}"
+
+
+def sweep_fingers(out_folder, kit="ihp-sg13g2", devices=None, progress=print):
+    """Ratio of the extrinsic capacitances per width at each finger count to one finger."""
+    devices = list(DEVICES) if devices is None else devices
+    widths = sorted({width for device in devices for width in _finger_widths(out_folder, device)})
+    lines = ["* finger count study at tt", f".lib cornerMOShv.lib {CORNERS['tt'].mos}",
+             ".temp 27", "vd d 0 0.8", "vg g 0 0.75", "vdp dp 0 2.5", "vgp gp 0 2.3",
+             "vdd vdd 0 3.3"]
+    prints = []
+    for device in devices:
+        for width in widths:
+            for count in FINGER_COUNTS:
+                name = _finger_name(device, width, count)
+                lines.append(f"{name} {FINGER_BIAS[device]} {device} w={width * count:g}u l=1u "
+                             f"ng={count}")
+                prints += [f"print @n.{name}.n{device}[{q}]" for q in EXTRINSIC]
+    lines += [".control", "set num_threads=1", "option numdgt=7", "op", *prints, ".endc", ".end"]
+    folder = Path(out_folder) / "runs" / "fingers"
+    ngspice.run("\n".join(lines) + "\n", folder, kit, name="fingers")
+    log = (folder / "fingers.log").read_text()
+
+    # Divide each count's value per width by one finger's
+    values = {}
+    for line in log.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().startswith("@n."):
+            values[parts[0].strip()] = float(parts[1])
+    ratios = {}
+    for device in devices:
+        for q in EXTRINSIC:
+            for width in widths:
+                def value(count):
+                    key = f"@n.{_finger_name(device, width, count)}.n{device}[{q}]"
+                    if key not in values:
+                        raise TableError(f"{folder}: {key} was not printed")
+                    return values[key] / (width * count)
+                one = value(1)
+                if not one > 0:
+                    raise TableError(f"{folder}: {device} {q} of one {width:g} um finger is {one}")
+                ratios.setdefault(device, {}).setdefault(q, {})[f"{width:g}"] = [
+                    value(count) / one for count in FINGER_COUNTS]
+    path = Path(out_folder) / FINGERS_FILE
+    path.write_text(json.dumps({"format": FORMAT, "counts": FINGER_COUNTS, "ratios": ratios},
+                               indent=1) + "\n")
+    progress(f"gmid: wrote {path}")
+    return path
+
+
+def _finger_widths(out_folder, device):
+    widths = set()
+    for corner_name in CORNERS:
+        path = Path(out_folder) / f"{device}_{corner_name}.npz"
+        if path.is_file():
+            with np.load(path) as data:
+                widths |= {float(w) for w in data["finger_width_um"]}
+    if not widths:
+        raise TableError(f"{out_folder}: no {device} table to take the finger widths from")
+    return widths
 
 
 class Table:
@@ -178,6 +250,7 @@ class Table:
                 raise TableError(f"{self.path}: {q} holds values that are not finite")
             self.data[q] = array
         self._branches = {}
+        self.fingers = None
 
     @classmethod
     def load(cls, device, corner, folder="build/gmid", kit="ihp-sg13g2"):
@@ -188,7 +261,24 @@ class Table:
         table = cls(Path(folder) / f"{device}_{corner}.npz")
         if (table.device, table.corner) != (device, corner):
             raise TableError(f"{table.path}: holds {table.device} at {table.corner}")
+        table.fingers = _read_fingers(Path(folder) / FINGERS_FILE, device)
         return table
+
+    def finger_ratio(self, quantity, finger_width, count):
+        """Extrinsic capacitance per width at count fingers over that of one finger."""
+        if self.fingers is None:
+            raise TableError(f"{self.path}: loaded without {FINGERS_FILE}")
+        counts = np.array(self.fingers["counts"], dtype=float)
+        widths = sorted(self.fingers["ratios"][quantity], key=float)
+        grid = np.array([float(w) for w in widths])
+        count = float(min(max(count, counts[0]), counts[-1]))
+
+        # Mix across finger widths in log, across counts in 1 / count
+        out = 0.0
+        for k, weight in _weights("finger width", finger_width, grid, True):
+            curve = np.array(self.fingers["ratios"][quantity][widths[k]])
+            out += weight * float(np.interp(1 / count, 1 / counts[::-1], curve[::-1]))
+        return out
 
     def _branch(self, i, j, d, b):
         """Start and end of the grid curve on which gm/ID falls with VGS, cached."""
@@ -293,6 +383,25 @@ class Table:
         if not current > 0:
             raise TableError(f"current {current!r} must be positive")
         return current / self.lookup("ids", gm_id, length, vds, vsb, finger_width)
+
+
+def _read_fingers(path, device):
+    if not path.is_file():
+        raise TableError(f"{path}: no finger count ratios, run make tables")
+    try:
+        data = json.loads(path.read_text())
+        if data["format"] != FORMAT:
+            raise TableError(f"{path}: format {data['format']}, expected {FORMAT}")
+        counts = [int(count) for count in data["counts"]]
+        ratios = data["ratios"][device]
+        for q in EXTRINSIC:
+            for curve in ratios[q].values():
+                if len(curve) != len(counts) or not all(
+                        isinstance(value, (int, float)) and value > 0 for value in curve):
+                    raise TableError(f"{path}: {device} {q} has a bad ratio curve")
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise TableError(f"{path}: unreadable finger count ratios ({error})") from None
+    return {"counts": counts, "ratios": ratios}
 
 
 def _weights(axis, value, grid, log):

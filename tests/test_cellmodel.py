@@ -19,7 +19,7 @@ NODES = {"z": "zp1", "s": "xdut1.s1", "gp": "xdut1.gp", "dp": "xdut1.dp", "vcp":
 
 # Devices whose charges are read back, as group and instance in the schematic
 DEVICES = {"pair": "xpairn", "sink": "xsinkp", "cascode_n": "xcasnp"}
-CHARGES = ("cgg", "cgs", "cdg", "cds", "cgdol")
+CHARGES = ("cgg", "cgs", "cdg", "cds", "cgdol", "cgsol", "cjd", "cjs")
 
 COPY = """xb{k} it{k} vbp{k} vcp{k} vcn{k} vdd 0 gmbias
 itail{k} it{k} 0 {{itail_nom}}
@@ -204,21 +204,34 @@ def test_drain_source_charge_matches_ngspice(committed):
         assert model == pytest.approx(spice, rel=0.02, abs=0)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the tables sweep one finger (ng=1), and the kit's NMOS overlap capacitance per width "
-    "falls with ng, so the model's cgdol of the sinks (ng 20) and the NMOS cascodes (ng 4) "
-    "comes out 30% to 43% above ngspice's"))
-def test_overlap_charge_matches_ngspice(committed):
+def test_overlap_and_junction_charges_match_ngspice(committed):
+    # The tables hold one finger, and these four scale by the finger count ratios
     for group in DEVICES:
-        model, spice = charge_ff(committed, group, "cgdol")
-        assert model == pytest.approx(spice, rel=0.05, abs=0)
+        for charge in ("cgdol", "cgsol", "cjd", "cjs"):
+            model, spice = charge_ff(committed, group, charge)
+            assert model == pytest.approx(spice, rel=0.05, abs=0)
 
 
 # Model inputs just past their checks
 def linked_tables(folder, leave_out):
-    for path in TABLES.glob("*.npz"):
+    for path in [*TABLES.glob("*.npz"), TABLES / gmid.FINGERS_FILE]:
         if path.name != leave_out:
             (folder / path.name).symlink_to(path)
+
+
+def test_missing_finger_ratios_stop(tmp_path):
+    linked_tables(tmp_path, gmid.FINGERS_FILE)
+    with pytest.raises(gmid.TableError, match="finger count ratios"):
+        cellmodel.load("tt", tmp_path)
+    print("missing finger count ratios stop the model")
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"format": 2, "counts": [1, 2], "ratios": {}}'])
+def test_garbled_finger_ratios_stop(tmp_path, text):
+    linked_tables(tmp_path, gmid.FINGERS_FILE)
+    (tmp_path / gmid.FINGERS_FILE).write_text(text)
+    with pytest.raises(gmid.TableError, match="finger count ratios"):
+        cellmodel.load("tt", tmp_path)
 
 
 def test_missing_mos_table_stops(tmp_path):

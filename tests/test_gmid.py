@@ -525,3 +525,30 @@ def test_sizing_errors(label, call):
         call(table("sg13_hv_nmos", "tt"))
     print(f"{label}: {caught.value}")
     assert type(caught.value) is TableError
+
+
+# Finger count ratios of the extrinsic capacitances
+def test_finger_ratios_start_at_one_and_follow_the_kit():
+    nmos = gmid.Table.load("sg13_hv_nmos", "tt", TABLES)
+    pmos = gmid.Table.load("sg13_hv_pmos", "tt", TABLES)
+    for table in (nmos, pmos):
+        for q in gmid.EXTRINSIC:
+            assert table.finger_ratio(q, 1.0, 1) == pytest.approx(1.0, abs=1e-9)
+
+    # The kit's NMOS overlap per width is A + B / ng, so a count between grid points
+    # reads the line in 1 / ng exactly; the PMOS overlap does not move
+    ratio = {count: nmos.finger_ratio("cgdol", 1.0, count) for count in (4, 6, 8)}
+    print("nmos cgdol ratio at 4, 6 and 8 fingers: "
+          + ", ".join(f"{value:.4f}" for value in ratio.values()))
+    assert ratio[4] > ratio[6] > ratio[8]
+    assert ratio[6] == pytest.approx(ratio[4] + (ratio[8] - ratio[4]) * (1 / 6 - 1 / 4) / (1 / 8 - 1 / 4))
+    assert pmos.finger_ratio("cgdol", 1.0, 16) == pytest.approx(1.0, abs=1e-3)
+
+    # A shared drain halves the drain junction per width from two fingers on
+    assert 0.4 < nmos.finger_ratio("cjd", 1.0, 2) < 0.6
+
+
+def test_finger_ratio_outside_the_widths_fails():
+    table = gmid.Table.load("sg13_hv_nmos", "tt", TABLES)
+    with pytest.raises(gmid.TableError, match="finger width"):
+        table.finger_ratio("cgdol", 0.3, 4)

@@ -144,9 +144,17 @@ one thread per run and one run per worker. A failed or missing run stops the bui
 | VDS | 0.2, 0.5, 1.0, 1.6, 2.2 V |
 | VSB | 0, 0.25, 0.5, 0.75, 1.0 V |
 
-Each table holds id, gm, gds, gmb, vth, vdsat, cgg, cgs, cgd, cdd and the thermal (sid)
-and flicker (sfl, at 1 Hz) noise current densities of the PSP model, per um of width.
-Voltages and currents are magnitudes, so a pmos reads like an nmos (vgs is VSG). The finger
+Each table holds id, gm, gds, gmb, vth, vdsat, the thermal (sid) and flicker (sfl, at 1 Hz)
+noise current densities of the PSP model, and the capacitances per um of width. These are
+the intrinsic gate, drain and bulk rows (cgg, cgs, cgd, cdd, cdg, cds, cbb, cbg, cbd, cbs)
+with the model's own signs, and the overlap and junction capacitances (cgsol, cgdol, cjs,
+cjd), which the intrinsic rows leave out. Voltages and currents are magnitudes, so a pmos
+reads like an nmos (vgs is VSG). The table devices have one finger, but the kit's junction
+capacitances and its NMOS overlap capacitance per width change with the finger count. `make
+tables` therefore also runs one tt deck of both devices at 1 to 48 fingers and writes the
+ratio of each of the four to one finger's to `build/gmid/fingers.json`
+(`Table.finger_ratio`). At 16 fingers the NMOS cgdol per width is 0.70 of one finger's, and
+the PMOS overlap does not move. The finger
 width is an axis because the narrow-width effect is strong: at the same bias an nmos
 carries about 1.5 times the current per um at 1 um fingers as at 10 um fingers.
 
@@ -212,7 +220,9 @@ The sizing works as follows:
    output and input capacitance.
 4. Loop Q. The regulating amplifier runs at one unit of the vbp mirror (0.05 uA). The cascode
    gate capacitor is sized for a loaded Q of 0.55 at the padded load, because the loops
-   bench read 55.5 to 62.3 degrees of regulating-loop margin at a Q of 0.61 to 0.65.
+   bench read 55.5 to 62.3 degrees of regulating-loop margin at a Q of 0.61 to 0.65. At a
+   fixed Q the loop's resonance is Q gm_c / Cz, so a larger amplifier current buys no
+   phase, and the amplifier keeps the least unit.
 5. Cascode branch. Each Cu gets the largest cascode branch that keeps the ss_85c total
    within 38 uA. The lag spread over the corners and |Z| g both fall as that branch grows.
 6. Cf. The lag without Cf is predicted at each corner's tuned tail. Cf then gives a lead of
@@ -240,30 +250,30 @@ The sizing stops with a message that names the figure if any of these fail:
 | z inputs padded to | 0.927 pF per side |
 | Tail at tt, ss_85c, ff_m40c | 0.426, 0.606, 0.279 uA per side |
 | Cascode, amplifier, CMFB branches | 2.2, 0.05, 0.15 uA per side |
-| Cf, cascode gate cmim | 3.1 and 3.8 um square (14.9 and 22.2 fF) |
+| Cf, cascode gate cmim | 3.05 and 3.9 um square (14.5 and 23.4 fF) |
 | Tail mirror | 18/10 um, centre sigma 0.309% against 0.249% (not met) |
 | Filter current | 35.41 uA at tt, 37.57 uA at ss_85c |
 
-Cu 2.0 pF, the largest before, fails the phase spread at a Q of 0.55 (0.135 degree against
-0.110 with its largest cascode branch of 2.1 uA). The tables stop at 10 um of length, so
+Cu of 2.0 pF, the next step up, fails the phase spread at a Q of 0.55 (0.124 degree against
+0.110, with its largest cascode branch of 2.1 uA). The tables stop at 10 um of length, so
 the tail mirror cannot reach its share of the window. It stays on the pending list as
 drylad:miss:tail_mirror.
 
-Predictions against the schematic gm bench (`signoff sim signoff/bpf400k.toml gm
---schematic --corner C`) at the chosen sizes:
+The predictions were compared with the schematic gm bench (`signoff sim
+signoff/bpf400k.toml gm --schematic --corner C`) at the chosen sizes:
 
-| Corner | g uS, predicted / simulated | Supply uA | Tuned tail uA | Phase degree | Loop Q | Abs(Z) g |
-|---|---|---|---|---|---|---|
-| tt | 4.397 / 4.404 | 5.652 / 5.651 | 0.426 / 0.421 | -0.015 / -0.001 | 0.542 / 0.542 | 0.0176 / 0.0167 |
-| ss_85c | 3.730 / 3.736 | 5.652 / 5.651 | 0.606 / 0.594 | -0.069 / -0.049 | 0.521 / 0.519 | 0.0272 / 0.0257 |
-| ff_m40c | 5.430 / 5.440 | 5.652 / 5.651 | 0.279 / 0.278 | +0.016 / +0.025 | 0.552 / 0.552 | 0.0105 / 0.0099 |
+| Corner | g (uS) | Supply (uA) | Tuned tail (uA) | Phase (degree) | Loop Q | Abs(Z) g | gout (nS) |
+|---|---|---|---|---|---|---|---|
+| tt | 4.396 / 4.404 | 5.652 / 5.651 | 0.426 / 0.421 | -0.0145 / -0.0136 | 0.534 / 0.527 | 0.0171 / 0.0172 | 0.0110 / 0.0100 |
+| ss_85c | 3.730 / 3.736 | 5.652 / 5.651 | 0.606 / 0.593 | -0.0674 / -0.0659 | 0.512 / 0.506 | 0.0266 / 0.0265 | 0.0112 / 0.0103 |
+| ff_m40c | 5.430 / 5.440 | 5.652 / 5.651 | 0.279 / 0.278 | +0.0142 / +0.0145 | 0.545 / 0.537 | 0.0101 / 0.0102 | 0.0113 / 0.0102 |
 
-The model predicts 0.009 to 0.020 degree more lag than the schematic bench. Part of it is
-the NMOS overlap capacitance, which the one-finger tables put 30 to 43% high on the
-multi-finger sinks and cascodes (drylad:miss:table_overlap_fingers). The output conductance is
-predicted at 0.0110 to 0.0112 nS per side against 0.0100 to 0.0103 nS simulated. On the
-schematic the loops bench gives 63.7 to 68.9 degrees of regulating-loop margin and 66.3
-to 70.8 degrees of CMFB margin.
+Each cell gives the predicted value first and the simulated one second. The tuned tail is
+predicted for a Cu that follows the cmim corner as a whole. In the bench, the cells' own
+device capacitance does not follow that corner, so the bench's tuned tail at ss_85c comes
+out 2% lower. On the schematic the loops bench gives 65.1 to 69.9 degrees of
+regulating-loop margin and 66.3 to 70.8 degrees of CMFB margin. Every gm_fc row is met at
+all three corners except gm_fc_rz_g, which is listed on the pending list.
 
 ## gm_fc
 
