@@ -296,6 +296,7 @@ def synthetic(folder, ratio, ids, device="sg13_hv_nmos", corner="tt", drop=(), *
         del fields[key]
     path = Path(folder) / f"{device}_{corner}.npz"
     np.savez(path, **fields)
+    shutil.copy(TABLES / gmid.FINGERS_FILE, Path(folder) / gmid.FINGERS_FILE)
     return path
 
 
