@@ -249,10 +249,15 @@ def test_bad_synthesis_output_stops_and_writes_nothing(tmp_path, capsys, text):
 
 def linked_tables(folder, leave_out=()):
     folder.mkdir()
-    for path in TABLES.glob("*.npz"):
+    for path in [*TABLES.glob("*.npz"), TABLES / "fingers.json"]:
         if path.name not in leave_out:
             (folder / path.name).symlink_to(path)
     return folder
+
+
+def test_missing_finger_ratios_stop(tmp_path, capsys):
+    tables = linked_tables(tmp_path / "tables", leave_out=("fingers.json",))
+    assert "no finger count ratios" in size_command(tmp_path, capsys, tables=tables)
 
 
 def test_empty_table_folder_stops(tmp_path, capsys):
