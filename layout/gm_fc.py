@@ -78,10 +78,14 @@ class Unit:
 
 
 def units(name, parts):
-    """A device split into parts equal units."""
+    """A device split into parts equal units of whole fingers."""
     device = DEVICES[name]
-    fingers = device["ng"] // parts if device["ng"] % parts == 0 else 1
-    return [Unit(name, KINDS[device["kind"]], device["w"] / parts, device["l"], fingers,
+
+    # Keep the finger width of the schematic, which the narrow-width effect makes part of
+    # the current a mirror carries
+    if device["ng"] % parts:
+        fail(f"{name}: {device['ng']} fingers do not split into {parts} equal units")
+    return [Unit(name, KINDS[device["kind"]], device["w"] / parts, device["l"], device["ng"] // parts,
                  device["d"], device["g"], device["s"]) for _ in range(parts)]
 
 
@@ -735,7 +739,7 @@ sources = column(layout, "sources", with_dummies(interleave([
     ("xcmta", "xcmtb", DEVICES["xcmta"]["ng"]),
     ("xsrcp", "xsrcn", DEVICES["xsrcp"]["ng"])]), "vdd"), "vdd")
 regulator_loads = column(layout, "regulator_loads", with_dummies(interleave([("xloadp", "xloadn", DEVICES["xloadp"]["ng"])]), "vdd"), "vdd")
-tails = column(layout, "tails", with_dummies(interleave([("xtailp", "xtailn", 2 * DEVICES["xtailp"]["ng"])]), "vdd"), "vdd")
+tails = column(layout, "tails", with_dummies(interleave([("xtailp", "xtailn", DEVICES["xtailp"]["ng"])]), "vdd"), "vdd")
 pair = row(layout, "pair", with_dummies(interleave([("xpairp", "xpairn", 2)]), "vdd", fingers=1))
 cmfb = column(layout, "cmfb", with_dummies(interleave([("xcma1", "xcmb1", 1), ("xcma2", "xcmb2", 1)]), "vdd"), "vdd")
 
