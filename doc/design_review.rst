@@ -151,7 +151,7 @@ extracted from build/gds/gm_fc.gds.
        predicts the loaded Q and the excess phase at that load from its cell model, sizes
        the cascode gate capacitor for a Q of 0.55 and centres the phase with Cf. The gm and
        loops benches load every z input with the padded value from
-       build/size/gm_bench.inc (0.927 pF at the chosen Cu of 1.75 pF).
+       build/size/gm_bench.inc (0.795 pF at the chosen Cu of 1.5 pF).
      - gm bench rows gm_fc_loop_q and gm_fc_phase at three corners with the padded load,
        and tests/test_size.py, which checks that every z load of benches/gm.sp is the
        sized one.
@@ -244,8 +244,8 @@ extracted from build/gds/gm_fc.gds.
      - The amplifier stays at one 0.05 uA unit of vbp, and ``drylad size`` sizes the
        gate capacitor for a loaded Q of 0.55 at the real padded capacitance. The Q of 0.65
        first chosen left the regulating loop 55.5 to 62.3 degrees of margin.
-     - gm bench row gm_fc_loop_q (0.527, 0.506 and 0.537 on the schematic at tt, ss_85c
-       and ff_m40c), loops bench row gm_fc_pm_reg (65.1 to 69.9 degrees), and
+     - gm bench row gm_fc_loop_q (0.528, 0.506 and 0.539 on the schematic at tt, ss_85c
+       and ff_m40c), loops bench row gm_fc_pm_reg (62.7 to 68.8 degrees), and
        tests/test_cellmodel.py (the model's Q against ngspice within 20%).
    * - R20
      - high
@@ -274,8 +274,34 @@ extracted from build/gds/gm_fc.gds.
    * - S3
      - medium
      - The tail mirror's spread moves each resonator's centre. Within the tables' 10 um
-       of length the best tail (18/10 um) gives 0.31% at one sigma, against its share of
+       of length the best tail (14/10 um at Cu 1.5 pF) gives 0.36% at one sigma, against its share of
        half the narrower side of the centre window at three sigma, 0.25%.
      - Open, listed as drylad:miss:tail_mirror. A longer tail needs tables beyond 10 um.
      - tests/test_size.py (strict xfail) and the ripple yield row of the ac bench, which
        is not built yet.
+   * - S4
+     - high
+     - The schematic runs the kit's devices with pre_layout=1, whose overlap length holds
+       an allowance for wiring (PMOS overlap about 3.2 times that of pre_layout=0, NMOS
+       1.7 times, and the PMOS intrinsic charges 12% up at 1 um). The extracted devices
+       run with pre_layout=0 next to their real wiring. With Cf centred on the schematic
+       alone, the extracted cell led it by 0.030 to 0.060 degree, and ff_m40c read +0.075
+       degree after extraction against the +0.05 limit.
+     - ``make tables`` keeps the ratio of every capacitance at pre_layout=0 to the table's,
+       and the cell model also predicts the laid-out cell. Cf is centred on the phases of
+       both at every corner, and Cu is accepted only when both fit the window with 0.01
+       degree to spare. This moved Cu from 1.75 to 1.5 pF. The laid-out prediction leaves
+       out the wiring, which adds lag. In the layout at 1.5 pF the wiring took back about
+       what the overlaps gave, and the extracted phases are -0.051, -0.091 and -0.032
+       degree at tt, ss_85c and ff_m40c against -0.054, -0.086 and -0.040 on the
+       schematic.
+     - gm bench row gm_fc_phase on the schematic and after extraction, at three corners.
+   * - S5
+     - high
+     - The layout split each tail into twice its finger count of units, so a tail of 9
+       fingers of 2 um was drawn as 18 fingers of 1 um. LVS compares total widths and
+       passed. At the narrower fingers the extracted tails drew 6% more current than the
+       2 um bias replica, and g came out 4.8% above the prediction.
+     - The layout script splits a device only into units of whole fingers, and it stops
+       when the fingers do not divide into the units. The tail splits by its finger count.
+     - tests/test_layout_units.py, and the gm bench row gm_fc_g_prediction after extraction.

@@ -39,7 +39,8 @@ class Cell:
     currents holds the branch currents per side in uA (tail, cascode, regulator, cmfb),
     z_pf the padding capacitance on each z input."""
 
-    def __init__(self, sizes, tables, passive, currents, z_pf, replicas):
+    def __init__(self, sizes, tables, passive, currents, z_pf, replicas, layout=False):
+        self.layout = layout
         self.devices = sizes["device"]
         self.tables = tables
         self.passive = passive
@@ -60,8 +61,15 @@ class Cell:
             raise ModelError(f"{group}: {error}") from None
         values = {key: value * device["w"] if key in gmid.PER_WIDTH else value
                   for key, value in values.items()}
+        # Scale the extrinsic capacitances to the finger count. An extracted device is one
+        # finger per instance with the kit's pre_layout=0, so its overlaps take one
+        # finger's value and every capacitance the layout ratio.
         for key in gmid.EXTRINSIC:
-            values[key] *= table.finger_ratio(key, _finger(device), device["ng"])
+            if not (self.layout and key in ("cgsol", "cgdol")):
+                values[key] *= table.finger_ratio(key, _finger(device), device["ng"])
+        if self.layout:
+            for key in gmid.CAPACITANCES:
+                values[key] *= table.layout_ratio(key, device["l"], _finger(device))
         values["vds"] = vds
         values["ids_ua"] = current_ua
         return values

@@ -1,6 +1,7 @@
 """gm/ID tables of the thick-oxide devices"""
 
 import json
+import math
 import zipfile
 import zlib
 from pathlib import Path
@@ -156,10 +157,16 @@ def _finger_name(device, width, count):
 
 
 def sweep_fingers(out_folder, kit="ihp-sg13g2", devices=None, progress=print):
-    """Ratio of the extrinsic capacitances per width at each finger count to one finger."""
+    """Finger count and layout ratios of the capacitances, from one deck at tt.
+
+    The finger count ratio is each extrinsic capacitance per width at a count over one
+    finger's. The layout ratio is each capacitance with pre_layout=0, as the extracted
+    devices run, over the kit's default pre_layout=1, whose overlaps include an allowance
+    for the wiring that the extraction then adds itself."""
     devices = list(DEVICES) if devices is None else devices
     widths = sorted({width for device in devices for width in _finger_widths(out_folder, device)})
-    lines = ["* finger count study at tt", f".lib cornerMOShv.lib {CORNERS['tt'].mos}",
+    lengths = {device: sorted(_table_lengths(out_folder, device)) for device in devices}
+    lines = ["* finger count and layout study at tt", f".lib cornerMOShv.lib {CORNERS['tt'].mos}",
              ".temp 27", "vd d 0 0.8", "vg g 0 0.75", "vdp dp 0 2.5", "vgp gp 0 2.3",
              "vdd vdd 0 3.3"]
     prints = []
@@ -170,36 +177,71 @@ def sweep_fingers(out_folder, kit="ihp-sg13g2", devices=None, progress=print):
                 lines.append(f"{name} {FINGER_BIAS[device]} {device} w={width * count:g}u l=1u "
                              f"ng={count}")
                 prints += [f"print @n.{name}.n{device}[{q}]" for q in EXTRINSIC]
+            for length in lengths[device]:
+                for layout in (1, 0):
+                    name = _layout_name(device, width, length, layout)
+                    lines.append(f"{name} {FINGER_BIAS[device]} {device} w={width:g}u "
+                                 f"l={length:g}u ng=1 pre_layout={layout}")
+                    prints += [f"print @n.{name}.n{device}[{q}]" for q in CAPACITANCES]
     lines += [".control", "set num_threads=1", "option numdgt=7", "op", *prints, ".endc", ".end"]
     folder = Path(out_folder) / "runs" / "fingers"
     ngspice.run("\n".join(lines) + "\n", folder, kit, name="fingers")
     log = (folder / "fingers.log").read_text()
 
-    # Divide each count's value per width by one finger's
+    # Collect the printed values
     values = {}
     for line in log.splitlines():
         parts = line.split("=")
         if len(parts) == 2 and parts[0].strip().startswith("@n."):
             values[parts[0].strip()] = float(parts[1])
-    ratios = {}
+
+    def value(name, device, q):
+        key = f"@n.{name}.n{device}[{q}]"
+        if key not in values:
+            raise TableError(f"{folder}: {key} was not printed")
+        return values[key]
+
+    # Divide each count's value per width by one finger's
+    ratios, layout = {}, {}
     for device in devices:
         for q in EXTRINSIC:
             for width in widths:
-                def value(count):
-                    key = f"@n.{_finger_name(device, width, count)}.n{device}[{q}]"
-                    if key not in values:
-                        raise TableError(f"{folder}: {key} was not printed")
-                    return values[key] / (width * count)
-                one = value(1)
+                one = value(_finger_name(device, width, 1), device, q) / width
                 if not one > 0:
                     raise TableError(f"{folder}: {device} {q} of one {width:g} um finger is {one}")
                 ratios.setdefault(device, {}).setdefault(q, {})[f"{width:g}"] = [
-                    value(count) / one for count in FINGER_COUNTS]
+                    value(_finger_name(device, width, count), device, q) / (width * count) / one
+                    for count in FINGER_COUNTS]
+
+        # Take the layout ratio of each capacitance, or 1 where the default is near zero
+        for q in CAPACITANCES:
+            for length in lengths[device]:
+                row = []
+                for width in widths:
+                    before = value(_layout_name(device, width, length, 1), device, q)
+                    after = value(_layout_name(device, width, length, 0), device, q)
+                    scale = abs(value(_layout_name(device, width, length, 1), device, "cgg"))
+                    row.append(after / before if abs(before) > 1e-3 * scale else 1.0)
+                layout.setdefault(device, {}).setdefault(q, {})[f"{length:g}"] = row
     path = Path(out_folder) / FINGERS_FILE
-    path.write_text(json.dumps({"format": FORMAT, "counts": FINGER_COUNTS, "ratios": ratios},
+    path.write_text(json.dumps({"format": FORMAT, "counts": FINGER_COUNTS, "ratios": ratios,
+                                "widths": widths, "lengths": lengths, "layout": layout},
                                indent=1) + "\n")
     progress(f"gmid: wrote {path}")
     return path
+
+
+def _layout_name(device, width, length, layout):
+    return (f"xl{device[-4]}_{str(width).replace('.', 'p')}_{str(length).replace('.', 'p')}"
+            f"_{layout}")
+
+
+def _table_lengths(out_folder, device):
+    path = Path(out_folder) / f"{device}_tt.npz"
+    if not path.is_file():
+        raise TableError(f"{path}: no tt table to take the lengths from")
+    with np.load(path) as data:
+        return {float(length) for length in data["l_um"]}
 
 
 def _finger_widths(out_folder, device):
@@ -263,6 +305,19 @@ class Table:
             raise TableError(f"{table.path}: holds {table.device} at {table.corner}")
         table.fingers = _read_fingers(Path(folder) / FINGERS_FILE, device)
         return table
+
+    def layout_ratio(self, quantity, length, finger_width):
+        """A capacitance of an extracted device (pre_layout=0) over the table's."""
+        if self.fingers is None:
+            raise TableError(f"{self.path}: loaded without {FINGERS_FILE}")
+        lengths = np.array(self.fingers["lengths"])
+        widths = np.array(self.fingers["widths"])
+        rows = self.fingers["layout"][quantity]
+        out = 0.0
+        for i, weight_l in _weights("L", length, lengths, True):
+            for j, weight_w in _weights("finger width", finger_width, widths, True):
+                out += weight_l * weight_w * rows[f"{lengths[i]:g}"][j]
+        return out
 
     def finger_ratio(self, quantity, finger_width, count):
         """Extrinsic capacitance per width at count fingers over that of one finger."""
@@ -399,9 +454,18 @@ def _read_fingers(path, device):
                 if len(curve) != len(counts) or not all(
                         isinstance(value, (int, float)) and value > 0 for value in curve):
                     raise TableError(f"{path}: {device} {q} has a bad ratio curve")
+        widths = [float(width) for width in data["widths"]]
+        lengths = [float(length) for length in data["lengths"][device]]
+        layout = data["layout"][device]
+        for q in CAPACITANCES:
+            for row in (layout[q][f"{length:g}"] for length in lengths):
+                if len(row) != len(widths) or not all(
+                        isinstance(value, (int, float)) and math.isfinite(value) for value in row):
+                    raise TableError(f"{path}: {device} {q} has a bad layout ratio row")
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise TableError(f"{path}: unreadable finger count ratios ({error})") from None
-    return {"counts": counts, "ratios": ratios}
+    return {"counts": counts, "ratios": ratios, "widths": widths, "lengths": lengths,
+            "layout": layout}
 
 
 def _weights(axis, value, grid, log):

@@ -44,8 +44,10 @@ VCM = 1.4
 # for a Q of 0.55
 LOOP_Q_TARGET = 0.55
 
-# Room kept between the predicted phase and each edge of the window
-PHASE_GUARD_DEG = 0.02
+# Room kept between the predicted phase and each edge of the window. The model meets the
+# schematic within 0.002 degree. The laid-out prediction leaves out the wiring, which
+# adds lag, while its phases lie at the lead edge.
+PHASE_GUARD_DEG = 0.01
 
 # Lengths, finger widths and gm/ID at tt of the groups that are not mirror units
 PLAN = {
@@ -291,11 +293,11 @@ class Study:
         for corner in corners:
             self.tables[corner], self.passive[corner] = cellmodel.load(corner, folder)
 
-    def cell(self, corner, sizes, budget, tail_ua, z_pf, sink_ua):
+    def cell(self, corner, sizes, budget, tail_ua, z_pf, sink_ua, layout=False):
         currents = dict(budget, tail=tail_ua)
         try:
             return cellmodel.Cell({"device": sizes}, self.tables[corner], self.passive[corner],
-                                  currents, z_pf, replicas(self.tables[corner], sink_ua))
+                                  currents, z_pf, replicas(self.tables[corner], sink_ua), layout)
         except (cellmodel.ModelError, gmid.TableError) as error:
             raise SizeError(f"{corner}: {error}") from None
 
@@ -322,24 +324,31 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
             break
         gate_f = study.passive["tt"].cmim(gate, gate) * (worst / LOOP_Q_TARGET) ** 2
         gate = cmim_side(gate_f, study.passive["tt"])
+    # Centre Cf on the lag of both the schematic and the extracted cell
     lag = {corner: cell.phase_deg() for corner, cell in cells.items()}
-    centre = (window[0] + window[1]) / 2 - (max(lag.values()) + min(lag.values())) / 2
+    lag_layout = {corner: study.cell(corner, sizes, budget, tails[corner], z_pf, sink_ua,
+                                     layout=True).phase_deg() for corner in study.corners}
+    both = [*lag.values(), *lag_layout.values()]
+    centre = (window[0] + window[1]) / 2 - (max(both) + min(both)) / 2
     lead_ff = 2 * cu_pf * 1e3 * math.radians(centre)
     if lead_ff <= 0:
         raise SizeError(f"the cell leads by {-centre:.4f} degree without Cf")
     sizes, sink_ua = devices(budget, tt, study.passive["tt"], lead_ff, gate, tail_step)
-    cells = {corner: study.cell(corner, sizes, budget, tails[corner], z_pf, sink_ua)
-             for corner in study.corners}
-    phases = {corner: cell.phase_deg() for corner, cell in cells.items()}
-    spread = max(lag.values()) - min(lag.values())
+    phases = {corner: study.cell(corner, sizes, budget, tails[corner], z_pf, sink_ua).phase_deg()
+              for corner in study.corners}
+    phases_layout = {corner: study.cell(corner, sizes, budget, tails[corner], z_pf, sink_ua,
+                                        layout=True).phase_deg() for corner in study.corners}
+    spread = max(both) - min(both)
     if say:
         say(f"  Cu {cu_pf:g} pF, cascode {cascode_ua:.1f} uA: loop Q "
             + " ".join(f"{quality[c]:.3f}" for c in study.corners)
-            + f", lag without Cf " + " ".join(f"{lag[c]:+.3f}" for c in study.corners)
+            + ", lag without Cf " + " ".join(f"{lag[c]:+.3f}" for c in study.corners)
+            + ", laid out " + " ".join(f"{lag_layout[c]:+.3f}" for c in study.corners)
             + f" degree, spread {spread:.3f}")
     return {"cu_pf": cu_pf, "g_us": g * 1e6, "z_pf": z_pf, "budget": budget, "tails": tails,
             "sizes": sizes, "sink_ua": sink_ua, "quality": quality, "lag_deg": lag,
-            "lead_ff": lead_ff, "phases": phases, "spread_deg": spread, "gate_um": gate,
+            "lag_layout_deg": lag_layout, "lead_ff": lead_ff, "phases": phases,
+            "phases_layout": phases_layout, "spread_deg": spread, "gate_um": gate,
             "start_quality": start_quality}
 
 
@@ -425,6 +434,9 @@ def predict(study, pair, chosen):
             "tail_tuned_ua": chosen["tails"][corner],
             "g_tuned_us": g_tuned * 1e6,
             "phase_deg": tuned.phase_deg(),
+            "phase_layout_deg": study.cell(corner, sizes, budget, chosen["tails"][corner],
+                                           chosen["z_pf"], chosen["sink_ua"],
+                                           layout=True).phase_deg(),
             "loop_q": tuned.loop_q(),
             "rz_g": tuned.zg(g_tuned),
             "gout_ns": nominal.output_conductance() * 1e9,
@@ -555,16 +567,18 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
     prediction = predict(study, pair, chosen)
     check_margins({corner: value["sat_margin_v"] for corner, value in prediction.items()})
     check_phase({corner: value["phase_deg"] for corner, value in prediction.items()}, window)
+    check_phase({f"{corner} laid out": value["phase_layout_deg"]
+                 for corner, value in prediction.items()}, window)
     check_limit("loop Q", max(value["loop_q"] for value in prediction.values()), LOOP_Q_LIMIT)
     check_limit("filter current at ss_85c", chosen["filter_ua_ss_85c"], limit)
     say(f"cascode branch {chosen['budget']['cascode']:.2f} uA against {signal:.3f} uA of peak "
         f"signal and {z_current:.3f} uA into the z inputs at ff_m40c")
-    say(f"{'corner':<9} {'g uS':>7} {'idd uA':>7} {'tuned uA':>9} {'phase':>8} {'loop Q':>7} "
-        f"{'|Z| g':>7} {'gout nS':>8} {'margin V':>9}")
+    say(f"{'corner':<9} {'g uS':>7} {'idd uA':>7} {'tuned uA':>9} {'phase':>8} {'laid out':>9} "
+        f"{'loop Q':>7} {'|Z| g':>7} {'gout nS':>8} {'margin V':>9}")
     for corner, value in prediction.items():
         say(f"{corner:<9} {value['g_us']:7.3f} {value['idd_ua']:7.3f} {value['tail_tuned_ua']:9.3f} "
-            f"{value['phase_deg']:+8.4f} {value['loop_q']:7.3f} {value['rz_g']:7.4f} "
-            f"{value['gout_ns']:8.4f} {value['sat_margin_v']:9.3f}")
+            f"{value['phase_deg']:+8.4f} {value['phase_layout_deg']:+9.4f} {value['loop_q']:7.3f} "
+            f"{value['rz_g']:7.4f} {value['gout_ns']:8.4f} {value['sat_margin_v']:9.3f}")
 
     # Print every group at tt and the amplifier current that the loop Q would allow
     cell = study.cell("tt", chosen["sizes"], chosen["budget"], chosen["budget"]["tail"],

@@ -377,7 +377,7 @@ def test_z_load_of_the_benches_covers_the_chosen_cu():
 
 
 @pytest.mark.xfail(strict=True, reason="the tables stop at 10 um of length, and the longest tail "
-                   "mirror there (18/10 um) moves a resonator's centre by 0.31% at one sigma "
+                   "mirror there (14/10 um) moves a resonator's centre by 0.36% at one sigma "
                    "against its share of 0.25%")
 def test_tail_mirror_keeps_its_share_of_the_window(study):
     mirror = study.data["chosen"]["tail_mirror"]

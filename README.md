@@ -154,7 +154,10 @@ capacitances and its NMOS overlap capacitance per width change with the finger c
 tables` therefore also runs one tt deck of both devices at 1 to 48 fingers and writes the
 ratio of each of the four to one finger's to `build/gmid/fingers.json`
 (`Table.finger_ratio`). At 16 fingers the NMOS cgdol per width is 0.70 of one finger's, and
-the PMOS overlap does not move. The finger
+the PMOS overlap does not move. The same deck runs every length and finger width with the
+kit's pre_layout=0, as the extracted devices run, and keeps the ratio of every capacitance
+to the table's (`Table.layout_ratio`). The PMOS overlap is then 0.31 of the table's, the
+NMOS overlap 0.58, and the PMOS intrinsic charges 0.90 at 1 um. The finger
 width is an axis because the narrow-width effect is strong: at the same bias an nmos
 carries about 1.5 times the current per um at 1 um fingers as at 10 um fingers.
 
@@ -225,10 +228,13 @@ The sizing works as follows:
    phase, and the amplifier keeps the least unit.
 5. Cascode branch. Each Cu gets the largest cascode branch that keeps the ss_85c total
    within 38 uA. The lag spread over the corners and |Z| g both fall as that branch grows.
-6. Cf. The lag without Cf is predicted at each corner's tuned tail. Cf then gives a lead of
-   Cf / (2 Cu), which centres the corners in the phase window. The phase window is the
-   cell's span (-0.10 to +0.05 degree), inside the prototype's window (-0.217 to +0.076
-   degree). Cu is accepted when the spread leaves 0.02 degree at each edge.
+6. Cf. The lag without Cf is predicted at each corner's tuned tail, for the schematic and
+   for the laid-out cell. Cf then gives a lead of Cf / (2 Cu), which centres all six
+   phases in the phase window. The phase window is the cell's span (-0.10 to +0.05
+   degree), inside the prototype's window (-0.217 to +0.076 degree). Cu is accepted when
+   the six phases leave 0.01 degree at each edge. The laid-out cell runs the kit's devices
+   with pre_layout=0 (smaller overlaps, which leave room for the extracted wiring), but the
+   model leaves the wiring out, so its phases are the lead-most the layout can give.
 7. Tail mirror. The tail's length and gm/ID grow until the mirror's spread, from the kit's
    own mismatch coefficients (`drylad/mismatch.py`), moves a resonator's centre by at most
    half the narrower side of the centre-frequency window at three sigma.
@@ -246,34 +252,50 @@ The sizing stops with a message that names the figure if any of these fail:
 
 | Chosen by `make size` | Value |
 |---|---|
-| Cu | 1.75 pF (g 4.398 uS), noise 275 uV |
-| z inputs padded to | 0.927 pF per side |
-| Tail at tt, ss_85c, ff_m40c | 0.426, 0.606, 0.279 uA per side |
-| Cascode, amplifier, CMFB branches | 2.2, 0.05, 0.15 uA per side |
-| Cf, cascode gate cmim | 3.05 and 3.9 um square (14.5 and 23.4 fF) |
-| Tail mirror | 18/10 um, centre sigma 0.309% against 0.249% (not met) |
-| Filter current | 35.41 uA at tt, 37.57 uA at ss_85c |
+| Cu | 1.5 pF (g 3.770 uS), noise 297 uV |
+| z inputs padded to | 0.795 pF per side |
+| Tail at tt, ss_85c, ff_m40c | 0.348, 0.490, 0.230 uA per side |
+| Cascode, amplifier, CMFB branches | 2.3, 0.05, 0.15 uA per side |
+| Cf, cascode gate cmim | 2.45 and 3.55 um square (9.5 and 19.3 fF) |
+| Tail mirror | 14/10 um, centre sigma 0.359% against 0.249% (not met) |
+| Filter current | 35.68 uA at tt, 37.38 uA at ss_85c |
 
-Cu of 2.0 pF, the next step up, fails the phase spread at a Q of 0.55 (0.124 degree against
-0.110, with its largest cascode branch of 2.1 uA). The tables stop at 10 um of length, so
-the tail mirror cannot reach its share of the window. It stays on the pending list as
-drylad:miss:tail_mirror.
+Cu of 1.75 pF, the next step up, fails the phase spread (0.144 degree over the schematic
+and laid-out phases, against 0.130, with its largest cascode branch of 2.2 uA). The tables
+stop at 10 um of length, so the tail mirror cannot reach its share of the window. It stays
+on the pending list as drylad:miss:tail_mirror.
 
-The predictions were compared with the schematic gm bench (`signoff sim
-signoff/bpf400k.toml gm --schematic --corner C`) at the chosen sizes:
+The predictions were compared with the gm bench (`signoff sim signoff/bpf400k.toml gm
+[--schematic] --corner C`) at the chosen sizes, on the schematic and on the extracted
+cell:
 
-| Corner | g (uS) | Supply (uA) | Tuned tail (uA) | Phase (degree) | Loop Q | Abs(Z) g | gout (nS) |
-|---|---|---|---|---|---|---|---|
-| tt | 4.396 / 4.404 | 5.652 / 5.651 | 0.426 / 0.421 | -0.0145 / -0.0136 | 0.534 / 0.527 | 0.0171 / 0.0172 | 0.0110 / 0.0100 |
-| ss_85c | 3.730 / 3.736 | 5.652 / 5.651 | 0.606 / 0.593 | -0.0674 / -0.0659 | 0.512 / 0.506 | 0.0266 / 0.0265 | 0.0112 / 0.0103 |
-| ff_m40c | 5.430 / 5.440 | 5.652 / 5.651 | 0.279 / 0.278 | +0.0142 / +0.0145 | 0.545 / 0.537 | 0.0101 / 0.0102 | 0.0113 / 0.0102 |
+| Corner | g (uS) | Supply (uA) | Tuned tail (uA) | Loop Q | Abs(Z) g | gout (nS) |
+|---|---|---|---|---|---|---|
+| tt | 3.768 / 3.773 | 5.696 / 5.695 | 0.348 / 0.345 | 0.536 / 0.528 | 0.0127 / 0.0128 | 0.0115 / 0.0104 |
+| ss_85c | 3.185 / 3.190 | 5.696 / 5.695 | 0.490 / 0.483 | 0.512 / 0.506 | 0.0197 / 0.0197 | 0.0117 / 0.0108 |
+| ff_m40c | 4.680 / 4.689 | 5.696 / 5.695 | 0.230 / 0.230 | 0.548 / 0.539 | 0.0075 / 0.0076 | 0.0117 / 0.0106 |
 
-Each cell gives the predicted value first and the simulated one second. The tuned tail is
-predicted for a Cu that follows the cmim corner as a whole. In the bench, the cells' own
+Each cell gives the predicted value first and the schematic value second. The tuned tail
+is predicted for a Cu that follows the cmim corner as a whole. In the bench, the cells' own
 device capacitance does not follow that corner, so the bench's tuned tail at ss_85c comes
-out 2% lower. On the schematic the loops bench gives 65.1 to 69.9 degrees of
-regulating-loop margin and 66.3 to 70.8 degrees of CMFB margin. Every gm_fc row is met at
-all three corners except gm_fc_rz_g, which is listed on the pending list.
+out 1.5% lower.
+
+| Corner | Phase predicted | Schematic | Laid out, predicted without wiring | Extracted |
+|---|---|---|---|---|
+| tt | -0.0544 | -0.0539 | +0.0129 | -0.0511 |
+| ss_85c | -0.0864 | -0.0856 | -0.0211 | -0.0912 |
+| ff_m40c | -0.0397 | -0.0397 | +0.0320 | -0.0316 |
+
+The model meets the schematic within 0.001 degree. The extracted phases sit near the
+schematic ones, because this layout's wiring adds about as much lag as the kit's
+pre-layout overlaps allow for. The input-to-z couplings of the routes alone decide a few
+hundredths of a degree (1.8 fF of lead-type against 4.1 fF of lag-type coupling in this
+layout, 3.1 against 3.9 fF in the layout at Cu 1.75 pF, which extracted 0.03 to 0.06
+degree ahead of its schematic). After extraction g is within 0.22% of the prediction and
+the loaded Q is 0.47 to 0.49. On the schematic the loops bench gives 62.7 to 68.8 degrees
+of regulating-loop margin and 63.8 to 68.5 degrees of CMFB margin. Every gm_fc row is met
+at all three corners on the schematic and after extraction except gm_fc_rz_g, which is on
+the pending list.
 
 ## gm_fc
 
@@ -283,7 +305,7 @@ all three corners except gm_fc_rz_g, which is listed on the pending list.
 | zp, zn | input | low impedance current summing inputs at the folding nodes |
 | outp, outn | output | differential current output |
 | vcm | input | common-mode reference, 1.4 V |
-| itail | input | gate line of the PMOS tail mirror, 0.426 uA per tail at tt |
+| itail | input | gate line of the PMOS tail mirror, 0.348 uA per tail at tt |
 | vbp, vcp, vcn | input | source, cascode and sink bias voltages |
 | vdd, vss | supply | 3.3 V and ground |
 
@@ -327,9 +349,14 @@ closed ptap ring surrounds the cell. The regulating amplifiers, their loads and 
 capacitors sit beside the cascodes, so that the cascode gates (gp, gn) carry about 5.5 fF
 of wiring each (the sum of gp's and gn's capacitors in the netlist of
 `signoff extract signoff/bpf400k.toml gm_fc`). Signals are routed on Metal3 and Metal4 by
-a maze router, and Metal5 and TopMetal1 are the cmim plates. The cell is 137.39 by
-47.94 um, as the layout script prints it, and `signoff run signoff/bpf400k.toml` reports
-gm_fc.area_um2 = 6597.6.
+a maze router, and Metal5 and TopMetal1 are the cmim plates. At the sizes of `make size`
+the cell is 180.51 by 45.94 um, as the layout script prints it.
+
+A split device is drawn as units of whole fingers, so every unit keeps the schematic's
+finger width, and the layout script stops if a device's fingers do not divide into its
+units. LVS compares total widths only. A tail drawn at another finger width than the bias
+replica's would still pass LVS, but it would carry a different current (at 1 um fingers
+against the replica's 2 um, the extracted cell drew 6% more tail current and 4.8% more g).
 
 The helpers in `layout/lib/` place the PCells, draw tie rings and route, and
 `layout/lib/check_demo.sh` runs drc, lvs and pex on two small demo cells. The guard ring
