@@ -29,10 +29,11 @@ xdut{k} {inputs} zp{k} zn{k} outp{k} outn{k} vcm it{k} vbp{k} vcp{k} vcn{k} vdd 
 """
 
 
-def build(sizes, tables, passive):
+def build(sizes, tables, passive, layout=False):
     budget = sizes["budget"]
     sink_ua = budget["cascode"] - size.SINK_SPARE_UA
-    return cellmodel.Cell(sizes, tables, passive, budget, Z_PF, size.replicas(tables, sink_ua))
+    return cellmodel.Cell(sizes, tables, passive, budget, Z_PF, size.replicas(tables, sink_ua),
+                          layout)
 
 
 def deck(cell, sizes, schematic, passive):
@@ -104,12 +105,18 @@ def deck(cell, sizes, schematic, passive):
         ""]), names + ["g_us", "gout_ns", "phase_deg"]
 
 
-def simulate(sizes_path, folder, tables, passive):
+def simulate(sizes_path, folder, tables, passive, layout=False):
     """Model and ngspice figures of one sizes file at tt."""
     sizes = gmfc.read_sizes(sizes_path)
     print(f"building the model of {sizes_path}")
-    cell = build(sizes, tables, passive)
+    cell = build(sizes, tables, passive, layout)
     schematic = gmfc.write(sizes_path, folder / "gm_fc.spice").resolve()
+
+    # Run every device as an extracted one runs, with the kit's pre_layout=0
+    if layout:
+        lines = [line + " pre_layout=0" if " sg13_hv_" in line else line
+                 for line in schematic.read_text().splitlines()]
+        schematic.write_text("\n".join(lines) + "\n")
     text, names = deck(cell, sizes, schematic, passive)
     print(f"running ngspice in {folder / 'run'}", flush=True)
     run = ngspice.run(text, folder / "run", name="model")
@@ -131,6 +138,29 @@ def tt():
 @pytest.fixture(scope="module")
 def committed(tt, tmp_path_factory):
     return simulate(SIZES, tmp_path_factory.mktemp("committed"), *tt)
+
+
+@pytest.fixture(scope="module")
+def laid_out(tt, tmp_path_factory):
+    return simulate(SIZES, tmp_path_factory.mktemp("laid_out"), *tt, layout=True)
+
+
+def test_laid_out_phase_and_g(laid_out):
+    model, spice = laid_out["cell"].phase_deg(), laid_out["figures"]["phase_deg"]
+    report("excess phase at 400 kHz, pre_layout=0", model, spice, "degree")
+    assert model == pytest.approx(spice, abs=0.01)
+    model, spice = laid_out["cell"].g(1e3).real * 1e6, laid_out["figures"]["g_us"]
+    report("g at 1 kHz, pre_layout=0", model, spice, "uS")
+    assert model == pytest.approx(spice, rel=0.02)
+
+
+def test_laid_out_overlaps_match_ngspice(laid_out):
+    for group in DEVICES:
+        for charge in ("cgdol", "cgsol", "cgg"):
+            model = model_charges(laid_out["cell"], group)[charge] * 1e15
+            spice = laid_out["figures"][f"{group}_{charge}"] * 1e15
+            report(f"{group} {charge}, pre_layout=0", model, spice, "fF")
+            assert model == pytest.approx(spice, rel=0.05, abs=0)
 
 
 def report(name, model, spice, unit):

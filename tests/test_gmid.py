@@ -1,6 +1,8 @@
 """gm/ID table tests"""
 
 import functools
+import json
+import os
 import shutil
 import struct
 import zipfile
@@ -553,3 +555,44 @@ def test_finger_ratio_outside_the_widths_fails():
     table = gmid.Table.load("sg13_hv_nmos", "tt", TABLES)
     with pytest.raises(gmid.TableError, match="finger width"):
         table.finger_ratio("cgdol", 0.3, 4)
+
+
+# Layout ratios of the capacitances
+KIT_PARAMETERS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_parm.lib"
+
+
+def test_pmos_overlap_layout_ratio_by_hand():
+    # The kit's pmos overlap length is lov = 3.471e-8 - (1 - pre_layout) 2.4e-8, so an
+    # extracted device keeps 1.071 / 3.471 = 0.309 of the table's overlap
+    text = KIT_PARAMETERS.read_text()
+    assert "lov           =  '3.471e-08 -((1-pre_layout)*2.4e-08 )'" in text
+    expected = (3.471e-8 - 2.4e-8) / 3.471e-8
+    table = gmid.Table.load("sg13_hv_pmos", "tt", TABLES)
+    for length, finger in ((1.0, 5.0), (10.0, 0.5), (0.6, 3.0)):
+        ratio = table.layout_ratio("cgdol", length, finger)
+        print(f"pmos cgdol layout ratio at L {length:g}, finger {finger:g}: {ratio:.4f}, "
+              f"by hand {expected:.4f}")
+        assert ratio == pytest.approx(expected, rel=0.01)
+
+
+def test_nmos_intrinsic_charges_keep_their_layout_value():
+    table = gmid.Table.load("sg13_hv_nmos", "tt", TABLES)
+    for q in ("cgg", "cgs", "cdg", "cds"):
+        assert table.layout_ratio(q, 1.0, 1.0) == pytest.approx(1.0, abs=1e-6)
+    assert table.layout_ratio("cgdol", 1.0, 1.0) < 0.7
+
+
+def test_layout_ratio_outside_the_lengths_fails():
+    table = gmid.Table.load("sg13_hv_nmos", "tt", TABLES)
+    with pytest.raises(gmid.TableError, match="L 12"):
+        table.layout_ratio("cgdol", 12.0, 1.0)
+
+
+def test_garbled_layout_ratio_fails(tmp_path):
+    data = json.loads((TABLES / gmid.FINGERS_FILE).read_text())
+    data["layout"]["sg13_hv_nmos"]["cgdol"]["1"] = ["x"]
+    shutil.copy(TABLES / "sg13_hv_nmos_tt.npz", tmp_path / "sg13_hv_nmos_tt.npz")
+    (tmp_path / gmid.FINGERS_FILE).write_text(json.dumps(data))
+    with pytest.raises(gmid.TableError, match="bad layout ratio row"):
+        gmid.Table.load("sg13_hv_nmos", "tt", tmp_path)
