@@ -29,7 +29,7 @@ def read_figures(text, names=NEEDED):
     """Take the last value printed under each name; every name must be there."""
     found = {}
     for line in text.splitlines():
-        match = re.match(rf"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
         if not match or match.group(1) not in names:
             continue
         if not re.fullmatch(NUMBER, match.group(2)):

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import gmid, gmfc, passives
+from . import gmid, passives
 
 VDD = 3.3
 VCM = 1.4
@@ -73,9 +73,6 @@ class Cell:
         values["vds"] = vds
         values["ids_ua"] = current_ua
         return values
-
-    def _vgs(self, group, current_ua, vds, vsb):
-        return self._look(group, current_ua, vds, vsb)["vgs"]
 
     # Solve a gate-source voltage whose vsb hangs on itself
     def _stacked(self, group, current_ua, vds_of, vsb_of, start=1.0):
@@ -158,9 +155,6 @@ class Cell:
         """vds - vdsat of every device, in V."""
         return {device.name: device.values["vds"] - device.values["vdss"]
                 for device in self.instances}
-
-    def current_ua(self):
-        return 2 * sum(self.currents[key] for key in ("tail", "cascode", "regulator", "cmfb"))
 
     # Passive elements between nets, as (net, net, conductance, capacitance)
     def _passives(self):
@@ -337,8 +331,3 @@ def load(corner, folder="build/gmid"):
     tables = {device: gmid.Table.load(device, corner, folder) for device in gmid.DEVICES}
     return tables, passives.load(corner, folder)
 
-
-def check_sizes(sizes):
-    for group in gmfc.KINDS:
-        if group not in sizes["device"]:
-            raise ModelError(f"device.{group} is missing")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cellmodel, gmfc, gmid, mismatch, passives, ratios, spec
+from . import cellmodel, gmfc, gmid, mismatch, ratios, spec
 from .corners import CORNERS
 
 BOLTZMANN = 1.380649e-23
@@ -45,8 +45,8 @@ VCM = 1.4
 LOOP_Q_TARGET = 0.55
 
 # Room kept between the predicted phase and each edge of the window. The model meets the
-# schematic within 0.002 degree. The laid-out prediction leaves out the wiring, which
-# adds lag, while its phases lie at the lead edge.
+# schematic within 0.002 degree. The laid-out prediction leaves out the wiring, whose
+# couplings the extracted gm bench must judge.
 PHASE_GUARD_DEG = 0.01
 
 # Lengths, finger widths and gm/ID at tt of the groups that are not mirror units

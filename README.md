@@ -233,8 +233,10 @@ The sizing works as follows:
    phases in the phase window. The phase window is the cell's span (-0.10 to +0.05
    degree), inside the prototype's window (-0.217 to +0.076 degree). Cu is accepted when
    the six phases leave 0.01 degree at each edge. The laid-out cell runs the kit's devices
-   with pre_layout=0 (smaller overlaps, which leave room for the extracted wiring), but the
-   model leaves the wiring out, so its phases are the lead-most the layout can give.
+   with pre_layout=0 (smaller overlaps, which leave room for the extracted wiring). The
+   model leaves the wiring out, and the routes' couplings move the extracted phase by a
+   few hundredths of a degree from that prediction, so the gm bench must be rerun after
+   every layout.
 7. Tail mirror. The tail's length and gm/ID grow until the mirror's spread, from the kit's
    own mismatch coefficients (`drylad/mismatch.py`), moves a resonator's centre by at most
    half the narrower side of the centre-frequency window at three sigma.
