@@ -165,7 +165,7 @@ def deck(header, netlist, bias):
     tags = [f"reg_{tag}" for tag in REG_LOADS] + [f"cm_{tag}" for tag in CMFB_LOADS]
     lines += [f".nodeset v(op_{tag})=1.4 v(on_{tag})=1.4 v(zp_{tag})=0.7 v(zn_{tag})=0.7"
               for tag in tags]
-    lines += [".option gmin=1e-15 rshunt=1e15", ".control", "op", "ac dec 40 1 1g", *measures, ".endc", ".end", ""]
+    lines += [".option gmin=1e-15 rshunt=1e15 klu", ".control", "op", "ac dec 40 1 1g", *measures, ".endc", ".end", ""]
     return "\n".join(lines), reg + "\n" + cmfb
 
 
