@@ -6,9 +6,10 @@ below is kept as a row with its severity, the fix that the design carries, and t
 or run that covers it. A row whose test belongs to a part that is not built yet names
 that part and says so. Unless a row says otherwise, figures quoted here come from
 ``signoff sim signoff/bpf400k.toml gm|loops [--schematic] --corner CORNER`` on the
-repaired gm_fc (cells/gm_fc.sizes.toml with the 3.8 um lead capacitor, the
-3.4 um gate capacitor and the 12/0.45 um cascode), on the schematic and on the netlist
-extracted from build/gds/gm_fc.gds.
+repaired, hand-sized gm_fc (the 3.8 um lead capacitor, the 3.4 um gate capacitor and
+the 12/0.45 um cascode), on the schematic and on the netlist extracted from
+build/gds/gm_fc.gds. Rows C4, R17 to R20 and S1 to S5 quote the cell that ``drylad size``
+generates (Cu 1.5 pF) where they say so.
 
 .. list-table::
    :header-rows: 1
@@ -231,10 +232,11 @@ extracted from build/gds/gm_fc.gds.
      - high
      - The pair's lag and the lead of Cf scale as 1/g, so the phase only means
        something at the tail current that the filter runs at.
-     - The gm bench bisects the tail current of a two-cell resonator (2.1 pF
-       floating, 0.8 pF on every z input, the same Cf) to 400 kHz and measures the
-       phase there: 0.729, 0.944 and 0.531 uA at tt, ss_85c and ff_m40c on the
-       schematic, and 0.719, 0.937 and 0.517 uA after extraction.
+     - The gm bench bisects the tail current of a two-cell resonator (a cap_cmim of Cu
+       less the cells' own capacitance floating on each output pair, the sized padding
+       on every z input, the same Cf) to 400 kHz and measures the phase there. At the
+       sizes of ``make size`` it tuned to 0.345, 0.483 and 0.230 uA at tt, ss_85c and
+       ff_m40c on the schematic, against 0.348, 0.490 and 0.230 uA predicted.
      - gm bench figures itail_ua and fres_hz, and tests/test_gm_phase.py, which runs
        the deck on stand-in cells with a pole and a zero at 4 MHz and reads
        -5.7106 and +5.7106 degrees within 0.005 degree and the resonance within 0.1%.
