@@ -202,9 +202,17 @@ generates (Cu 1.5 pF) where they say so.
        gm_a) of the loop, and a Q of 0.7 or less on 0.8 pF ties it to
        w Cz / (Q^2 gm_c^2). Reaching 0.005 at tt needs about 2.8 times the cascode's
        gm, which its 1.6 uA cannot give in weak inversion. The row stays listed with
-       its figure.
-     - gm bench row gm_fc_rz_g: 0.039 at tt, 0.055 at ss_85c, 0.026 at ff_m40c after
-       extraction.
+       its figure. ``drylad size`` gives the cascode branch all the current that the
+       ss_85c budget leaves, and Cu falls with the phase window. Three sized cells were
+       run on the schematic (|Z| g at ff_m40c to ss_85c):
+
+       - Cu 2.0 pF with a 2.1 uA branch: 0.0114 to 0.0296 (predicted);
+       - Cu 1.75 pF with 2.2 uA: 0.0102 to 0.0265;
+       - Cu 1.5 pF with 2.3 uA: 0.0076 to 0.0197.
+
+       The last gives 0.0086 to 0.0218 after extraction. Even at 1.5 pF the branch
+       would need about 2.6 times its gm, beyond the budget.
+     - gm bench row gm_fc_rz_g at three corners, on the schematic and after extraction.
    * - R15
      - high
      - The filter output V3 had no stated load.
