@@ -206,12 +206,13 @@ generates (Cu 1.5 pF) where they say so.
        ss_85c budget leaves, and Cu falls with the phase window. Three sized cells were
        run on the schematic (|Z| g at ff_m40c to ss_85c):
 
-       - Cu 2.0 pF with a 2.1 uA branch: 0.0114 to 0.0296 (predicted);
+       - Cu 2.0 pF with a 2.1 uA branch: 0.0117 to 0.0259;
        - Cu 1.75 pF with 2.2 uA: 0.0102 to 0.0265;
        - Cu 1.5 pF with 2.3 uA: 0.0076 to 0.0197.
 
-       The last gives 0.0086 to 0.0218 after extraction. Even at 1.5 pF the branch
-       would need about 2.6 times its gm, beyond the budget.
+       The last gives 0.0086 to 0.0218 after extraction. With Rz g falling as
+       1 / gm_c^2, the 1.5 pF cell would need about twice its cascode gm at ss_85c, and
+       the budget leaves no current for it.
      - gm bench row gm_fc_rz_g at three corners, on the schematic and after extraction.
    * - R15
      - high
