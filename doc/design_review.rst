@@ -293,11 +293,12 @@ generates (Cu 1.5 pF) where they say so.
    * - S4
      - high
      - The schematic runs the kit's devices with pre_layout=1, whose overlap length holds
-       an allowance for wiring (PMOS overlap about 3.2 times that of pre_layout=0, NMOS
-       1.7 times, and the PMOS intrinsic charges 12% up at 1 um). The extracted devices
-       run with pre_layout=0 next to their real wiring. With Cf centred on the schematic
-       alone, the extracted cell led it by 0.030 to 0.060 degree, and ff_m40c read +0.075
-       degree after extraction against the +0.05 limit.
+       an allowance for wiring. The layout ratios of ``make tables`` put the PMOS overlap at
+       about 3.2 times that of pre_layout=0, the NMOS overlap at 1.7 times, and the PMOS
+       intrinsic charges 12% up at 1 um. The extracted devices run with pre_layout=0 next
+       to their real wiring. With Cf centred on the schematic alone (Cu 1.75 pF),
+       ``signoff sim signoff/bpf400k.toml gm --corner C`` put the extracted cell 0.030 to
+       0.060 degree ahead of it, and ff_m40c read +0.075 degree against the +0.05 limit.
      - ``make tables`` keeps the ratio of every capacitance at pre_layout=0 to the table's,
        and the cell model also predicts the laid-out cell. Cf is centred on the phases of
        both at every corner, and Cu is accepted only when both fit the window with 0.01
@@ -311,8 +312,9 @@ generates (Cu 1.5 pF) where they say so.
      - high
      - The layout split each tail into twice its finger count of units, so a tail of 9
        fingers of 2 um was drawn as 18 fingers of 1 um. LVS compares total widths and
-       passed. At the narrower fingers the extracted tails drew 6% more current than the
-       2 um bias replica, and g came out 4.8% above the prediction.
+       passed. In the CI sign-off run of commit 1586350, at the narrower fingers the
+       extracted tails drew 6% more current than the 2 um bias replica (0.9% more supply
+       current), and g came out 4.8% above the prediction.
      - The layout script splits a device only into units of whole fingers, and it stops
        when the fingers do not divide into the units. The tail splits by its finger count.
      - tests/test_layout_units.py, and the gm bench row gm_fc_g_prediction after extraction.

@@ -164,8 +164,9 @@ def sweep_fingers(out_folder, kit="ihp-sg13g2", devices=None, progress=print):
     devices run, over the kit's default pre_layout=1, whose overlaps include an allowance
     for the wiring that the extraction then adds itself."""
     devices = list(DEVICES) if devices is None else devices
-    widths = sorted({width for device in devices for width in _finger_widths(out_folder, device)})
-    lengths = {device: sorted(_table_lengths(out_folder, device)) for device in devices}
+    widths = sorted({width for device in devices
+                     for width in _table_axis(out_folder, device, "finger_width_um")})
+    lengths = {device: _table_axis(out_folder, device, "l_um") for device in devices}
     lines = ["* finger count and layout study at tt", f".lib cornerMOShv.lib {CORNERS['tt'].mos}",
              ".temp 27", "vd d 0 0.8", "vg g 0 0.75", "vdp dp 0 2.5", "vgp gp 0 2.3",
              "vdd vdd 0 3.3"]
@@ -236,24 +237,13 @@ def _layout_name(device, width, length, layout):
             f"_{layout}")
 
 
-def _table_lengths(out_folder, device):
+def _table_axis(out_folder, device, axis):
+    """One axis of a device's tt table, which the finger deck follows."""
     path = Path(out_folder) / f"{device}_tt.npz"
     if not path.is_file():
-        raise TableError(f"{path}: no tt table to take the lengths from")
+        raise TableError(f"{path}: no tt table to take the {axis} from")
     with np.load(path) as data:
-        return {float(length) for length in data["l_um"]}
-
-
-def _finger_widths(out_folder, device):
-    widths = set()
-    for corner_name in CORNERS:
-        path = Path(out_folder) / f"{device}_{corner_name}.npz"
-        if path.is_file():
-            with np.load(path) as data:
-                widths |= {float(w) for w in data["finger_width_um"]}
-    if not widths:
-        raise TableError(f"{out_folder}: no {device} table to take the finger widths from")
-    return widths
+        return sorted(float(value) for value in data[axis])
 
 
 class Table:

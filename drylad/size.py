@@ -334,10 +334,6 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
     if lead_ff <= 0:
         raise SizeError(f"the cell leads by {-centre:.4f} degree without Cf")
     sizes, sink_ua = devices(budget, tt, study.passive["tt"], lead_ff, gate, tail_step)
-    phases = {corner: study.cell(corner, sizes, budget, tails[corner], z_pf, sink_ua).phase_deg()
-              for corner in study.corners}
-    phases_layout = {corner: study.cell(corner, sizes, budget, tails[corner], z_pf, sink_ua,
-                                        layout=True).phase_deg() for corner in study.corners}
     spread = max(both) - min(both)
     if say:
         say(f"  Cu {cu_pf:g} pF, cascode {cascode_ua:.1f} uA: loop Q "
@@ -347,8 +343,8 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
             + f" degree, spread {spread:.3f}")
     return {"cu_pf": cu_pf, "g_us": g * 1e6, "z_pf": z_pf, "budget": budget, "tails": tails,
             "sizes": sizes, "sink_ua": sink_ua, "quality": quality, "lag_deg": lag,
-            "lag_layout_deg": lag_layout, "lead_ff": lead_ff, "phases": phases,
-            "phases_layout": phases_layout, "spread_deg": spread, "gate_um": gate,
+            "lag_layout_deg": lag_layout, "lead_ff": lead_ff, "spread_deg": spread,
+            "gate_um": gate,
             "start_quality": start_quality}
 
 

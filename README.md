@@ -153,7 +153,8 @@ reads like an nmos (vgs is VSG). The table devices have one finger, but the kit'
 capacitances and its NMOS overlap capacitance per width change with the finger count. `make
 tables` therefore also runs one tt deck of both devices at 1 to 48 fingers and writes the
 ratio of each of the four to one finger's to `build/gmid/fingers.json`
-(`Table.finger_ratio`). At 16 fingers the NMOS cgdol per width is 0.70 of one finger's, and
+(`Table.finger_ratio`). In the ratios of `make tables`, at 16 fingers the NMOS cgdol per
+width is 0.70 of one finger's, and
 the PMOS overlap does not move. The same deck runs every length and finger width with the
 kit's pre_layout=0, as the extracted devices run, and keeps the ratio of every capacitance
 to the table's (`Table.layout_ratio`). The PMOS overlap is then 0.31 of the table's, the
@@ -291,11 +292,14 @@ out 1.5% lower.
 The model meets the schematic within 0.001 degree. The extracted phases sit near the
 schematic ones, because this layout's wiring adds about as much lag as the kit's
 pre-layout overlaps allow for. The input-to-z couplings of the routes alone decide a few
-hundredths of a degree (1.8 fF of lead-type against 4.1 fF of lag-type coupling in this
-layout, 3.1 against 3.9 fF in the layout at Cu 1.75 pF, which extracted 0.03 to 0.06
-degree ahead of its schematic). After extraction g is within 0.22% of the prediction and
-the loaded Q is 0.47 to 0.49. On the schematic the loops bench gives 62.7 to 68.8 degrees
-of regulating-loop margin and 63.8 to 68.5 degrees of CMFB margin. Every gm_fc row is met
+hundredths of a degree. Summed over the wiring capacitors of the extracted netlists that
+`signoff sim signoff/bpf400k.toml gm --corner tt` wrote, this layout has 1.8 fF of
+lead-type coupling (inp to zp, inn to zn) against 4.1 fF of lag-type. The layout at Cu 1.75
+pF had 3.1 against 3.9 fF, and the same command put its extracted phases 0.03 to 0.06
+degree ahead of its schematic. After extraction g is within 0.22% of the prediction and
+the loaded Q is 0.47 to 0.49. On the schematic the loops bench (`signoff sim
+signoff/bpf400k.toml loops --schematic --corner C`) gives 62.7 to 68.8 degrees of
+regulating-loop margin and 63.8 to 68.5 degrees of CMFB margin. Every gm_fc row is met
 at all three corners on the schematic and after extraction except gm_fc_rz_g, which is on
 the pending list.
 
@@ -358,7 +362,8 @@ A split device is drawn as units of whole fingers, so every unit keeps the schem
 finger width, and the layout script stops if a device's fingers do not divide into its
 units. LVS compares total widths only. A tail drawn at another finger width than the bias
 replica's would still pass LVS, but it would carry a different current (at 1 um fingers
-against the replica's 2 um, the extracted cell drew 6% more tail current and 4.8% more g).
+against the replica's 2 um, the extracted cell in the CI sign-off run of commit 1586350
+drew 0.9% more supply current, which is 6% more tail current, and 4.8% more g).
 
 The helpers in `layout/lib/` place the PCells, draw tie rings and route, and
 `layout/lib/check_demo.sh` runs drc, lvs and pex on two small demo cells. The guard ring
