@@ -7,11 +7,16 @@ import re
 import sys
 from pathlib import Path
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-NEEDED = ("g_us", "idd_ua", "phase_deg", "rz_g", "rout_mohm")
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from drylad import ngspice  # noqa: E402
+
+NEEDED = ("g_us", "idd_ua", "phase_g_deg", "g400_us", "gout400_ns", "yres_re_ns", "ydc_re_ns",
+          "rz_g", "rout_mohm", "op_count")
 
 # Figures of the sizing's prediction that the bench prints beside its own
-PREDICTED = ("g_us", "idd_ua", "phase_deg", "rz_g", "loop_q", "gout_ns", "tail_tuned_ua")
+PREDICTED = ("g_us", "idd_ua", "phase_deg", "phase_g_deg", "gout400_ns", "rz_g", "loop_q",
+             "gout_ns", "tail_tuned_ua")
 
 # Copies of the cell whose devices count for the saturation margin
 SATURATION_COPIES = ("xdut1", "xdut2")
@@ -20,6 +25,10 @@ SATURATION_COPIES = ("xdut1", "xdut2")
 DUMMY_VDS = 1e-6
 DUMMY_IDS = 1e-12
 
+# Messages of ngspice's fallbacks when Newton's method alone does not find an operating point
+STEPPING = re.compile(r"stepping|Transient op", re.I)
+ANALYSIS = re.compile(r"^Doing analysis at TEMP", re.M)
+
 
 class BenchError(RuntimeError):
     pass
@@ -27,18 +36,45 @@ class BenchError(RuntimeError):
 
 def read_figures(text, names=NEEDED):
     """Take the last value printed under each name; every name must be there."""
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if not match or match.group(1) not in names:
+    try:
+        return ngspice.read_figures(text, names)
+    except ngspice.RunError as error:
+        raise BenchError(str(error)) from None
+
+
+def integrator_phase_deg(yres_re_ns, ydc_re_ns, g_us):
+    """Excess phase per cell from the tuned resonator's real admittance at 400 kHz.
+
+    Two integrators in a loop with excess phase phi each and loss across each Cu show
+    Re(Y) = 2 g phi + the losses, so phi = (Re(Y) - Re(Ydc of both paths)) / (2 g)."""
+    if not g_us > 0:
+        raise BenchError(f"a g of {g_us} uS cannot scale the resonator's admittance")
+    return math.degrees((yres_re_ns - ydc_re_ns) * 1e-9 / (2 * g_us * 1e-6))
+
+
+def phase_sum_deg(phase_g_deg, gout400_ns, g_us):
+    """Excess phase of g plus the lag of the real output admittance, phi_g + Re(Yout) / g."""
+    if not g_us > 0:
+        raise BenchError(f"a g of {g_us} uS cannot scale the output admittance")
+    return phase_g_deg + math.degrees(gout400_ns * 1e-9 / (g_us * 1e-6))
+
+
+def stepped_operating_points(text):
+    """Analyses whose operating point needed gmin or source stepping, and their count.
+
+    An analysis whose last fallback message says failed has no operating point."""
+    chunks = ANALYSIS.split(text)[1:]
+    if not chunks:
+        raise BenchError("no analysis in the log")
+    stepped = 0
+    for number, chunk in enumerate(chunks, 1):
+        messages = [line for line in chunk.splitlines() if STEPPING.search(line)]
+        if not messages:
             continue
-        if not re.fullmatch(NUMBER, match.group(2)):
-            raise BenchError(f"{match.group(1)}: '{match.group(2)}' is not a number")
-        found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError("not printed by the deck: " + ", ".join(missing))
-    return found
+        stepped += 1
+        if "fail" in messages[-1].lower():
+            raise BenchError(f"analysis {number} found no operating point: {messages[-1].strip()}")
+    return stepped, len(chunks)
 
 
 def device_table(text):
@@ -169,13 +205,21 @@ def error_pct(value, prediction):
 
 
 def report(figures, predicted):
-    """Errors of the measured g and current, and each predicted figure beside its measure."""
+    """Errors of the measured g and current, the integrator phase, and each predicted figure
+    beside its measure."""
+    phase = integrator_phase_deg(figures["yres_re_ns"], figures["ydc_re_ns"], figures["g400_us"])
+    total = phase_sum_deg(figures["phase_g_deg"], figures["gout400_ns"], figures["g400_us"])
     return {
         "g_pred_us": predicted["g_us"],
         "g_err_pct": error_pct(figures["g_us"], predicted["g_us"]),
         "idd_pred_ua": predicted["idd_ua"],
         "idd_err_pct": error_pct(figures["idd_ua"], predicted["idd_ua"]),
+        "phase_deg": phase,
+        "phase_sum_deg": total,
+        "phase_agree_deg": phase - total,
         "phase_pred_deg": predicted["phase_deg"],
+        "phase_g_pred_deg": predicted["phase_g_deg"],
+        "gout400_pred_ns": predicted["gout400_ns"],
         "rz_g_pred": predicted["rz_g"],
         "loop_q_pred": predicted["loop_q"],
         "gout_pred_ns": predicted["gout_ns"],
@@ -198,6 +242,7 @@ def main():
         results = report(read_figures(text), predictions(source, corner))
         margin, _ = saturation_margin(text)
         results["sat_margin_v"] = margin
+        results["ops_stepped"], results["analyses"] = stepped_operating_points(text)
         results["loop_q"] = loop_q(run_dir / "zload.txt")
     except BenchError as error:
         print(f"gm_post: {error}", file=sys.stderr)

@@ -2,11 +2,14 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+# Put the project first on the path, because signoff may start any python3
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from drylad import ngspice  # noqa: E402
+from drylad.corners import KitError  # noqa: E402
 
 # Output loads per side, (floating between outp and outn, to ground)
 REG_LOADS = {
@@ -16,8 +19,11 @@ REG_LOADS = {
 }
 CMFB_LOADS = {"light": "0.1p", "heavy": "2p"}
 
-# Bias replicas, padded z-node load and nominal tail current, as sized
+# Bias replicas, z-input pad side and nominal tail current, as sized
 BENCH_PARAMETERS = Path("build/size/gm_bench.inc")
+
+# Figures read for every copy
+MEASURES = ("t0", "ugf", "ph")
 
 
 class LoopError(RuntimeError):
@@ -93,10 +99,10 @@ def break_gate(text, cell, new_name, new_port, gates, drains, sources=None,
 
 
 def bias_subcircuit(text):
-    """The sized bench parameters, which must hold the bias generator and the loads."""
+    """The sized bench parameters, which must hold the bias generator, tail current and pad side."""
     if not re.search(r"^\.subckt gmbias\b.*?^\.ends gmbias\s*$", text, re.S | re.M):
         raise LoopError(f"{BENCH_PARAMETERS} has no gmbias subcircuit")
-    for name in ("itail_nom", "cz"):
+    for name in ("itail_nom", "cz_side"):
         if not re.search(rf"^\.param {name}=\S+", text, re.M):
             raise LoopError(f"{BENCH_PARAMETERS} has no .param {name}")
     return text
@@ -114,8 +120,8 @@ def copy_lines(tag, cell, outputs, returned):
         f"vdd_{tag} vdd_{tag} 0 {{vdd}}",
         f"xb_{tag} it_{tag} vbp_{tag} vcp_{tag} vcn_{tag} vdd_{tag} 0 gmbias",
         f"i_{tag} it_{tag} 0 {{itail_nom}}",
-        f"cz1_{tag} zp_{tag} 0 {{cz}}",
-        f"cz2_{tag} zn_{tag} 0 {{cz}}",
+        f"xcz1_{tag} zp_{tag} 0 cap_cmim w={{cz_side}} l={{cz_side}}",
+        f"xcz2_{tag} zn_{tag} 0 cap_cmim w={{cz_side}} l={{cz_side}}",
         *outputs,
         f"x_{tag} vcm vcm zp_{tag} zn_{tag} op_{tag} on_{tag} vcm it_{tag} vbp_{tag} vcp_{tag} "
         f"vcn_{tag} vdd_{tag} 0 {ports} {cell}",
@@ -144,6 +150,10 @@ def measure_lines(tag, ret):
     ]
 
 
+def copy_tags():
+    return [f"reg_{tag}" for tag in REG_LOADS] + [f"cm_{tag}" for tag in CMFB_LOADS]
+
+
 def deck(header, netlist, bias):
     """Return the deck and the broken copies of the cell."""
     reg, _ = break_gate(netlist, "gm_fc", "gm_fc_reg", "gpb", {"gp"}, {"outp"}, {"zp"},
@@ -162,23 +172,16 @@ def deck(header, netlist, bias):
         outputs = [f"cg1_cm_{tag} op_cm_{tag} 0 {load}", f"cg2_cm_{tag} on_cm_{tag} 0 {load}"]
         lines += copy_lines(f"cm_{tag}", "gm_fc_cm", outputs, "outputs")
         measures += measure_lines(f"cm_{tag}", f"(v(op_cm_{tag})+v(on_cm_{tag}))/2")
-    tags = [f"reg_{tag}" for tag in REG_LOADS] + [f"cm_{tag}" for tag in CMFB_LOADS]
     lines += [f".nodeset v(op_{tag})=1.4 v(on_{tag})=1.4 v(zp_{tag})=0.7 v(zn_{tag})=0.7"
-              for tag in tags]
-    lines += [".option gmin=1e-15 rshunt=1e15 klu", ".control", "op", "ac dec 40 1 1g", *measures, ".endc", ".end", ""]
+              for tag in copy_tags()]
+    lines += [".option gmin=1e-15 rshunt=1e15 klu", ".control", "set num_threads=1", "op",
+              "ac dec 40 1 1g", *measures, ".endc", ".end", ""]
     return "\n".join(lines), reg + "\n" + cmfb
 
 
 def read_measures(text):
-    values = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
+    """The figures of every copy, each of which must be printed as a number."""
+    return ngspice.read_figures(text, [f"{kind}_{tag}" for tag in copy_tags() for kind in MEASURES])
 
 
 def margins(values):
@@ -203,20 +206,10 @@ def margins(values):
     return results
 
 
-def spiceinit(folder):
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI:
-        if not (root / name).is_file():
-            raise LoopError(f"{root / name} is missing")
-        lines.append(f"osdi {root / name}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
+        folder = Path(os.environ["SIGNOFF_DIR"]) / "loops"
+        header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     except KeyError as error:
         print(f"loops: {error.args[0]} is not set", file=sys.stderr)
@@ -226,17 +219,11 @@ def main():
         return 1
     try:
         text, broken = deck(header, netlist, bias_subcircuit(BENCH_PARAMETERS.read_text()))
-        (folder / "cells_broken.spice").write_text(netlist + "\n" + broken)
-        (folder / "loops.sp").write_text(text)
-        spiceinit(folder)
-        print("loops: running ngspice on loops.sp", flush=True)
-        run = subprocess.run(["ngspice", "-b", "loops.sp"], cwd=folder, capture_output=True,
-                             text=True, timeout=900)
-        (folder / "loops.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or re.search(r"^Error|fatal", run.stdout + run.stderr, re.M | re.I):
-            raise LoopError("ngspice failed, see loops.log")
-        results = margins(read_measures(run.stdout))
-    except (LoopError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"loops: running ngspice in {folder}", flush=True)
+        ngspice.run(text, folder, name="loops",
+                    files={"cells_broken.spice": netlist + "\n" + broken})
+        results = margins(read_measures((folder / "loops.log").read_text()))
+    except (LoopError, ngspice.RunError, KitError, OSError) as error:
         print(f"loops: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():

@@ -37,10 +37,13 @@ class Cell:
     """gm_fc at one corner and one set of currents, from the tables.
 
     currents holds the branch currents per side in uA (tail, cascode, regulator, cmfb),
-    z_pf the padding capacitance on each z input."""
+    z_pf the padding capacitance on each z input at this corner. wiring holds the laid-out
+    cell's routing capacitors as (net, net, farads) in the model's net names."""
 
-    def __init__(self, sizes, tables, passive, currents, z_pf, replicas, layout=False):
+    def __init__(self, sizes, tables, passive, currents, z_pf, replicas, layout=False,
+                 wiring=()):
         self.layout = layout
+        self.wiring = list(wiring)
         self.devices = sizes["device"]
         self.tables = tables
         self.passive = passive
@@ -169,6 +172,7 @@ class Cell:
             ("gp", "vss", 0.0, gate), ("gn", "vss", 0.0, gate),
             ("outp", "cmc", 0.0, comp), ("outn", "cmc", 0.0, comp),
             ("zp", "vss", 0.0, self.z), ("zn", "vss", 0.0, self.z),
+            *((a, b, 0.0, farads) for a, b, farads in self.wiring),
         ]
 
     def matrices(self):
@@ -313,6 +317,46 @@ class Cell:
         sources = {"inp": 0.0, "inn": 0.0}
         voltages, _, _ = self.solve(1e3, sources, {"outp": 0.5, "outn": -0.5})
         return float((1 / (voltages["outp"] - voltages["outn"])).real)
+
+    def output_admittance(self, frequency=CENTRE_HZ):
+        """Admittance across outp and outn, the current into outp and out of outn per volt."""
+        sources = {"inp": 0.0, "inn": 0.0}
+        voltages, _, _ = self.solve(frequency, sources, {"outp": 0.5, "outn": -0.5})
+        return complex(0.5 / (voltages["outp"] - voltages["outn"]))
+
+    def reverse_admittance(self, frequency=CENTRE_HZ):
+        """Current into inp and out of inn per volt across the outputs, inputs held."""
+        sources = {"inp": 0.0, "inn": 0.0}
+        voltages, y, index = self.solve(frequency, sources, {"outp": 0.5, "outn": -0.5})
+        nets = sorted(index, key=index.get)
+        into = {net: sum(y[index[net], index[other]] * voltages[other] for other in nets)
+                for net in ("inp", "inn")}
+        return complex((into["inp"] - into["inn"]) / 2 / (voltages["outp"] - voltages["outn"]))
+
+    def input_admittance(self, frequency=CENTRE_HZ):
+        """Current into inp and out of inn per volt across the inputs, outputs held."""
+        sources = {"inp": 0.5, "inn": -0.5, "outp": 0.0, "outn": 0.0, "cmc": 0.0}
+        into = [-self._terminal_current(net, frequency, sources) for net in ("inp", "inn")]
+        return complex((into[0] - into[1]) / 2)
+
+    def resonator_phase_deg(self, frequency=CENTRE_HZ):
+        """Excess phase per cell of a resonator of two such cells, as the gm bench reads it.
+
+        Beside phi_g + Re(Yout) / g, the loop sees the cell's input admittance across
+        each Cu and its reverse admittance, which adds to g, so the phase is that of
+        g + y12 plus Re(Yout + y11) over |g|."""
+        forward = self.g(frequency) / np.sign(self.g(1e3).real)
+        loop = forward + self.reverse_admittance(frequency) * np.sign(self.g(1e3).real)
+        loss = (self.output_admittance(frequency) + self.input_admittance(frequency)).real
+        return math.degrees(math.atan2(loop.imag, loop.real) + loss / abs(loop))
+
+    def integrator_phase_deg(self, frequency=CENTRE_HZ):
+        """Excess phase of the cell driving a floating capacitor, phi_g + Re(Yout) / g.
+
+        The regulated cascode gives the output a negative real admittance above the
+        amplifier's bandwidth, which a floating Cu turns into lag beside that of g."""
+        lag = self.output_admittance(frequency).real / abs(self.g(frequency))
+        return self.phase_deg(frequency) + math.degrees(lag)
 
     def capacitance(self, frequency=CENTRE_HZ):
         """Differential output and input capacitance of the cell, F."""

@@ -4,7 +4,7 @@ import argparse
 import sys
 
 from . import (cellmodel, corners, decompose, gmfc, gmid, ideal, ladder, ngspice, passives, proof,
-               ratios, size, spec, synth, window)
+               ratios, size, spec, synth, window, wiring)
 
 
 def netlist(args):
@@ -42,12 +42,24 @@ def tables(args):
 
 def sizing(args):
     try:
-        size.run(args.spec, args.synth, args.tables, args.sizes, args.build)
+        size.run(args.spec, args.synth, args.tables, args.sizes, args.build,
+                 wiring_path=args.wiring)
     except (spec.SpecError, size.SizeError, ratios.RatioError, gmid.TableError,
             passives.PassiveError, corners.KitError, cellmodel.ModelError,
             gmfc.SizesError) as error:
         print(f"drylad size: {error}", file=sys.stderr)
         return 1
+    return 0
+
+
+def routing(args):
+    try:
+        path, pairs, elsewhere = wiring.write(args.extracted, args.out)
+    except wiring.WiringError as error:
+        print(f"drylad wiring: {error}", file=sys.stderr)
+        return 1
+    print(f"drylad wiring: {len(pairs)} pairs of nets, {sum(pairs.values()) * 1e15:.2f} fF, "
+          f"{elsewhere * 1e15:.3f} fF on other nets left out; wrote {path}")
     return 0
 
 
@@ -76,7 +88,12 @@ def main(argv=None):
     step.add_argument("--tables", default="build/gmid")
     step.add_argument("--sizes", default="cells/gm_fc.sizes.toml")
     step.add_argument("--build", default="build")
+    step.add_argument("--wiring", default=size.WIRING)
     step.set_defaults(run=sizing)
+    step = commands.add_parser("wiring", help="keep the routing capacitance of an extraction")
+    step.add_argument("extracted", nargs="?", default="build/extracted/gm_fc.spice")
+    step.add_argument("--out", default=size.WIRING)
+    step.set_defaults(run=routing)
     args = parser.parse_args(argv)
     return args.run(args)
 

@@ -1,6 +1,7 @@
 """ngspice runs in their own folders"""
 
 import os
+import re
 import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor, as_completed
@@ -13,19 +14,24 @@ from .corners import kit_root
 # A hung run fails the build instead of stalling it
 TIMEOUT_S = 900
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
 
 class RunError(RuntimeError):
     pass
 
 
-def run(deck, folder, kit="ihp-sg13g2", name="deck"):
-    """Write the deck and the kit's .spiceinit into folder and run ngspice in batch mode."""
+def run(deck, folder, kit="ihp-sg13g2", name="deck", files=None):
+    """Write the deck, the kit's .spiceinit and any other files ({name: text}) into folder
+    and run ngspice in batch mode."""
     root = kit_root(kit)
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(root / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    for file_name, text in (files or {}).items():
+        (folder / file_name).write_text(text)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     if shutil.which("ngspice") is None:
@@ -45,6 +51,34 @@ def run(deck, folder, kit="ihp-sg13g2", name="deck"):
         detail = problems[0] if problems else f"exit status {result.returncode}"
         raise RunError(f"{path}: ngspice failed ({detail}), see {folder / (name + '.log')}")
     return folder
+
+
+def spiceinit(folder, kit="ihp-sg13g2"):
+    """Write the kit's .spiceinit into folder, set to one thread, for a run made without run()."""
+    root = kit_root(kit)
+    text = (root / "libs.tech/ngspice/.spiceinit").read_text()
+
+    # Write the kit's paths out, because the caller's PDK may name another kit
+    text = text.replace("$PDK_ROOT", str(root.parent)).replace("$PDK", kit)
+    path = Path(folder) / ".spiceinit"
+    path.write_text(text.rstrip("\n") + "\nset num_threads=1\n")
+    return path
+
+
+def read_figures(text, names):
+    """Take the last value printed as 'name = value' under each name; every name must be there."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1) not in names:
+            continue
+        if not re.fullmatch(NUMBER, match.group(2)):
+            raise RunError(f"{match.group(1)}: '{match.group(2)}' is not a number")
+        found[match.group(1)] = float(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunError("not printed by the deck: " + ", ".join(missing))
+    return found
 
 
 def read_columns(path, names):

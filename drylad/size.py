@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cellmodel, gmfc, gmid, mismatch, ratios, spec
+from . import cellmodel, gmfc, gmid, mismatch, ratios, spec, wiring
 from .corners import CORNERS
 
 BOLTZMANN = 1.380649e-23
@@ -44,10 +44,14 @@ VCM = 1.4
 # for a Q of 0.55
 LOOP_Q_TARGET = 0.55
 
-# Room kept between the predicted phase and each edge of the window. The model meets the
-# schematic within 0.002 degree. The laid-out prediction leaves out the wiring, whose
-# couplings the extracted gm bench must judge.
-PHASE_GUARD_DEG = 0.01
+# Routing capacitance of the drawn layout, which the laid-out prediction adds
+WIRING = "cells/gm_fc.wiring.toml"
+
+# Room kept between the predicted phase and each edge of the window. On the Cu 1.5 pF
+# layout the laid-out prediction with that layout's own wiring met the extracted gm
+# bench's phi_g + Re(Yout) / g within 0.014 degree, and the bench's resonator read 0.019
+# to 0.024 degree more lead than that sum.
+PHASE_GUARD_DEG = 0.02
 
 # Lengths, finger widths and gm/ID at tt of the groups that are not mirror units
 PLAN = {
@@ -72,6 +76,7 @@ FIXED = {
 }
 GATE_CAP_START_UM = 3.4
 CMIM_LEAST_UM = 2.0
+LEAD_GRID_UM = 0.01
 
 
 class SizeError(ValueError):
@@ -175,11 +180,11 @@ def check_margins(margins, limit=SATURATION_LIMIT):
     return worst, margins[worst]
 
 
-def cmim_side(capacitance, passive):
-    """Side in um, on a 0.05 um grid, of a square cmim of the capacitance (F)."""
+def cmim_side(capacitance, passive, grid=0.05):
+    """Side in um, on the grid, of a square cmim of the capacitance (F)."""
     area, edge = passive.cmim_area * 1e-12, passive.cmim_perimeter * 1e-6
     side = (-4 * edge + math.sqrt(16 * edge ** 2 + 4 * area * capacitance)) / (2 * area)
-    return max(CMIM_LEAST_UM, round(side / 0.05) * 0.05)
+    return max(CMIM_LEAST_UM, round(round(side / grid) * grid, 3))
 
 
 def _density(table, gm_id, length, finger, vds, vsb=0.0):
@@ -240,7 +245,8 @@ def devices(budget, tables, passive, lead_ff, gate_cap_um, tail_step=TAIL_STEPS[
     out["pair"] = {"kind": "pmos", "w": plan["finger"] * plan["ng"], "l": plan["l"], "ng": plan["ng"]}
     plan = PLAN["regulator"]
     out["regulator"] = {"kind": "nmos", "w": plan["finger"], "l": plan["l"], "ng": 1}
-    side = cmim_side(lead_ff * 1e-15, passive)
+    # Draw Cf on a 0.01 um grid, where one step moves the phase by about 0.003 degree
+    side = cmim_side(lead_ff * 1e-15, passive, LEAD_GRID_UM)
     out["lead"] = {"kind": "cmim", "w": side, "l": side}
     out["gate_cap"] = {"kind": "cmim", "w": gate_cap_um, "l": gate_cap_um}
     out.update(copy.deepcopy(FIXED))
@@ -287,35 +293,44 @@ def replicas(tables, sink_ua):
 class Study:
     """The cell at the signoff corners, from the tables."""
 
-    def __init__(self, folder, corners=SIGNOFF_CORNERS):
+    def __init__(self, folder, corners=SIGNOFF_CORNERS, wiring_path=WIRING):
         self.corners = corners
+        try:
+            self.wiring = wiring.load(wiring_path)
+        except wiring.WiringError as error:
+            raise SizeError(str(error)) from None
         self.tables, self.passive = {}, {}
         for corner in corners:
             self.tables[corner], self.passive[corner] = cellmodel.load(corner, folder)
 
-    def cell(self, corner, sizes, budget, tail_ua, z_pf, sink_ua, layout=False):
+    def cell(self, corner, sizes, budget, tail_ua, pad_um, sink_ua, layout=False):
+        """The cell with each z input padded by a square cmim of pad_um, as the filter pads."""
         currents = dict(budget, tail=tail_ua)
+        passive = self.passive[corner]
         try:
-            return cellmodel.Cell({"device": sizes}, self.tables[corner], self.passive[corner],
-                                  currents, z_pf, replicas(self.tables[corner], sink_ua), layout)
+            return cellmodel.Cell({"device": sizes}, self.tables[corner], passive, currents,
+                                  passive.cmim(pad_um, pad_um) * 1e12,
+                                  replicas(self.tables[corner], sink_ua), layout,
+                                  self.wiring if layout else ())
         except (cellmodel.ModelError, gmid.TableError) as error:
             raise SizeError(f"{corner}: {error}") from None
 
 
 def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
-    """Size one cell for Cu and a cascode branch; the phase is centred by Cf."""
+    """Size one cell for Cu and a cascode branch; the integrator phase is centred by Cf."""
     g = 2 * math.pi * 400e3 * cu_pf * 1e-12
     budget = {"tail": round(tails["tt"], 3), "cascode": float(cascode_ua),
               "regulator": VBP_UNIT["ua"], "cmfb": CMFB_UA}
     tt = study.tables["tt"]
     gate = GATE_CAP_START_UM
+    pad_um = cmim_side(z_pf * 1e-12, study.passive["tt"])
 
     # Set the loop Q at the padded load, then Cf from the lag without it
     start_quality = None
     for _ in range(4):
         sizes, sink_ua = devices(budget, tt, study.passive["tt"], 0.0, gate, tail_step)
         sizes["lead"] = {"kind": "cmim", "w": 1e-9, "l": 1e-9}
-        cells = {corner: study.cell(corner, sizes, budget, tails[corner], z_pf, sink_ua)
+        cells = {corner: study.cell(corner, sizes, budget, tails[corner], pad_um, sink_ua)
                  for corner in study.corners}
         quality = {corner: cell.loop_q() for corner, cell in cells.items()}
         worst = max(quality.values())
@@ -324,28 +339,41 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
             break
         gate_f = study.passive["tt"].cmim(gate, gate) * (worst / LOOP_Q_TARGET) ** 2
         gate = cmim_side(gate_f, study.passive["tt"])
-    # Centre Cf on the lag of both the schematic and the extracted cell
-    lag = {corner: cell.phase_deg() for corner, cell in cells.items()}
-    lag_layout = {corner: study.cell(corner, sizes, budget, tails[corner], z_pf, sink_ua,
-                                     layout=True).phase_deg() for corner in study.corners}
-    both = [*lag.values(), *lag_layout.values()]
-    centre = (window[0] + window[1]) / 2 - (max(both) + min(both)) / 2
-    lead_ff = 2 * cu_pf * 1e3 * math.radians(centre)
-    if lead_ff <= 0:
-        raise SizeError(f"the cell leads by {-centre:.4f} degree without Cf")
-    sizes, sink_ua = devices(budget, tt, study.passive["tt"], lead_ff, gate, tail_step)
-    spread = max(both) - min(both)
+
+    def phases(sizes):
+        """Integrator phase of the schematic and the laid-out cell at each corner's tuned tail."""
+        return ({corner: study.cell(corner, sizes, budget, tails[corner], pad_um, sink_ua,
+                                    layout=layout).integrator_phase_deg()
+                 for corner in study.corners} for layout in (False, True))
+
+    # Centre Cf on the laid-out cell, which is the one signed off. Cf also loads the z
+    # node, which adds a little output lag, so the centring is repeated on the drawn side
+    # until it stops moving.
+    lag, lag_layout = phases(sizes)
+    middle = (window[0] + window[1]) / 2
+    lead_ff = 0.0
+    for _ in range(4):
+        lead_ff += 2 * cu_pf * 1e3 * math.radians(
+            middle - (max(lag_layout.values()) + min(lag_layout.values())) / 2)
+        if lead_ff <= 0:
+            raise SizeError(f"the cell leads by {-lead_ff / (2 * cu_pf * 1e3):.4f} rad without Cf")
+        drawn = sizes["lead"]["w"]
+        sizes, sink_ua = devices(budget, tt, study.passive["tt"], lead_ff, gate, tail_step)
+        phase, phase_layout = phases(sizes)
+        if sizes["lead"]["w"] == drawn:
+            break
+        lag, lag_layout = phase, phase_layout
+    spread = max(phase_layout.values()) - min(phase_layout.values())
     if say:
         say(f"  Cu {cu_pf:g} pF, cascode {cascode_ua:.1f} uA: loop Q "
             + " ".join(f"{quality[c]:.3f}" for c in study.corners)
-            + ", lag without Cf " + " ".join(f"{lag[c]:+.3f}" for c in study.corners)
-            + ", laid out " + " ".join(f"{lag_layout[c]:+.3f}" for c in study.corners)
-            + f" degree, spread {spread:.3f}")
-    return {"cu_pf": cu_pf, "g_us": g * 1e6, "z_pf": z_pf, "budget": budget, "tails": tails,
-            "sizes": sizes, "sink_ua": sink_ua, "quality": quality, "lag_deg": lag,
-            "lag_layout_deg": lag_layout, "lead_ff": lead_ff, "spread_deg": spread,
-            "gate_um": gate,
-            "start_quality": start_quality}
+            + ", integrator phase laid out " + " ".join(f"{phase_layout[c]:+.3f}" for c in study.corners)
+            + ", schematic " + " ".join(f"{phase[c]:+.3f}" for c in study.corners)
+            + f" degree, laid-out spread {spread:.3f}, Cf {sizes['lead']['w']:g} um")
+    return {"cu_pf": cu_pf, "g_us": g * 1e6, "z_pf": z_pf, "pad_um": pad_um, "budget": budget,
+            "tails": tails, "sizes": sizes, "sink_ua": sink_ua, "quality": quality,
+            "phase_deg": phase, "phase_layout_deg": phase_layout, "lead_ff": lead_ff,
+            "spread_deg": spread, "gate_um": gate, "start_quality": start_quality}
 
 
 def fits(candidate, window, limit_ua):
@@ -416,9 +444,12 @@ def predict(study, pair, chosen):
     out = {}
     budget, sizes = chosen["budget"], chosen["sizes"]
     for corner in study.corners:
-        nominal = study.cell(corner, sizes, budget, budget["tail"], chosen["z_pf"], chosen["sink_ua"])
-        tuned = study.cell(corner, sizes, budget, chosen["tails"][corner], chosen["z_pf"],
+        nominal = study.cell(corner, sizes, budget, budget["tail"], chosen["pad_um"],
+                             chosen["sink_ua"])
+        tuned = study.cell(corner, sizes, budget, chosen["tails"][corner], chosen["pad_um"],
                            chosen["sink_ua"])
+        laid_out = study.cell(corner, sizes, budget, chosen["tails"][corner], chosen["pad_um"],
+                              chosen["sink_ua"], layout=True)
         g_tuned = abs(tuned.g(1e3))
         margins = {**{f"nominal {k}": v for k, v in nominal.margins().items()},
                    **{f"tuned {k}": v for k, v in tuned.margins().items()}}
@@ -429,13 +460,15 @@ def predict(study, pair, chosen):
             "idd_ua": cell_current_ua(budget["tail"], budget),
             "tail_tuned_ua": chosen["tails"][corner],
             "g_tuned_us": g_tuned * 1e6,
-            "phase_deg": tuned.phase_deg(),
-            "phase_layout_deg": study.cell(corner, sizes, budget, chosen["tails"][corner],
-                                           chosen["z_pf"], chosen["sink_ua"],
-                                           layout=True).phase_deg(),
+            "phase_deg": tuned.integrator_phase_deg(),
+            "phase_g_deg": tuned.phase_deg(),
+            "gout400_ns": tuned.output_admittance().real * 1e9,
+            "phase_layout_deg": laid_out.integrator_phase_deg(),
+            "phase_g_layout_deg": laid_out.phase_deg(),
+            "gout400_layout_ns": laid_out.output_admittance().real * 1e9,
             "loop_q": tuned.loop_q(),
             "rz_g": tuned.zg(g_tuned),
-            "gout_ns": nominal.output_conductance() * 1e9,
+            "gout_ns": tuned.output_conductance() * 1e9,
             "sat_margin_v": min(margins.values()),
             "sat_worst": min(margins, key=margins.get),
             "c_out_ff": c_out * 1e15, "c_in_ff": c_in * 1e15,
@@ -473,7 +506,14 @@ def bench_text(chosen, prediction, passive):
         "* gm bench parameters and bias replicas",
         "* Generated by drylad size (drylad/size.py). Do not edit.",
         f".param itail_nom={chosen['budget']['tail']:g}u",
-        f".param cz={chosen['z_pf']:.4g}p",
+        f"* z inputs padded to {chosen['z_pf']:.4g} pF at tt by a cap_cmim of this side",
+        f".param cz_side={chosen['pad_um']:g}u",
+        "* Start of the tuning search at each corner's temperature, predicted tuned tail and",
+        "* d ln f / d ln itail",
+        *[f".csparam tune_temp_{k} = {CORNERS[corner].temp:g}\n"
+          f".csparam tune_start_{k} = {chosen['tails'][corner] * 1e-6:.6g}"
+          for k, corner in enumerate(SIGNOFF_CORNERS, 1)],
+        f".csparam tune_slope = {chosen['tail_mirror']['slope']:.4g}",
         f"* Floating Cu of the resonator, {chosen['cu_pf']:g} pF less the cells' own "
         f"{chosen['cu_pf'] - drawn:.4g} pF",
         f"* as one cap_cmim of {side:g} um square, so that it follows the capacitor corner",
@@ -493,11 +533,11 @@ def bench_text(chosen, prediction, passive):
 
 
 def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
-        sizes_path="cells/gm_fc.sizes.toml", build="build", say=print):
+        sizes_path="cells/gm_fc.sizes.toml", build="build", say=print, wiring_path=WIRING):
     filter_spec = spec.read(spec_path)
     synth_path = Path(synth_path or Path(build) / "synth" / f"{filter_spec.name}.json")
     synth = load_synth(synth_path)
-    study = Study(tables)
+    study = Study(tables, wiring_path=wiring_path)
     centre = filter_spec.centre_hz
     prototype = synth["prototype"]
     quality = centre / prototype["bandwidth_hz"]
@@ -562,23 +602,29 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
     check_cascode(chosen["budget"]["cascode"], signal, z_current)
     prediction = predict(study, pair, chosen)
     check_margins({corner: value["sat_margin_v"] for corner, value in prediction.items()})
-    check_phase({corner: value["phase_deg"] for corner, value in prediction.items()}, window)
     check_phase({f"{corner} laid out": value["phase_layout_deg"]
-                 for corner, value in prediction.items()}, window)
+                 for corner, value in prediction.items()}, window, PHASE_GUARD_DEG)
+    outside = [corner for corner, value in prediction.items()
+               if not window[0] <= value["phase_deg"] <= window[1]]
+    if outside:
+        say(f"the schematic's integrator phase, with the kit's pre-layout overlaps, is outside "
+            f"the window at {', '.join(outside)}")
     check_limit("loop Q", max(value["loop_q"] for value in prediction.values()), LOOP_Q_LIMIT)
     check_limit("filter current at ss_85c", chosen["filter_ua_ss_85c"], limit)
     say(f"cascode branch {chosen['budget']['cascode']:.2f} uA against {signal:.3f} uA of peak "
         f"signal and {z_current:.3f} uA into the z inputs at ff_m40c")
-    say(f"{'corner':<9} {'g uS':>7} {'idd uA':>7} {'tuned uA':>9} {'phase':>8} {'laid out':>9} "
-        f"{'loop Q':>7} {'|Z| g':>7} {'gout nS':>8} {'margin V':>9}")
+    say(f"{'corner':<9} {'g uS':>7} {'idd uA':>7} {'tuned uA':>9} {'phase g':>8} "
+        f"{'gout400':>8} {'phase':>8} {'laid out':>9} {'loop Q':>7} {'|Z| g':>7} {'gout nS':>8} "
+        f"{'margin V':>9}   phases in degree, gout400 in nS")
     for corner, value in prediction.items():
         say(f"{corner:<9} {value['g_us']:7.3f} {value['idd_ua']:7.3f} {value['tail_tuned_ua']:9.3f} "
-            f"{value['phase_deg']:+8.4f} {value['phase_layout_deg']:+9.4f} {value['loop_q']:7.3f} "
-            f"{value['rz_g']:7.4f} {value['gout_ns']:8.4f} {value['sat_margin_v']:9.3f}")
+            f"{value['phase_g_deg']:+8.4f} {value['gout400_ns']:+8.3f} {value['phase_deg']:+8.4f} "
+            f"{value['phase_layout_deg']:+9.4f} {value['loop_q']:7.3f} {value['rz_g']:7.4f} "
+            f"{value['gout_ns']:8.4f} {value['sat_margin_v']:9.3f}")
 
     # Print every group at tt and the amplifier current that the loop Q would allow
     cell = study.cell("tt", chosen["sizes"], chosen["budget"], chosen["budget"]["tail"],
-                      chosen["z_pf"], chosen["sink_ua"])
+                      chosen["pad_um"], chosen["sink_ua"])
     say(f"{'group':<15} {'w um':>6} {'l um':>6} {'ng':>3} {'id uA':>7} {'gm/ID':>6} "
         f"{'vdsat V':>8} {'margin V':>9}   tt, nominal tail, p side")
     seen = set()

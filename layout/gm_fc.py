@@ -40,9 +40,12 @@ NEIGHBOUR_COST = 1.0  # extra cost of a step beside a wire of another net
 CROSSING_COST = 0.5   # and across one
 QUIET = ("gp", "gn")  # routed first, with the next tracks on their own metal kept free of other nets
 QUIET_RANGE = 1.2     # reach of that keep-out from the quiet net's metal
-APART = {"gp": "gn", "gn": "gp", "zp": "zn", "zn": "zp"}  # each net's partner pays to come near it
+# Nets that pay to come near each net. A few fF from an input to a z node moves the
+# integrator phase by a few hundredths of a degree, so the inputs keep off both z nets.
+APART = {"gp": ("gn",), "gn": ("gp",), "zp": ("zn", "inp", "inn"), "zn": ("zp", "inp", "inn"),
+         "inp": ("zp", "zn"), "inn": ("zp", "zn")}
 APART_RANGE = 2.6     # reach of that band
-APART_COST = {"gp": 6.0, "gn": 6.0, "zp": 3.0, "zn": 3.0}  # extra cost of a step in it
+APART_COST = {"gp": 6.0, "gn": 6.0, "zp": 3.0, "zn": 3.0, "inp": 3.0, "inn": 3.0}  # extra cost of a step in it
 
 
 def fail(message):
@@ -663,7 +666,7 @@ class Router:
                     if gap < QUIET_RANGE - PAD and net in QUIET:
                         self.reserved.setdefault((metal, i, j), set()).add(net)
                     if gap < APART_RANGE - PAD and net in APART:
-                        self.apart.setdefault((metal, i, j), set()).add(APART[net])
+                        self.apart.setdefault((metal, i, j), set()).update(APART[net])
 
     def save(self):
         return ({key: set(value) for key, value in self.touch.items()}, {key: set(value) for key, value in self.near.items()},

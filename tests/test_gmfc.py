@@ -57,13 +57,15 @@ def test_bench_currents_and_loads_agree():
     assert len(re.findall(r"^\.param cz=\S+$", parameters, re.M)) == 1
     assert "let czval = @czp5[capacitance]" in bench
 
-    # Give the loop copies the same current and load
+    # Give the loop copies the same current and pad the z inputs with the sized cmim
     assert 'f"i_{tag} it_{tag} 0 {{itail_nom}}"' in loops_text
-    assert 'f"cz1_{tag} zp_{tag} 0 {{cz}}"' in loops_text
-    assert 'f"cz2_{tag} zn_{tag} 0 {{cz}}"' in loops_text
+    assert 'f"xcz1_{tag} zp_{tag} 0 cap_cmim w={{cz_side}} l={{cz_side}}"' in loops_text
+    assert 'f"xcz2_{tag} zn_{tag} 0 cap_cmim w={{cz_side}} l={{cz_side}}"' in loops_text
     copy = loops.copy_lines("t", "gm_fc", [], None)
     assert "i_t it_t 0 {itail_nom}" in copy
-    assert {"cz1_t zp_t 0 {cz}", "cz2_t zn_t 0 {cz}"} <= set(copy)
+    assert {"xcz1_t zp_t 0 cap_cmim w={cz_side} l={cz_side}",
+            "xcz2_t zn_t 0 cap_cmim w={cz_side} l={cz_side}"} <= set(copy)
+    assert not [line for line in copy if "{cz}" in line]
 
 
 def test_missing_file_fails(tmp_path):
