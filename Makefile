@@ -20,7 +20,7 @@ SYNTH := build/synth/bpf400k.json
 
 TABLES := build/gmid/tables.done
 
-.PHONY: all venv synth tables size netlist layout test pytest signoff guard-ring lock pending clean
+.PHONY: all venv synth tables size netlist layout wiring test pytest signoff guard-ring lock pending clean
 
 all: synth size netlist
 
@@ -57,7 +57,7 @@ $(TABLES): build/gmid/dut/index.json drylad/gmid.py drylad/passives.py drylad/ng
 size: build/size/bpf400k.json
 
 # The sizing writes the cell's sizes, the gm bench's parameters and the corner ratios
-build/size/bpf400k.json: $(SYNTH) $(TABLES) drylad/size.py drylad/cellmodel.py drylad/mismatch.py drylad/ratios.py | $(PYTHON)
+build/size/bpf400k.json: $(SYNTH) $(TABLES) cells/gm_fc.wiring.toml drylad/size.py drylad/cellmodel.py drylad/mismatch.py drylad/ratios.py drylad/wiring.py | $(PYTHON)
 	$(PYTHON) -m drylad size $(SPEC) --build build
 	$(PYTHON) -m drylad.ratios --tables build/gmid --sizes cells/gm_fc.sizes.toml
 
@@ -72,6 +72,12 @@ layout: $(LAYOUTS)
 
 build/gds/gm_fc.gds: layout/gm_fc.py cells/gm_fc.sizes.toml $(wildcard layout/lib/*.py)
 	klayout -zz -r layout/gm_fc.py -rd gds=$@
+
+# Keep the routing capacitance of the drawn cell for the sizing's laid-out prediction.
+# Run it after a layout change and size again until the sizes stop moving.
+wiring: build/gds/gm_fc.gds | $(PYTHON)
+	signoff extract signoff/bpf400k.toml gm_fc
+	$(PYTHON) -m drylad wiring build/extracted/gm_fc.spice --out cells/gm_fc.wiring.toml
 
 guard-ring: build/gds/gm_fc.gds | $(PYTHON)
 	$(PYTHON) layout/rules/guard_ring.py $< gm_fc

@@ -100,10 +100,11 @@ izref 0 zref dc 0 ac 1
 rzref zref 0 1g
 
 * A 1e15 ohm shunt on every node gives the extracted rppd body, which Magic leaves
-* joined to capacitors only, a DC path without loading any real node. KLU ran this deck
-* on the extracted cell at tt in 164 s against 438 s with the default sparse solver, to
-* the same figures.
-.option gmin=1e-15 rshunt=1e15 klu
+* joined to capacitors only, a DC path without loading any real node. The deck keeps
+* ngspice's own sparse solver. With KLU the extracted Cu 1 pF cell's resonator at ff_m40c
+* jumped by up to 5% in frequency between tail currents 0.7% apart, and the tuning
+* search could not settle.
+.option gmin=1e-15 rshunt=1e15
 .nodeset v(outp1)=1.4 v(outn1)=1.4 v(outp3)=1.4 v(outn3)=1.4 v(ap)=1.4 v(an)=1.4 v(bp)=1.4 v(bn)=1.4
 .nodeset v(zp1)=0.7 v(zn1)=0.7 v(zp2)=0.7 v(zn2)=0.7 v(zp3)=0.7 v(zn3)=0.7 v(zap)=0.7 v(zan)=0.7
 .nodeset v(zbp)=0.7 v(zbn)=0.7 v(zp5)=0.7 v(zn5)=0.7 v(zp6)=0.7 v(zn6)=0.7
@@ -135,11 +136,14 @@ set slopev = "$&tune_slope"
 print tune_predicted_start
 
 * Secant steps on log f against log itail until the resonator is within 0.1% of
-* 400 kHz. The first step takes the sizing's slope. Each step is held to a factor of
-* two so that a wild slope cannot throw the search off the resonator's range.
+* 400 kHz. The first step takes the sizing's slope. Once two steps straddle 400 kHz a
+* secant step that would leave them halves the bracket instead, and a step without a
+* bracket is held to a factor of two.
 set stepsv = 0
 set tunedokv = 0
-while $stepsv < 8
+set lowv = 0
+set highv = 0
+while $stepsv < 10
   alter itail4a dc = $currentv
   alter itail4b dc = $currentv
   ac dec 400 200k 800k
@@ -155,6 +159,11 @@ while $stepsv < 8
     set tunedokv = 1
     break
   end
+  if fstep < 400e3
+    set lowv = $currentv
+  else
+    set highv = $currentv
+  end
   if steps > 1
     let slope = (ln(fstep) - ln($fprevv))/(ln($currentv) - ln($iprevv))
     set slopev = "$&slope"
@@ -167,12 +176,22 @@ while $stepsv < 8
     let factor = 0.5
   end
   let next = $currentv*factor
+  if $lowv > 0
+    if $highv > 0
+      if next <= min($lowv, $highv)
+        let next = sqrt($lowv*$highv)
+      end
+      if next >= max($lowv, $highv)
+        let next = sqrt($lowv*$highv)
+      end
+    end
+  end
   set iprevv = $currentv
   set fprevv = $fstepv
   set currentv = "$&next"
 end
 if $tunedokv = 0
-  echo "gm bench: the tuning search did not reach 0.1% of 400 kHz in 8 steps"
+  echo "gm bench: the tuning search did not reach 0.1% of 400 kHz in 10 steps"
   quit
 end
 let tune_steps = $stepsv

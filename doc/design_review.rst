@@ -263,6 +263,56 @@ generates (Cu 1.5 pF) where they say so.
      - A resonator with unpadded z nodes tunes the filter 0.4 to 0.6% high.
      - The gm bench's resonator has the sized padding on every z input and the same Cf.
      - The ac bench's resonator frequency against f0 is not built yet.
+   * - R21
+     - high
+     - The row gm_fc_phase read the short-circuit g alone. The cell's real differential
+       output admittance at 400 kHz is negative (-2.15e-8 S at tt on the Cu 1.5 pF cell),
+       about 0.33 degree of further lag that a floating Cu turns into Q enhancement.
+     - gm_fc_phase reads the integrator phase from the tuning resonator's real admittance,
+       (Re(Y) - Re(Ydc)) / (2 g) with Ydc the two DC paths from the deck's own element
+       values, and gm_fc_phase_agreement holds it within 0.02 degree of phi_g + Re(Yout) / g.
+       The cell model predicts Re(Yout) and the sizing centres Cf on the sum.
+     - gm bench rows gm_fc_phase and gm_fc_phase_agreement. tests/test_gm_phase.py runs the
+       bench on a stand-in with 10 Mohm per output, which reads 0.54278 and 0.54277 degree
+       against 0.54279 by hand. tests/test_gm_bench.py holds the formula, a case just past
+       the agreement limit on each side and the DC path taken off with the wrong sign.
+       tests/test_cellmodel.py holds the model's Re(Yout) within 10% and its integrator
+       phase within 0.02 degree of ngspice at tt.
+   * - R22
+     - high
+     - The gm bench padded z with ideal capacitors while the filter pads with cmim, which
+       moves with the cap corner.
+     - The gm and loops benches pad every z input with a cap_cmim of the side that
+       ``drylad size`` writes (cz_side), and the cell model takes the padding from the
+       corner's cmim.
+     - tests/test_gmfc.py and tests/test_size.py, every z load of both benches is that
+       cmim. In ``signoff sim signoff/bpf400k.toml gm --schematic --corner tt`` the model's
+       integrator phase met the bench within 0.001 degree.
+   * - R23
+     - high
+     - The input coupling into X2 places the transmission zeros, and 0.25 fF more per side
+       costs about 0.6 dB of stopband.
+     - The tolerant prototype search and the extracted-netlist coupling rule are not built
+       yet (synthesis margins). The router now keeps inp and inn off both z nets. In the
+       extraction of the present layout the couplings are 1.74 and 0.68 fF of lead type
+       (inp to zp, inn to zn) against 1.08 and 0.89 fF of lag type.
+     - Not built yet.
+   * - R24
+     - high
+     - The stated 0.5 pF output load does not follow the cmim corner.
+     - 0.2 pF per side, in the filter benches, which are not built yet.
+     - Not built yet (C2, drylad:miss:output_load).
+   * - R25
+     - medium
+     - At DC each resonator is a loop of two cells, and 100 Mohm alone across Cu adds lead.
+     - The gm bench's resonator has 100 Mohm in series with 1 MH across each Cu, whose
+       real admittance at 400 kHz (1.6e-17 S per path) the post script takes off. The
+       tuning search starts from the sizing's predicted tail and takes secant steps to
+       0.1%, ten at most. The bench prints its operating points and how many needed
+       stepping.
+     - gm bench op_count and ops_stepped. In ``signoff sim signoff/bpf400k.toml gm`` on the
+       extracted cell all five operating points stepped gmin or sources at every corner, and
+       the search took two steps.
    * - S1
      - medium
      - The tables kept only the magnitude of every capacitance but cgg, cgs, cgd and
@@ -318,3 +368,26 @@ generates (Cu 1.5 pF) where they say so.
      - The layout script splits a device only into units of whole fingers, and it stops
        when the fingers do not divide into the units. The tail splits by its finger count.
      - tests/test_layout_units.py, and the gm bench row gm_fc_g_prediction after extraction.
+   * - S6
+     - high
+     - The laid-out prediction left the wiring out. With the integrator phase it read about
+       0.14 degree ahead of the schematic at Cu 1.5 pF, while the extracted gm bench sat
+       within 0.03 degree of the schematic, so no Cu held the six phases in the window.
+     - ``make wiring`` keeps the routing capacitance of ``signoff extract`` in
+       cells/gm_fc.wiring.toml, which the laid-out prediction adds. Cf is centred on the
+       laid-out cell, with 0.02 degree of guard, and the sizing repeats until the layout's
+       wiring and the sizes stop moving. The schematic, with the kit's pre-layout overlaps,
+       is printed and reads -0.142 degree at ss_85c (drylad:miss:schematic_phase).
+     - tests/test_wiring.py extracts the drawn layout and compares it with the committed
+       file. ``signoff sim signoff/bpf400k.toml gm`` on the extracted cell read -0.018,
+       -0.071 and +0.019 degree at tt, ss_85c and ff_m40c against -0.016, -0.077 and +0.029
+       predicted.
+   * - S7
+     - high
+     - With KLU the extracted Cu 1 pF cell's resonator at ff_m40c jumped by up to 5% in
+       frequency between tail currents 0.7% apart, so the tuning search could not settle,
+       and a tighter reltol only moved the answer or fell back to a transient operating
+       point.
+     - The gm and loops benches use ngspice's own sparse solver, which gave a smooth curve
+       (385.7 to 397.6 kHz over 0.140 to 0.145 uA, six operating points in 87 s).
+     - The extracted gm bench at ff_m40c, which then tuned in two steps.

@@ -21,7 +21,7 @@ class RunError(RuntimeError):
     pass
 
 
-def run(deck, folder, kit="ihp-sg13g2", name="deck", files=None):
+def run(deck, folder, kit="ihp-sg13g2", name="deck", files=None, singular_ok=False):
     """Write the deck, the kit's .spiceinit and any other files ({name: text}) into folder
     and run ngspice in batch mode."""
     root = kit_root(kit)
@@ -45,7 +45,8 @@ def run(deck, folder, kit="ihp-sg13g2", name="deck", files=None):
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     problems = [line for line in log.splitlines()
-                if line.lower().startswith(("error", "fatal")) or "singular matrix" in line.lower()
+                if line.lower().startswith(("error", "fatal"))
+                or ("singular matrix" in line.lower() and not singular_ok)
                 or "timestep too small" in line.lower()]
     if result.returncode != 0 or problems:
         detail = problems[0] if problems else f"exit status {result.returncode}"

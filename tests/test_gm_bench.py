@@ -14,14 +14,17 @@ from benchmods import loops, post
 ROOT = Path(__file__).resolve().parents[1]
 
 # Trimmed log of `signoff sim signoff/bpf400k.toml gm --schematic --corner tt` on the
-# sized bench, and the sizing's predictions it was run against
+# Cu 1 pF cell with the resonator's integrator phase, and the sizing's predictions it was
+# run against
 CASES = ROOT / "tests/cases"
-RUN_LOG = (CASES / "gm_tt_sized_run.log").read_text()
+RUN_LOG = (CASES / "gm_tt_integrator_run.log").read_text()
 PREDICTIONS = json.loads((CASES / "gm_predictions.json").read_text())
 LOG = "\n".join(line for line in RUN_LOG.splitlines()
                 if re.match(rf"^({'|'.join(post.NEEDED)}) = ", line))
 
-# Log of the older bench, from before rz_g and rout_mohm were printed
+# Logs of older benches: before the resonator's admittance was printed, and before rz_g
+# and rout_mohm were
+SIZED_RUN_LOG = (CASES / "gm_tt_sized_run.log").read_text()
 OLD_RUN_LOG = (CASES / "gm_tt_run.log").read_text()
 
 
@@ -64,20 +67,26 @@ def test_prediction_not_above_zero_fails(prediction):
 
 # Report of the recorded run
 def test_report_of_recorded_tt_run():
-    # The sign-off's own post script printed 0.176922 % and -0.0187965 % for this run:
-    # 4.404252 uS against 4.396474 uS, and 5.650938 uA against 5.652 uA.
+    # The sign-off's own post script printed these for the run: 2.529133 uS against
+    # 2.51734 uS, 5.823111 uA against 5.824 uA, and the integrator phase from the
+    # resonator and from its two parts
     results = post.report(post.read_figures(LOG), post.predictions(CASES / "gm_predictions.json",
                                                                    "tt"))
-    assert results["g_pred_us"] == pytest.approx(4.396474, rel=1e-6)
-    assert results["g_err_pct"] == pytest.approx(0.176922, rel=1e-5)
-    assert results["idd_pred_ua"] == pytest.approx(5.652)
-    assert results["idd_err_pct"] == pytest.approx(-0.0187965, rel=1e-5)
-    assert results["gout_ns"] == pytest.approx(1e3 / 99964.812386)
-    assert results["itail_pred_ua"] == pytest.approx(0.426119, rel=1e-5)
-    assert results["phase_pred_deg"] == pytest.approx(-0.015836, rel=1e-4)
-    assert results["rz_g_pred"] == pytest.approx(0.0175778, rel=1e-5)
-    assert results["loop_q_pred"] == pytest.approx(0.542965, rel=1e-5)
-    assert results["gout_pred_ns"] == pytest.approx(0.0109514, rel=1e-5)
+    assert results["g_pred_us"] == pytest.approx(2.51734, rel=1e-5)
+    assert results["g_err_pct"] == pytest.approx(0.468561, rel=1e-4)
+    assert results["idd_pred_ua"] == pytest.approx(5.824)
+    assert results["idd_err_pct"] == pytest.approx(-0.0152635, rel=1e-4)
+    assert results["phase_deg"] == pytest.approx(-0.0932223, rel=1e-5)
+    assert results["phase_sum_deg"] == pytest.approx(-0.0964484, rel=1e-5)
+    assert results["phase_agree_deg"] == pytest.approx(0.00322612, rel=1e-4)
+    assert results["gout_ns"] == pytest.approx(1e3 / 99199.263545)
+    assert results["itail_pred_ua"] == pytest.approx(0.211574, rel=1e-5)
+    assert results["phase_pred_deg"] == pytest.approx(-0.0938851, rel=1e-5)
+    assert results["phase_g_pred_deg"] == pytest.approx(0.294961, rel=1e-5)
+    assert results["gout400_pred_ns"] == pytest.approx(-17.1014, rel=1e-5)
+    assert results["rz_g_pred"] == pytest.approx(0.00624049, rel=1e-5)
+    assert results["loop_q_pred"] == pytest.approx(0.550975, rel=1e-5)
+    assert results["gout_pred_ns"] == pytest.approx(0.0110219, rel=1e-5)
 
 
 def test_doubled_and_halved_g_read_as_errors():
@@ -151,16 +160,21 @@ def test_post_prints_figures(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = {name: float(value)
                for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, re.M)}
-    expected = ("g_pred_us", "g_err_pct", "idd_pred_ua", "idd_err_pct", "phase_pred_deg",
-                "rz_g_pred", "loop_q_pred", "gout_pred_ns", "gout_ns", "itail_pred_ua",
-                "sat_margin_v", "loop_q")
+    expected = ("g_pred_us", "g_err_pct", "idd_pred_ua", "idd_err_pct", "phase_deg",
+                "phase_sum_deg", "phase_agree_deg", "phase_pred_deg", "phase_g_pred_deg",
+                "gout400_pred_ns", "rz_g_pred", "loop_q_pred", "gout_pred_ns", "gout_ns",
+                "itail_pred_ua", "sat_margin_v", "ops_stepped", "analyses", "loop_q")
     assert set(figures) == set(expected)
 
     # Figures the sign-off printed for the recorded run
-    assert figures["g_err_pct"] == pytest.approx(0.176922)
-    assert figures["idd_err_pct"] == pytest.approx(-0.0187965)
-    assert figures["gout_ns"] == pytest.approx(0.0100035)
-    assert figures["sat_margin_v"] == pytest.approx(0.515347)
+    assert figures["g_err_pct"] == pytest.approx(0.468561)
+    assert figures["idd_err_pct"] == pytest.approx(-0.0152635)
+    assert figures["phase_deg"] == pytest.approx(-0.0932223)
+    assert figures["phase_agree_deg"] == pytest.approx(0.00322612)
+    assert figures["gout_ns"] == pytest.approx(0.0100807)
+    assert figures["sat_margin_v"] == pytest.approx(0.515133)
+    assert figures["ops_stepped"] == 5
+    assert figures["analyses"] == 5
     assert figures["loop_q"] == pytest.approx(0.55, rel=2e-3)
 
 
@@ -207,11 +221,15 @@ def test_post_without_curves_fails(tmp_path):
 # Figures of the run log
 def test_recorded_log_holds_every_needed_figure():
     figures = post.read_figures(RUN_LOG)
-    assert figures == {"g_us": 4.404252, "idd_ua": 5.650937619, "phase_deg": 0.014896010344,
-                       "rz_g": 0.016663530292, "rout_mohm": 99964.812386}
+    assert figures == {"g_us": 2.529133, "idd_ua": 5.8231110518, "phase_g_deg": 0.2963695775,
+                       "g400_us": 2.5132243556, "gout400_ns": -17.23058478,
+                       "yres_re_ns": -8.178214552, "ydc_re_ns": 3.1662869838e-08,
+                       "rz_g": 0.0063594911442, "rout_mohm": 99199.263545, "op_count": 5.0}
 
 
 def test_log_of_older_bench_fails():
+    with pytest.raises(post.BenchError, match="phase_g_deg, g400_us, gout400_ns, yres_re_ns"):
+        post.read_figures(SIZED_RUN_LOG)
     with pytest.raises(post.BenchError, match="rz_g, rout_mohm"):
         post.read_figures(OLD_RUN_LOG)
 
@@ -223,7 +241,9 @@ def test_missing_figure_fails():
 
 def test_garbled_figure_fails():
     with pytest.raises(post.BenchError, match="not a number"):
-        post.read_figures(LOG.replace("4.4042520000e+00", "nan(0x)"))
+        post.read_figures(LOG.replace("2.5291330000e+00", "nan(0x)"))
+    with pytest.raises(post.BenchError, match="yres_re_ns"):
+        post.read_figures(LOG.replace("-8.178214552e+00", "-8.17x"))
 
 
 # Loop Q from the loaded z-node impedance
@@ -327,10 +347,86 @@ def test_margin_just_under_limit():
 
 
 def test_margin_of_recorded_run():
-    # sat_margin_v of the sign-off's own post script for the sized run
+    # sat_margin_v of the sign-off's own post script for the recorded run
     margin, count = post.saturation_margin(RUN_LOG)
     assert count == 52
-    assert margin == pytest.approx(0.515347)
+    assert margin == pytest.approx(0.515133)
+
+
+# Integrator phase from the resonator and from its two parts
+def test_integrator_phase_by_hand():
+    # Re(Y) = 2 g phi: 2 x 2500 nS x -0.1 degree in radians is -8.7266 nS
+    assert post.integrator_phase_deg(-8.726646, 0.0, 2.5) == pytest.approx(-0.1, rel=1e-5)
+    assert post.integrator_phase_deg(+8.726646, 0.0, 2.5) == pytest.approx(+0.1, rel=1e-5)
+
+    # 100 Mohm alone across each Cu adds 2 x 10 nS, which must come off
+    assert post.integrator_phase_deg(-8.726646 + 20.0, 20.0, 2.5) == pytest.approx(-0.1, rel=1e-5)
+
+
+def test_phase_sum_by_hand():
+    # -17.4533 nS over 2.5 uS is -0.4 degree of lag beside +0.3 degree of g
+    assert post.phase_sum_deg(0.3, -17.453293, 2.5) == pytest.approx(-0.1, rel=1e-5)
+
+
+@pytest.mark.parametrize("g_us", [0.0, -2.5])
+def test_phase_with_g_not_above_zero_fails(g_us):
+    with pytest.raises(post.BenchError, match="cannot scale"):
+        post.integrator_phase_deg(-8.7, 0.0, g_us)
+    with pytest.raises(post.BenchError, match="cannot scale"):
+        post.phase_sum_deg(0.3, -17.4, g_us)
+
+
+def figures_with(phase_deg, sum_deg, ydc_ns=0.0, g_us=2.5):
+    """Bench figures whose resonator and parts give the two phases."""
+    yres = 2 * g_us * 1e3 * math.radians(phase_deg) + ydc_ns
+    gout = g_us * 1e3 * math.radians(sum_deg - 0.3)
+    return {**post.read_figures(LOG), "g400_us": g_us, "phase_g_deg": 0.3,
+            "gout400_ns": gout, "yres_re_ns": yres, "ydc_re_ns": ydc_ns}
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_agreement_just_past_limit_reads_past_it(sign):
+    predicted = PREDICTIONS["predictions"]["tt"]
+    inside = post.report(figures_with(-0.05 + sign * 0.0199, -0.05), predicted)
+    outside = post.report(figures_with(-0.05 + sign * 0.0201, -0.05), predicted)
+    assert abs(inside["phase_agree_deg"]) < 0.02
+    assert abs(outside["phase_agree_deg"]) > 0.02
+    assert outside["phase_agree_deg"] * sign > 0
+
+
+def test_dc_path_taken_off_with_the_wrong_sign_fails_the_agreement():
+    # With 100 Mohm alone across each Cu the DC paths carry 20 nS at 400 kHz
+    figures = figures_with(-0.05, -0.05, ydc_ns=20.0)
+    right = post.integrator_phase_deg(figures["yres_re_ns"], figures["ydc_re_ns"], 2.5)
+    wrong = post.integrator_phase_deg(figures["yres_re_ns"], -figures["ydc_re_ns"], 2.5)
+    total = post.phase_sum_deg(0.3, figures["gout400_ns"], 2.5)
+    assert abs(right - total) < 1e-6
+    assert abs(wrong - total) > 0.02
+
+
+# Operating points that needed stepping
+def test_stepped_operating_points_of_recorded_run():
+    assert post.stepped_operating_points(RUN_LOG) == (5, 5)
+
+
+def test_operating_point_without_stepping_is_not_counted():
+    text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert post.stepped_operating_points(text) == (1, 2)
+
+
+def test_operating_point_that_every_fallback_failed_fails():
+    text = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+            "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+            "Note: Starting source stepping\nWarning: source stepping failed\n")
+    with pytest.raises(post.BenchError, match="analysis 1 found no operating point"):
+        post.stepped_operating_points(text)
+
+
+def test_log_without_analysis_fails():
+    with pytest.raises(post.BenchError, match="no analysis"):
+        post.stepped_operating_points(LOG)
 
 
 def test_margin_of_older_recorded_run():

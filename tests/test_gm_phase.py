@@ -9,7 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from benchmods import loops, post
+from benchmods import post
+from drylad import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -38,9 +39,24 @@ CMIM_AREA = 1.5e-15
 CMIM_EDGE = 40e-18
 CU_SIDE = (-4 * CMIM_EDGE + math.sqrt((4 * CMIM_EDGE) ** 2 + 4 * CMIM_AREA * CU)) / (2 * CMIM_AREA)
 
+# Side of the cap_cmim that pads each z input with 0.8 pF
+CZ = 0.8e-12
+CZ_SIDE = (-4 * CMIM_EDGE + math.sqrt((4 * CMIM_EDGE) ** 2 + 4 * CMIM_AREA * CZ)) / (2 * CMIM_AREA)
+
+# g of the tuned stand-in, which has no capacitance of its own
+G_TUNED = 2 * math.pi * 400e3 * CU
+
+# 10 Mohm from each output of the lossy stand-in to vcm is 50 nS across the outputs, a lead
+# of 50 nS / g
+LOSS_DEG = math.degrees(1 / 20e6 / G_TUNED)
+
+# 1 Gohm per side of the other stand-ins leads by 0.5 nS / g
+LEAK_DEG = math.degrees(1 / 2e9 / G_TUNED)
+
 # Figures of the deck's last print, which goes missing as a whole if one measure fails
-FIGURES = ("itail_ua", "phase_deg", "g_us", "g_tuned_us", "mag_err_pct", "fres_hz", "rout_mohm",
-           "zin_kohm", "rz_g")
+FIGURES = ("itail_ua", "phase_g_deg", "g400_us", "gout400_ns", "yres_re_ns", "ydc_re_ns", "g_us",
+           "g_tuned_us", "mag_err_pct", "fres_hz", "rout_mohm", "zin_kohm", "rz_g", "op_count",
+           "tune_steps")
 
 
 def z_kohm(frequency, resistance=20e3, inductance=1e-3):
@@ -59,8 +75,15 @@ def bench_parameters(folder):
     path.write_text("\n".join([
         "* stand-in bench parameters",
         ".param itail_nom=0.5u",
-        ".param cz=0.8p",
+        f".param cz_side={CZ_SIDE:.4f}u",
         f".param cu_side={CU_SIDE:.4f}u",
+        ".csparam tune_temp_1 = 27",
+        ".csparam tune_start_1 = 0.5e-6",
+        ".csparam tune_temp_2 = 85",
+        ".csparam tune_start_2 = 0.5e-6",
+        ".csparam tune_temp_3 = -40",
+        ".csparam tune_start_3 = 0.5e-6",
+        ".csparam tune_slope = 1",
         replicas.group(0),
         "",
     ]))
@@ -77,7 +100,7 @@ def bench_deck(folder):
 def run_bench(folder, cell):
     """Run benches/gm.sp with a stand-in cell, return the printed figures."""
     assert MODELS.is_dir(), f"{MODELS} is missing"
-    loops.spiceinit(folder)
+    ngspice.spiceinit(folder)
     deck = HEADER + (ROOT / "tests/cases" / cell).read_text() + bench_deck(folder)
     (folder / "run.sp").write_text(deck)
     print(f"running ngspice on {cell}", flush=True)
@@ -92,9 +115,17 @@ def run_bench(folder, cell):
     assert not missing, f"not printed: {', '.join(missing)}, see {folder / 'run.log'}"
 
     # The stand-in's tail (4/4 um) mirrors the sized replica's, so the bias current
-    # differs from its own. Check that the bisection still ended inside 0.15 to 1.75 uA.
-    assert 0.16 < figures["itail_ua"] < 1.7, f"tuning ended at {figures['itail_ua']} uA"
+    # differs from its own, and the search must still find it in a few steps
+    assert 0.05 < figures["itail_ua"] < 5, f"tuning ended at {figures['itail_ua']} uA"
+    assert figures["tune_steps"] <= 8
     return figures
+
+
+def integrator(figures):
+    """Both integrator figures of a stand-in run, from the resonator and from its parts."""
+    return (post.integrator_phase_deg(figures["yres_re_ns"], figures["ydc_re_ns"],
+                                      figures["g400_us"]),
+            post.phase_sum_deg(figures["phase_g_deg"], figures["gout400_ns"], figures["g400_us"]))
 
 
 def resonator_cu(folder, parameters):
@@ -140,7 +171,9 @@ def test_resonator_cu_as_sized(tmp_path):
 
 def test_pole_reads_as_lag(tmp_path):
     figures = run_bench(tmp_path, "gm_standin_pole.spice")
-    assert figures["phase_deg"] == pytest.approx(-EXPECTED_DEG, abs=0.005)
+    assert figures["phase_g_deg"] == pytest.approx(-EXPECTED_DEG, abs=0.005)
+    for value in integrator(figures):
+        assert value == pytest.approx(-EXPECTED_DEG + LEAK_DEG, rel=0.01)
     assert figures["fres_hz"] == pytest.approx(400e3, rel=1e-3)
     assert post.loop_q(tmp_path / "zload.txt") == pytest.approx(EXPECTED_Q, rel=0.01)
 
@@ -158,5 +191,16 @@ def test_pole_reads_as_lag(tmp_path):
 
 def test_zero_reads_as_lead(tmp_path):
     figures = run_bench(tmp_path, "gm_standin_zero.spice")
-    assert figures["phase_deg"] == pytest.approx(EXPECTED_DEG, abs=0.005)
+    assert figures["phase_g_deg"] == pytest.approx(EXPECTED_DEG, abs=0.005)
+    for value in integrator(figures):
+        assert value == pytest.approx(EXPECTED_DEG + LEAK_DEG, rel=0.01)
     assert figures["fres_hz"] == pytest.approx(400e3, rel=1e-3)
+
+
+def test_output_loss_reads_as_lead(tmp_path):
+    figures = run_bench(tmp_path, "gm_standin_loss.spice")
+    print(f"integrator phase {integrator(figures)} against {LOSS_DEG:.5f} degree by hand")
+    assert figures["phase_g_deg"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["gout400_ns"] == pytest.approx(50.0, rel=1e-3)
+    for value in integrator(figures):
+        assert value == pytest.approx(LOSS_DEG, rel=0.01)

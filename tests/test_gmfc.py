@@ -50,12 +50,13 @@ def test_bench_currents_and_loads_agree():
     assert set(sources) == {"{itail_nom}"}
     assert re.findall(r"^\.param itail_nom=(\S+)$", parameters, re.M) == [f"{budget['tail']:g}u"]
 
-    # Pad every z input with the same load, which the deck takes back off by name
-    loads = re.findall(r"^cz\w+ z\w+ 0 (\S+)$", bench, re.M)
-    assert len(loads) == 14
-    assert set(loads) == {"{cz}"}
-    assert len(re.findall(r"^\.param cz=\S+$", parameters, re.M)) == 1
-    assert "let czval = @czp5[capacitance]" in bench
+    # Pad every z input with the same cmim, and the reference that the deck takes back off
+    loads = re.findall(r"^xcz\w+ z\w+ 0 cap_cmim (.*)$", bench, re.M)
+    assert len(loads) == 15
+    assert set(loads) == {"w={cz_side} l={cz_side}"}
+    assert "{cz}" not in bench
+    assert len(re.findall(r"^\.param cz_side=\S+$", parameters, re.M)) == 1
+    assert "let zcell = 1/(1/v(zp5) - 1/v(zref) + 1/@rzref[resistance])" in bench
 
     # Give the loop copies the same current and pad the z inputs with the sized cmim
     assert 'f"i_{tag} it_{tag} 0 {{itail_nom}}"' in loops_text

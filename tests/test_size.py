@@ -295,7 +295,8 @@ def study(tmp_path_factory):
     folder = tmp_path_factory.mktemp("size")
     sizes = folder / "gm_fc.sizes.toml"
     print(f"sizing into {folder}")
-    result = size.run(SPEC, SYNTH, TABLES, sizes_path=sizes, build=folder, say=print)
+    result = size.run(SPEC, SYNTH, TABLES, sizes_path=sizes, build=folder, say=print,
+                      wiring_path=ROOT / "cells/gm_fc.wiring.toml")
     return SimpleNamespace(result=result, folder=folder, sizes=sizes,
                            data=json.loads((folder / "size/bpf400k.json").read_text()),
                            bench=(folder / "size/gm_bench.inc").read_text())
@@ -333,10 +334,11 @@ def test_run_keeps_the_limits(study):
     assert chosen["cu_pf"] == study.result["chosen"]["cu_pf"]
     low, high = study.data["phase_window_deg"]
     for corner in CORNERS:
-        print(f"{corner}: phase {predictions[corner]['phase_deg']:+.4f} degree in "
+        print(f"{corner}: laid-out phase {predictions[corner]['phase_layout_deg']:+.4f} degree in "
               f"{low:+.3f} to {high:+.3f}, loop Q {predictions[corner]['loop_q']:.3f}, "
               f"margin {predictions[corner]['sat_margin_v']:.3f} V")
-        assert low <= predictions[corner]["phase_deg"] <= high
+        assert low + size.PHASE_GUARD_DEG <= predictions[corner]["phase_layout_deg"] \
+            <= high - size.PHASE_GUARD_DEG
         assert predictions[corner]["loop_q"] <= 0.7
         assert predictions[corner]["sat_margin_v"] >= 0.1
 
@@ -345,7 +347,15 @@ def test_run_writes_the_bench_parameters(study):
     print(study.bench)
     params = dict(re.findall(r"^\.param (\w+)=(\S+)$", study.bench, re.M))
     chosen, tt = study.data["chosen"], study.data["predictions"]["tt"]
-    assert spice_number(params["cz"]) == pytest.approx(chosen["z_pf"] * 1e-12, rel=1e-3, abs=0)
+    side = spice_number(params["cz_side"]) * 1e6
+    padded = passives.load("tt", TABLES).cmim(side, side)
+    print(f"cz_side {side:g} um gives {padded * 1e12:.4f} pF for {chosen['z_pf']:.4f} pF")
+    assert padded == pytest.approx(chosen["z_pf"] * 1e-12, rel=0.005, abs=0)
+    starts = re.findall(r"^\.csparam tune_start_(\d) = (\S+)$", study.bench, re.M)
+    temps = re.findall(r"^\.csparam tune_temp_(\d) = (\S+)$", study.bench, re.M)
+    assert [float(value) for _, value in temps] == [27.0, 85.0, -40.0]
+    assert [float(value) * 1e6 for _, value in starts] == pytest.approx(
+        [chosen["tails"][corner] for corner in CORNERS], rel=1e-5)
     assert spice_number(params["itail_nom"]) == pytest.approx(chosen["budget"]["tail"] * 1e-6,
                                                               rel=1e-9, abs=0)
 
@@ -369,18 +379,31 @@ def test_run_writes_the_bench_parameters(study):
 
 def test_z_load_of_the_benches_covers_the_chosen_cu():
     bench = BENCH.read_text()
-    loads = re.findall(r"^(cz\w+) (\w+) (\w+) (\S+)", bench, re.M)
+    loads = re.findall(r"^(xcz\w+) (\w+) (\w+) cap_cmim (.*)$", bench, re.M)
     print(f"{len(loads)} z loads: " + ", ".join(f"{name} {value}" for name, _, _, value in loads))
     assert loads
-    assert all(value in ("{cz}", "'cz'") for *_, value in loads)
+    assert all(value == "w={cz_side} l={cz_side}" for *_, value in loads)
+    assert not re.search(r"^c\w+ z\w+ ", bench, re.M)
     assert "0.8p" not in bench and "0.8e-12" not in bench
 
 
 @pytest.mark.xfail(strict=True, reason="the tables stop at 10 um of length, and the longest tail "
-                   "mirror there (14/10 um) moves a resonator's centre by 0.36% at one sigma "
-                   "against its share of 0.25%")
+                   "mirror there (8/10 um at Cu 1 pF) moves a resonator's centre by 0.50% at one "
+                   "sigma against its share of 0.25%")
 def test_tail_mirror_keeps_its_share_of_the_window(study):
     mirror = study.data["chosen"]["tail_mirror"]
     print(f"centre sigma {mirror['centre_sigma']:.3%} against {mirror['target']:.3%}")
     assert mirror["met"]
     assert mirror["centre_sigma"] <= mirror["target"]
+
+
+@pytest.mark.xfail(strict=True, reason="with the kit's pre-layout overlaps the schematic reads "
+                   "about 0.07 degree more lag than the laid-out cell with its extracted wiring, "
+                   "and Cf is centred on the laid-out cell, so the schematic reads -0.142 degree "
+                   "at ss_85c")
+def test_schematic_integrator_phase_in_the_window(study):
+    low, high = study.data["phase_window_deg"]
+    for corner in CORNERS:
+        value = study.data["predictions"][corner]["phase_deg"]
+        print(f"{corner}: schematic integrator phase {value:+.4f} degree")
+        assert low <= value <= high

@@ -39,6 +39,7 @@ python3 -m venv .venv
 | `make layout` | draws `build/gds/gm_fc.gds` with `layout/gm_fc.py` |
 | `make test` | builds, draws the layout, runs the guard ring rule and the tests, then `signoff run signoff/bpf400k.toml` |
 | `make guard-ring` | runs the guard ring rule on `build/gds/gm_fc.gds` |
+| `make wiring` | extracts the drawn gm_fc and keeps its routing capacitance in `cells/gm_fc.wiring.toml` |
 | `make lock` | refreshes the committed copy of the locked specification |
 | `make pending` | prints the open items |
 | `drylad netlist` | writes the gm_fc schematic from its sizes file |
@@ -229,15 +230,14 @@ The sizing works as follows:
    phase, and the amplifier keeps the least unit.
 5. Cascode branch. Each Cu gets the largest cascode branch that keeps the ss_85c total
    within 38 uA. The lag spread over the corners and |Z| g both fall as that branch grows.
-6. Cf. The lag without Cf is predicted at each corner's tuned tail, for the schematic and
-   for the laid-out cell. Cf then gives a lead of Cf / (2 Cu), which centres all six
-   phases in the phase window. The phase window is the cell's span (-0.10 to +0.05
-   degree), inside the prototype's window (-0.217 to +0.076 degree). Cu is accepted when
-   the six phases leave 0.01 degree at each edge. The laid-out cell runs the kit's devices
-   with pre_layout=0 (smaller overlaps, which leave room for the extracted wiring). The
-   model leaves the wiring out, and the routes' couplings move the extracted phase by a
-   few hundredths of a degree from that prediction, so the gm bench must be rerun after
-   every layout.
+6. Cf. The integrator phase, phi_g + Re(Yout) / g, is predicted at each corner's tuned
+   tail for the schematic and for the laid-out cell, with each z input padded by the
+   cmim that the filter uses. The laid-out cell runs the kit's devices with pre_layout=0
+   and adds the routing capacitance of the last extraction from `cells/gm_fc.wiring.toml`.
+   Cf gives a lead of Cf / (2 Cu) and is centred on the three laid-out phases, on a 0.01
+   um grid. Cu is accepted when they leave 0.02 degree at each edge of the phase window,
+   which is the cell's span (-0.10 to +0.05 degree) inside the prototype's (-0.217 to
+   +0.076 degree). The schematic's phases are printed beside them.
 7. Tail mirror. The tail's length and gm/ID grow until the mirror's spread, from the kit's
    own mismatch coefficients (`drylad/mismatch.py`), moves a resonator's centre by at most
    half the narrower side of the centre-frequency window at three sigma.
@@ -250,58 +250,47 @@ The sizing stops with a message that names the figure if any of these fail:
 - the tuning span misses 300 or 530 kHz at any corner with 10% of current to spare;
 - the cascode branch is below the peak signal plus z-input current at ff_m40c;
 - a saturation margin is below 0.1 V;
-- a predicted phase falls outside the window;
+- a predicted laid-out phase falls outside the window less its guard;
 - the loop Q is above 0.7.
+
+The routing capacitance comes from the layout, which comes from the sizes. After a layout
+change you run `make wiring` (`signoff extract` and `drylad wiring`), then `make size`
+and `make layout` again until the sizes stop moving. tests/test_wiring.py extracts the
+drawn layout and fails when it no longer matches the committed file.
 
 | Chosen by `make size` | Value |
 |---|---|
-| Cu | 1.5 pF (g 3.770 uS), noise 297 uV |
-| z inputs padded to | 0.795 pF per side |
-| Tail at tt, ss_85c, ff_m40c | 0.348, 0.490, 0.230 uA per side |
-| Cascode, amplifier, CMFB branches | 2.3, 0.05, 0.15 uA per side |
-| Cf, cascode gate cmim | 2.45 and 3.55 um square (9.5 and 19.3 fF) |
-| Tail mirror | 14/10 um, centre sigma 0.359% against 0.249% (not met) |
-| Filter current | 35.68 uA at tt, 37.38 uA at ss_85c |
+| Cu | 1.0 pF (g 2.513 uS), noise 363 uV |
+| z inputs padded to | 0.530 pF per side, an 18.75 um cmim |
+| Tail at tt, ss_85c, ff_m40c | 0.212, 0.292, 0.142 uA per side |
+| Cascode, amplifier, CMFB branches | 2.5, 0.05, 0.15 uA per side |
+| Cf, cascode gate cmim | 3.47 and 2.6 um square (18.6 fF for Cf) |
+| Tail mirror | 8/10 um, centre sigma 0.503% against 0.249% (not met) |
+| Filter current | 36.44 uA at tt, 37.41 uA at ss_85c |
 
-Cu of 1.75 pF, the next step up, fails the phase spread (0.144 degree over the schematic
-and laid-out phases, against 0.130, with its largest cascode branch of 2.2 uA). The tables
-stop at 10 um of length, so the tail mirror cannot reach its share of the window. It stays
-on the pending list as drylad:miss:tail_mirror.
+Every Cu from 1.25 to 3 pF misses the laid-out phase spread that the window leaves (0.128
+degree at 1.25 pF and 0.148 at 1.5 pF, against 0.110). The output admittance's lag grows
+with the z-node padding, which is 0.53 Cu, and its spread over the corners is what limits
+Cu. The tables stop at 10 um of length, so the tail mirror cannot reach its share of the
+window. It stays on the pending list as drylad:miss:tail_mirror.
 
-The predictions were compared with the gm bench (`signoff sim signoff/bpf400k.toml gm
-[--schematic] --corner C`) at the chosen sizes, on the schematic and on the extracted
-cell:
+The predictions were compared with `signoff sim signoff/bpf400k.toml gm` on the extracted
+cell at the chosen sizes. Each cell gives the prediction first and the measure second,
+and the phases are in degrees.
 
-| Corner | g (uS) | Supply (uA) | Tuned tail (uA) | Loop Q | Abs(Z) g | gout (nS) |
-|---|---|---|---|---|---|---|
-| tt | 3.768 / 3.773 | 5.696 / 5.695 | 0.348 / 0.345 | 0.536 / 0.528 | 0.0127 / 0.0128 | 0.0115 / 0.0104 |
-| ss_85c | 3.185 / 3.190 | 5.696 / 5.695 | 0.490 / 0.483 | 0.512 / 0.506 | 0.0197 / 0.0197 | 0.0117 / 0.0108 |
-| ff_m40c | 4.680 / 4.689 | 5.696 / 5.695 | 0.230 / 0.230 | 0.548 / 0.539 | 0.0075 / 0.0076 | 0.0117 / 0.0106 |
+| Corner | g (uS) | Tuned tail (uA) | Re(Yout) at 400 kHz (nS) | Integrator phase, laid out | Resonator | Phase of g | Agreement |
+|---|---|---|---|---|---|---|---|
+| tt | 2.517 / 2.520 | 0.212 / 0.216 | -17.11 / -17.33 | -0.016 / -0.021 | -0.018 | +0.372 / +0.366 | 0.003 |
+| ss_85c | 2.113 / 2.116 | 0.292 / 0.295 | -20.63 / -20.67 | -0.077 / -0.074 | -0.071 | +0.348 / +0.348 | 0.002 |
+| ff_m40c | 3.172 / 3.177 | 0.142 / 0.146 | -14.08 / -14.44 | +0.029 / +0.015 | +0.019 | +0.385 / +0.370 | 0.005 |
 
-Each cell gives the predicted value first and the schematic value second. The tuned tail
-is predicted for a Cu that follows the cmim corner as a whole. In the bench, the cells' own
-device capacitance does not follow that corner, so the bench's tuned tail at ss_85c comes
-out 1.5% lower.
-
-| Corner | Phase predicted | Schematic | Laid out, predicted without wiring | Extracted |
-|---|---|---|---|---|
-| tt | -0.0544 | -0.0539 | +0.0129 | -0.0511 |
-| ss_85c | -0.0864 | -0.0856 | -0.0211 | -0.0912 |
-| ff_m40c | -0.0397 | -0.0397 | +0.0320 | -0.0316 |
-
-The model meets the schematic within 0.001 degree. The extracted phases sit near the
-schematic ones, because this layout's wiring adds about as much lag as the kit's
-pre-layout overlaps allow for. The input-to-z couplings of the routes alone decide a few
-hundredths of a degree. Summed over the wiring capacitors of the extracted netlists that
-`signoff sim signoff/bpf400k.toml gm --corner tt` wrote, this layout has 1.8 fF of
-lead-type coupling (inp to zp, inn to zn) against 4.1 fF of lag-type. The layout at Cu 1.75
-pF had 3.1 against 3.9 fF, and the same command put its extracted phases 0.03 to 0.06
-degree ahead of its schematic. After extraction g is within 0.22% of the prediction and
-the loaded Q is 0.47 to 0.49. On the schematic the loops bench (`signoff sim
-signoff/bpf400k.toml loops --schematic --corner C`) gives 62.7 to 68.8 degrees of
-regulating-loop margin and 63.8 to 68.5 degrees of CMFB margin. Every gm_fc row is met
-at all three corners on the schematic and after extraction except gm_fc_rz_g, which is on
-the pending list.
+The integrator phase of the schematic, with the kit's pre-layout overlaps, is -0.094,
+-0.142 and -0.062 degree at the three corners (the model met the schematic bench within
+0.001 degree at tt), so it misses the window at ss_85c. It is listed as
+drylad:miss:schematic_phase. After extraction the loaded Q is 0.46 to 0.48 and |Z| g is
+0.0046 to 0.0111, which keeps gm_fc_rz_g on the pending list. The loops bench (`signoff
+sim signoff/bpf400k.toml loops`) gives 64.1 to 66.5 degrees of regulating-loop margin
+and 58.3 to 63.2 degrees of CMFB margin, which misses 60 at ff_m40c and is listed.
 
 ## gm_fc
 
@@ -316,26 +305,34 @@ the pending list.
 | vdd, vss | supply | 3.3 V and ground |
 
 Two benches judge the cell on its extracted netlist at every corner. `benches/gm.sp`
-takes its bias replicas, z padding, nominal tail current and resonator capacitor from
-`build/size/gm_bench.inc`. It measures the short-circuit g (outputs held at vcm by 0 V
-sources and 1 F) and the supply current at the nominal tail current. It then bisects the
-tail current of a resonator of two cells until it resonates at 400 kHz. The resonator has a
-cap_cmim of Cu less the cells' own capacitance floating on each output pair, so that it
-follows the capacitor corner as the filter does. At that current the bench measures the
-excess phase of g at 400 kHz (negative for lag), its magnitude against 1 kHz, and the
-impedance of each z node. `benches/gm_post.py` compares g and the current with the
-predictions in `build/size/bpf400k.json` and prints each predicted figure beside its
-measure. It also reads the loop Q from the 3 dB points of the loaded z-node impedance, and
-takes the least vds - vdss over the cell's devices from ngspice's operating point.
-`benches/loops.py` breaks the regulating loop at the cascode gate and the CMFB loop at
-the gates of its input pair in a copy of the extracted netlist, and prints the least
-phase margin over the output loads.
+takes its bias replicas, z padding, nominal tail current, resonator capacitor and the
+start of its tuning search from `build/size/gm_bench.inc`. Every z input is padded with
+a cap_cmim. The bench measures the short-circuit g (outputs held at vcm by 0 V sources
+and 1 F) and the supply current at the nominal tail current. It then tunes the tail
+current of a resonator of two cells to 400 kHz within 0.1%, starting from the sizing's
+predicted tail at the run's corner and taking secant steps on log f against log itail,
+ten at most. The resonator has a cap_cmim of Cu less the cells' own capacitance on each
+output pair, and 100 Mohm in series with 1 MH across each Cu as its DC path. At the tuned
+current the bench prints the resonator's real admittance at 400 kHz, the phase of the
+short-circuit g, the real part of the differential output admittance, the impedance of
+each z node and the number of operating points it solved.
+
+`benches/gm_post.py` turns these into the integrator phase, (Re(Y) - Re(Ydc)) / (2 g)
+from the resonator and phi_g + Re(Yout) / g from its parts, and their difference. It
+compares g and the current with the predictions in `build/size/bpf400k.json` and prints
+each predicted figure beside its measure. It also reads the loop Q from the 3 dB points of
+the loaded z-node impedance, takes the least vds - vdss over the cell's devices, and counts
+the operating points that needed gmin or source stepping (a run whose operating point
+failed every fallback fails). `benches/loops.py` breaks the regulating loop at the cascode
+gate and the CMFB loop at the gates of its input pair in a copy of the extracted netlist,
+and prints the least phase margin over the output loads.
 
 | Row | Figure | Limit |
 |---|---|---|
 | gm_fc_g_prediction | gm.g_err_pct | within 10% |
 | gm_fc_current_prediction | gm.idd_err_pct | within 10% |
-| gm_fc_phase | gm.phase_deg at 400 kHz and the tuned tail current | -0.10 to +0.05 degree |
+| gm_fc_phase | gm.phase_deg, integrator phase from the resonator at 400 kHz and the tuned tail current | -0.10 to +0.05 degree |
+| gm_fc_phase_agreement | gm.phase_agree_deg, resonator figure less phi_g + Re(Yout) / g | -0.02 to +0.02 degree |
 | gm_fc_rz_g | gm.rz_g, largest impedance magnitude over 300 to 530 kHz times g | at most 0.005 |
 | gm_fc_loop_q | gm.loop_q, larger side | at most 0.7 |
 | gm_fc_saturation | gm.sat_margin_v | at least 0.1 V |
@@ -356,7 +353,9 @@ capacitors sit beside the cascodes, so that the cascode gates (gp, gn) carry abo
 of wiring each (the sum of gp's and gn's capacitors in the netlist of
 `signoff extract signoff/bpf400k.toml gm_fc`). Signals are routed on Metal3 and Metal4 by
 a maze router, and Metal5 and TopMetal1 are the cmim plates. At the sizes of `make size`
-the cell is 180.51 by 45.94 um, as the layout script prints it.
+the cell is 192.83 by 45.94 um, as the layout script prints it. The router keeps inp and
+inn off both z nets, because a few fF from an input to a z node moves the integrator phase
+by a few hundredths of a degree.
 
 A split device is drawn as units of whole fingers, so every unit keeps the schematic's
 finger width, and the layout script stops if a device's fingers do not divide into its
