@@ -324,32 +324,6 @@ class Cell:
         voltages, _, _ = self.solve(frequency, sources, {"outp": 0.5, "outn": -0.5})
         return complex(0.5 / (voltages["outp"] - voltages["outn"]))
 
-    def reverse_admittance(self, frequency=CENTRE_HZ):
-        """Current into inp and out of inn per volt across the outputs, inputs held."""
-        sources = {"inp": 0.0, "inn": 0.0}
-        voltages, y, index = self.solve(frequency, sources, {"outp": 0.5, "outn": -0.5})
-        nets = sorted(index, key=index.get)
-        into = {net: sum(y[index[net], index[other]] * voltages[other] for other in nets)
-                for net in ("inp", "inn")}
-        return complex((into["inp"] - into["inn"]) / 2 / (voltages["outp"] - voltages["outn"]))
-
-    def input_admittance(self, frequency=CENTRE_HZ):
-        """Current into inp and out of inn per volt across the inputs, outputs held."""
-        sources = {"inp": 0.5, "inn": -0.5, "outp": 0.0, "outn": 0.0, "cmc": 0.0}
-        into = [-self._terminal_current(net, frequency, sources) for net in ("inp", "inn")]
-        return complex((into[0] - into[1]) / 2)
-
-    def resonator_phase_deg(self, frequency=CENTRE_HZ):
-        """Excess phase per cell of a resonator of two such cells, as the gm bench reads it.
-
-        Beside phi_g + Re(Yout) / g, the loop sees the cell's input admittance across
-        each Cu and its reverse admittance, which adds to g, so the phase is that of
-        g + y12 plus Re(Yout + y11) over |g|."""
-        forward = self.g(frequency) / np.sign(self.g(1e3).real)
-        loop = forward + self.reverse_admittance(frequency) * np.sign(self.g(1e3).real)
-        loss = (self.output_admittance(frequency) + self.input_admittance(frequency)).real
-        return math.degrees(math.atan2(loop.imag, loop.real) + loss / abs(loop))
-
     def integrator_phase_deg(self, frequency=CENTRE_HZ):
         """Excess phase of the cell driving a floating capacitor, phi_g + Re(Yout) / g.
 

@@ -349,7 +349,7 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
     # Centre Cf on the laid-out cell, which is the one signed off. Cf also loads the z
     # node, which adds a little output lag, so the centring is repeated on the drawn side
     # until it stops moving.
-    lag, lag_layout = phases(sizes)
+    _, lag_layout = phases(sizes)
     middle = (window[0] + window[1]) / 2
     lead_ff = 0.0
     for _ in range(4):
@@ -362,7 +362,7 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
         phase, phase_layout = phases(sizes)
         if sizes["lead"]["w"] == drawn:
             break
-        lag, lag_layout = phase, phase_layout
+        lag_layout = phase_layout
     spread = max(phase_layout.values()) - min(phase_layout.values())
     if say:
         say(f"  Cu {cu_pf:g} pF, cascode {cascode_ua:.1f} uA: loop Q "
@@ -639,7 +639,7 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
     allowed = VBP_UNIT["ua"] * (LOOP_Q_TARGET / chosen["start_quality"]) ** 2
     say(f"loop Q {chosen['start_quality']:.3f} at one {VBP_UNIT['ua']:g} uA amplifier unit and a "
         f"{GATE_CAP_START_UM:g} um gate cmim: a Q of {LOOP_Q_TARGET:g} would need "
-        f"{allowed:.3f} uA, so the amplifier keeps one unit and the gate cmim grows to "
+        f"{allowed:.3f} uA, so the amplifier keeps one unit and the gate cmim is set to "
         f"{chosen['gate_um']:g} um (at a fixed Q the loop's lag does not depend on the "
         "amplifier current)")
 

@@ -204,19 +204,13 @@ def test_output_admittance_at_400khz(committed):
     assert model == pytest.approx(spice, rel=0.1)
 
 
-def test_integrator_phase_at_400khz(committed):
-    figures = committed["figures"]
+@pytest.mark.parametrize("cell", ["committed", "laid_out"])
+def test_integrator_phase_at_400khz(request, cell):
+    run = request.getfixturevalue(cell)
+    figures = run["figures"]
     spice = post.phase_sum_deg(figures["phase_deg"], figures["gout400_ns"], figures["g400_us"])
-    model = committed["cell"].integrator_phase_deg()
-    report("integrator phase at 400 kHz", model, spice, "degree")
-    assert model == pytest.approx(spice, abs=0.02)
-
-
-def test_laid_out_integrator_phase(laid_out):
-    figures = laid_out["figures"]
-    spice = post.phase_sum_deg(figures["phase_deg"], figures["gout400_ns"], figures["g400_us"])
-    model = laid_out["cell"].integrator_phase_deg()
-    report("integrator phase at 400 kHz, pre_layout=0", model, spice, "degree")
+    model = run["cell"].integrator_phase_deg()
+    report(f"integrator phase at 400 kHz, {cell}", model, spice, "degree")
     assert model == pytest.approx(spice, abs=0.02)
 
 
