@@ -272,7 +272,8 @@ generates (Cu 1.5 pF) where they say so.
        (Re(Y) - Re(Ydc)) / (2 g) with Ydc the two DC paths from the deck's own element
        values, and gm_fc_phase_agreement holds it within 0.02 degree of phi_g + Re(Yout) / g.
        The cell model predicts Re(Yout) and the sizing centres Cf on the sum.
-     - gm bench rows gm_fc_phase and gm_fc_phase_agreement. tests/test_gm_phase.py runs the
+     - gm bench rows gm_fc_phase and gm_fc_phase_agreement (0.003, 0.002 and 0.005 degree
+       after extraction at tt, ss_85c and ff_m40c). tests/test_gm_phase.py runs the
        bench on a stand-in with 10 Mohm per output, which reads 0.54278 and 0.54277 degree
        against 0.54279 by hand. tests/test_gm_bench.py holds the formula, a case just past
        the agreement limit on each side and the DC path taken off with the wrong sign.
@@ -391,3 +392,13 @@ generates (Cu 1.5 pF) where they say so.
      - The gm and loops benches use ngspice's own sparse solver, which gave a smooth curve
        (385.7 to 397.6 kHz over 0.140 to 0.145 uA, six operating points in 87 s).
      - The extracted gm bench at ff_m40c, which then tuned in two steps.
+   * - S8
+     - medium
+     - At Cu 1 pF the extracted loops bench read 58.3 degrees of CMFB margin at ff_m40c
+       with the heavy 2 pF common-mode load and the 24 um compensation cmim.
+     - Open. A 28 um cmim gave 63.7 to 67.8 degrees after extraction, with every gm bench
+       row but gm_fc_rz_g met, but it raised the cell's own differential capacitance to
+       0.63 pF of the 1 pF Cu, which leaves the resonator 0.37 pF of cmim and the filter's
+       V nodes, Cu (1 - sum abs(k)), too little. The compensation must be revisited with
+       the filter's node capacitances.
+     - loops bench row gm_fc_pm_cmfb, listed in signoff/pending.

@@ -290,7 +290,9 @@ The integrator phase of the schematic, with the kit's pre-layout overlaps, is -0
 drylad:miss:schematic_phase. After extraction the loaded Q is 0.46 to 0.48 and |Z| g is
 0.0046 to 0.0111, which keeps gm_fc_rz_g on the pending list. The loops bench (`signoff
 sim signoff/bpf400k.toml loops`) gives 64.1 to 66.5 degrees of regulating-loop margin
-and 58.3 to 63.2 degrees of CMFB margin, which misses 60 at ff_m40c and is listed.
+and 58.3 to 63.2 degrees of CMFB margin, which misses 60 at ff_m40c and is listed. A 28
+um compensation cmim gave 63.7 degrees there, but it brought the cell's own differential
+capacitance to 0.63 pF of the 1 pF Cu (design review table, S8).
 
 ## gm_fc
 
