@@ -287,8 +287,9 @@ generates (Cu 1.5 pF) where they say so.
        ``drylad size`` writes (cz_side), and the cell model takes the padding from the
        corner's cmim.
      - tests/test_gmfc.py and tests/test_size.py, every z load of both benches is that
-       cmim. In ``signoff sim signoff/bpf400k.toml gm --schematic --corner tt`` the model's
-       integrator phase met the bench within 0.001 degree.
+       cmim. In ``signoff sim signoff/bpf400k.toml gm --schematic`` the model's integrator
+       phase (-0.094, -0.142 and -0.062 degree) met the bench's resonator figure (-0.093,
+       -0.136 and -0.066) within 0.006 degree and its sum within 0.003.
    * - R23
      - high
      - The input coupling into X2 places the transmission zeros, and 0.25 fF more per side

@@ -284,9 +284,10 @@ and the phases are in degrees.
 | ss_85c | 2.113 / 2.116 | 0.292 / 0.295 | -20.63 / -20.67 | -0.077 / -0.074 | -0.071 | +0.348 / +0.348 | 0.002 |
 | ff_m40c | 3.172 / 3.177 | 0.142 / 0.146 | -14.08 / -14.44 | +0.029 / +0.015 | +0.019 | +0.385 / +0.370 | 0.005 |
 
-The integrator phase of the schematic, with the kit's pre-layout overlaps, is -0.094,
--0.142 and -0.062 degree at the three corners (the model met the schematic bench within
-0.001 degree at tt), so it misses the window at ss_85c. It is listed as
+The integrator phase of the schematic, with the kit's pre-layout overlaps, is predicted
+at -0.094, -0.142 and -0.062 degree at the three corners, and `signoff sim
+signoff/bpf400k.toml gm --schematic` read -0.093, -0.136 and -0.066 from the resonator, so
+it misses the window at ss_85c. It is listed as
 drylad:miss:schematic_phase. After extraction the loaded Q is 0.46 to 0.48 and |Z| g is
 0.0046 to 0.0111, which keeps gm_fc_rz_g on the pending list. The loops bench (`signoff
 sim signoff/bpf400k.toml loops`) gives 64.1 to 66.5 degrees of regulating-loop margin
