@@ -390,8 +390,10 @@ generates (Cu 1.5 pF) where they say so.
        frequency between tail currents 0.7% apart, so the tuning search could not settle,
        and a tighter reltol only moved the answer or fell back to a transient operating
        point.
-     - The gm and loops benches use ngspice's own sparse solver, which gave a smooth curve
-       (385.7 to 397.6 kHz over 0.140 to 0.145 uA, six operating points in 87 s).
+     - The gm and loops benches use ngspice's own sparse solver. The deck of the extracted
+       gm bench at ff_m40c, rerun by ngspice alone over six tail currents with each solver,
+       gave 385.7 to 418.2 kHz out of order with KLU and a smooth 385.7 to 397.6 kHz over
+       0.140 to 0.145 uA without it, in 87 s.
      - The extracted gm bench at ff_m40c, which then tuned in two steps.
    * - S8
      - medium

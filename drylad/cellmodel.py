@@ -313,10 +313,8 @@ class Cell:
         return worst * g_tuned
 
     def output_conductance(self):
-        """Differential output conductance at 1 kHz, 1 / (vp - vn) for 0.5 A in and out."""
-        sources = {"inp": 0.0, "inn": 0.0}
-        voltages, _, _ = self.solve(1e3, sources, {"outp": 0.5, "outn": -0.5})
-        return float((1 / (voltages["outp"] - voltages["outn"])).real)
+        """Output conductance per side at 1 kHz, twice the real admittance across the outputs."""
+        return 2 * self.output_admittance(1e3).real
 
     def output_admittance(self, frequency=CENTRE_HZ):
         """Admittance across outp and outn, the current into outp and out of outn per volt."""

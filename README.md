@@ -221,8 +221,8 @@ The sizing works as follows:
    small-signal nodal model from the tables. The model includes the intrinsic charge rows and
    the overlap and junction capacitances (the tables carry cgsol, cgdol, cjs and cjd,
    because the intrinsic cgd and cdd leave them out). From it the sizing reads the excess
-   phase at 400 kHz, the loaded z-node Q, |Z| g, the output conductance and the cell's own
-   output and input capacitance.
+   phase of g and the real output admittance at 400 kHz, the loaded z-node Q, |Z| g, the
+   output conductance and the cell's own output and input capacitance.
 4. Loop Q. The regulating amplifier runs at one unit of the vbp mirror (0.05 uA). The cascode
    gate capacitor is sized for a loaded Q of 0.55 at the padded load, because the loops
    bench read 55.5 to 62.3 degrees of regulating-loop margin at a Q of 0.61 to 0.65. At a
