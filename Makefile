@@ -20,7 +20,7 @@ SYNTH := build/synth/bpf400k.json
 
 TABLES := build/gmid/tables.done
 
-.PHONY: all venv synth tables size netlist layout wiring test pytest signoff guard-ring lock pending clean
+.PHONY: all venv synth tables size netlist layout wiring figures test pytest signoff guard-ring lock pending clean
 
 all: synth size netlist
 
@@ -36,8 +36,11 @@ $(PYTHON):
 
 synth: $(SYNTH)
 
-$(SYNTH): $(SPEC) $(wildcard drylad/*.py) | $(PYTHON)
-	$(PYTHON) -m drylad synth $< --build build
+# The prototype is held under tolerance at the cell figures of the last sizing
+FIGURES := cells/gm_fc.figures.toml
+
+$(SYNTH): $(SPEC) $(FIGURES) $(wildcard drylad/*.py) | $(PYTHON)
+	$(PYTHON) -m drylad synth $< --build build --figures $(FIGURES)
 
 tables: $(TABLES)
 
@@ -61,7 +64,12 @@ build/size/bpf400k.json: $(SYNTH) $(TABLES) cells/gm_fc.wiring.toml drylad/size.
 	$(PYTHON) -m drylad size $(SPEC) --build build
 	$(PYTHON) -m drylad.ratios --tables build/gmid --sizes cells/gm_fc.sizes.toml
 
-cells/gm_fc.sizes.toml build/size/gm_bench.inc: build/size/bpf400k.json
+cells/gm_fc.sizes.toml build/size/gm_bench.inc build/size/gm_fc.figures.toml: build/size/bpf400k.json
+
+# Keep the cell figures of the sizing for the synthesis. Run it after a sizing change and
+# synthesise and size again until the prototype and the figures stop moving.
+figures: build/size/gm_fc.figures.toml
+	cp $< $(FIGURES)
 
 netlist: $(CELLS)
 

@@ -268,6 +268,10 @@ class Cell:
         voltages, _, _ = self.solve(frequency, sources, {"zp": 1.0})
         return voltages["zp"]
 
+    def z_input(self, frequency=CENTRE_HZ):
+        """Impedance of one z input without its padding, other ports held."""
+        return 1 / (1 / self.z_loaded(frequency) - 2j * math.pi * frequency * self.z)
+
     def loop_q(self):
         """Q of the loaded z-node impedance peak, from its 3 dB points."""
         def magnitude(log_f):
@@ -308,8 +312,7 @@ class Cell:
         """Largest cell z-input impedance over the band, times g."""
         worst = 0.0
         for frequency in np.linspace(low, high, 24):
-            admittance = 1 / self.z_loaded(frequency) - 2j * math.pi * frequency * self.z
-            worst = max(worst, abs(1 / admittance))
+            worst = max(worst, abs(self.z_input(frequency)))
         return worst * g_tuned
 
     def output_conductance(self):

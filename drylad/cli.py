@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import (cellmodel, corners, decompose, gmfc, gmid, ideal, ladder, ngspice, passives, proof,
+from . import (cellmodel, corners, decompose, gmfc, gmid, ideal, ladder, margins, ngspice, passives, proof,
                ratios, size, spec, synth, window, wiring)
 
 
@@ -19,8 +19,8 @@ def netlist(args):
 
 def synthesise(args):
     try:
-        synth.run(args.spec, args.build)
-    except (spec.SpecError, synth.SynthError, ladder.LadderError, window.WindowError,
+        synth.run(args.spec, args.build, figures=args.figures)
+    except (spec.SpecError, synth.SynthError, margins.MarginError, ladder.LadderError, window.WindowError,
             ideal.IdealError, proof.ProofError, decompose.DecompositionError) as error:
         print(f"drylad synth: {error}", file=sys.stderr)
         return 1
@@ -73,6 +73,7 @@ def main(argv=None):
     step = commands.add_parser("synth", help="derive the ladder, its matrices and sections")
     step.add_argument("spec", nargs="?", default="specs/bpf400k.toml")
     step.add_argument("--build", default="build")
+    step.add_argument("--figures", default=margins.FIGURES)
     step.set_defaults(run=synthesise)
     step = commands.add_parser("tables", help="sweep the gm/ID tables of the hv devices")
     step.add_argument("--dut", default="build/gmid/dut")

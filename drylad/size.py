@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cellmodel, gmfc, gmid, mismatch, ratios, spec, wiring
+from . import cellmodel, gmfc, gmid, margins, mismatch, ratios, spec, synth, window, wiring
 from .corners import CORNERS
 
 BOLTZMANN = 1.380649e-23
@@ -76,7 +76,7 @@ FIXED = {
 }
 GATE_CAP_START_UM = 3.4
 CMIM_LEAST_UM = 2.0
-LEAD_GRID_UM = 0.01
+LEAD_GRID_UM = 0.005
 
 
 class SizeError(ValueError):
@@ -245,7 +245,7 @@ def devices(budget, tables, passive, lead_ff, gate_cap_um, tail_step=TAIL_STEPS[
     out["pair"] = {"kind": "pmos", "w": plan["finger"] * plan["ng"], "l": plan["l"], "ng": plan["ng"]}
     plan = PLAN["regulator"]
     out["regulator"] = {"kind": "nmos", "w": plan["finger"], "l": plan["l"], "ng": 1}
-    # Draw Cf on a 0.01 um grid, where one step moves the phase by about 0.003 degree
+    # Draw Cf on the 5 nm grid, where one step moves the phase by about 0.0015 degree
     side = cmim_side(lead_ff * 1e-15, passive, LEAD_GRID_UM)
     out["lead"] = {"kind": "cmim", "w": side, "l": side}
     out["gate_cap"] = {"kind": "cmim", "w": gate_cap_um, "l": gate_cap_um}
@@ -254,11 +254,13 @@ def devices(budget, tables, passive, lead_ff, gate_cap_um, tail_step=TAIL_STEPS[
 
 
 def tail_mirror(pair, tables, tail_ua, window, say=None):
-    """Shortest tail length whose mirror spread keeps its share of the centre window.
+    """Shortest tail length whose spread between cells keeps its share of the centre window.
 
-    A resonator's centre moves by half the relative change of its two cells' g, each of
-    which moves by d(ln g)/d(ln I) times its tail's own spread, so sigma(f0) is that
-    over sqrt(2). The kit's mismatch coefficients give the tail's spread."""
+    Every tail mirrors the one itune diode, whose own error is common to every cell and to
+    the tuning resonator and is tuned out, so a tail's spread is one device's, the mirror
+    pair's over sqrt(2). A cell's g follows the mean of its two tails times d(ln g)/d(ln I),
+    and a resonator's centre moves by its two cells' mean over sqrt(2). The kit's mismatch
+    coefficients give the device spread."""
     slope = (math.log(pair.g("tt", tail_ua * 1.01)) - math.log(pair.g("tt", tail_ua / 1.01))) \
         / (2 * math.log(1.01))
     target = TAIL_SHARE * min(abs(window[0]), abs(window[1])) / 3
@@ -269,15 +271,18 @@ def tail_mirror(pair, tables, tail_ua, window, say=None):
         gm_id = tables["sg13_hv_pmos"].at_current(tail_ua * 1e-6, tail["w"], tail["l"], 0.9, 0.0,
                                                   tail["w"] / tail["ng"])["gm_id"]
         spread = mismatch.mirror_sigma("sg13_hv_pmos", tail["w"], tail["l"], tail["ng"], gm_id)
-        sigma = spread * slope / math.sqrt(2)
-        rows.append((step, tail, spread, sigma))
+        cell_sigma = slope * spread / 2
+        sigma = cell_sigma / math.sqrt(2)
+        rows.append((step, tail, spread, sigma, cell_sigma))
         if say:
             say(f"  tail {tail['w']:g}/{tail['l']:g} um at gm/ID {gm_id:.2f}: mirror sigma {spread:.3%}, g slope "
-                f"{slope:.3f}, centre sigma {sigma:.3%} against {target:.3%}")
+                f"{slope:.3f}, g sigma {cell_sigma:.3%} per cell, centre sigma {sigma:.3%} "
+                f"against {target:.3%}")
         if sigma <= target:
             break
     return rows[-1][0], {"slope": slope, "target": target, "mirror_sigma": rows[-1][2],
-                         "centre_sigma": rows[-1][3], "met": rows[-1][3] <= target}
+                         "centre_sigma": rows[-1][3], "g_sigma": rows[-1][4],
+                         "met": rows[-1][3] <= target}
 
 
 def replicas(tables, sink_ua):
@@ -363,6 +368,18 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
         if sizes["lead"]["w"] == drawn:
             break
         lag_layout = phase_layout
+
+    # Take the neighbouring grid step of Cf when it leaves more room to the nearer edge
+    def room(phase):
+        return min(min(phase.values()) - window[0], window[1] - max(phase.values()))
+
+    side = sizes["lead"]["w"]
+    for step in (-LEAD_GRID_UM, LEAD_GRID_UM):
+        trial = copy.deepcopy(sizes)
+        trial["lead"] = dict(trial["lead"], w=round(side + step, 3), l=round(side + step, 3))
+        trial_phase, trial_layout = phases(trial)
+        if room(trial_layout) > room(phase_layout):
+            sizes, phase, phase_layout = trial, trial_phase, trial_layout
     spread = max(phase_layout.values()) - min(phase_layout.values())
     if say:
         say(f"  Cu {cu_pf:g} pF, cascode {cascode_ua:.1f} uA: loop Q "
@@ -451,8 +468,8 @@ def predict(study, pair, chosen):
         laid_out = study.cell(corner, sizes, budget, chosen["tails"][corner], chosen["pad_um"],
                               chosen["sink_ua"], layout=True)
         g_tuned = abs(tuned.g(1e3))
-        margins = {**{f"nominal {k}": v for k, v in nominal.margins().items()},
-                   **{f"tuned {k}": v for k, v in tuned.margins().items()}}
+        saturation = {**{f"nominal {k}": v for k, v in nominal.margins().items()},
+                      **{f"tuned {k}": v for k, v in tuned.margins().items()}}
         c_out, c_in = tuned.capacitance()
         out[corner] = {
             "g_us": float(nominal.g(1e3).real) * 1e6,
@@ -466,14 +483,59 @@ def predict(study, pair, chosen):
             "phase_layout_deg": laid_out.integrator_phase_deg(),
             "phase_g_layout_deg": laid_out.phase_deg(),
             "gout400_layout_ns": laid_out.output_admittance().real * 1e9,
+            **dict(zip(("z_rg", "z_xg"), margins.parallel_fit(
+                laid_out.z_input() * abs(laid_out.g(1e3)), cellmodel.CENTRE_HZ))),
             "loop_q": tuned.loop_q(),
             "rz_g": tuned.zg(g_tuned),
             "gout_ns": tuned.output_conductance() * 1e9,
-            "sat_margin_v": min(margins.values()),
-            "sat_worst": min(margins, key=margins.get),
+            "sat_margin_v": min(saturation.values()),
+            "sat_worst": min(saturation, key=saturation.get),
             "c_out_ff": c_out * 1e15, "c_in_ff": c_in * 1e15,
         }
     return out
+
+
+def cell_figures(chosen, prediction, study):
+    """Figures of the laid-out cell that the synthesis holds its prototype against."""
+    side = chosen["pad_um"]
+    tt = study.passive["tt"].cmim(side, side)
+    corners = tuple(margins.Corner(corner, study.passive[corner].cmim(side, side) / tt,
+                                   prediction[corner]["phase_layout_deg"],
+                                   prediction[corner]["z_rg"], prediction[corner]["z_xg"])
+                    for corner in SIGNOFF_CORNERS)
+    return margins.CellFigures(chosen["cu_pf"], chosen["tail_mirror"]["g_sigma"], corners)
+
+
+def ripple_yield(filter_spec, synth_data, figures, build, say):
+    """The draw of the synthesis on the chosen prototype at the cell's new figures."""
+    limits = window.Limits(filter_spec.centre_hz, filter_spec.window.ripple_band_hz,
+                           filter_spec.window.ripple_max_db, filter_spec.stopband_hz,
+                           filter_spec.window.attenuation_min_db)
+    data = synth_data["prototype"]
+    try:
+        prototype = window.Prototype(data["approximation"], int(data["order"]),
+                                     float(data["ripple_db"]), float(data["stopband_db"]),
+                                     float(data["bandwidth_hz"]), float(data["centre_hz"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizeError(f"the synthesis prototype {data!r} is unreadable ({error})") from None
+    level = filter_spec.level.internal_peak_v / filter_spec.level.input_peak_v
+    candidates = margins.Candidates(
+        lambda chosen: synth.sections_of(chosen, level, filter_spec.decomposition),
+        filter_spec.name, filter_spec.centre_hz, filter_spec.ideal.output_load_pf, figures,
+        filter_spec.tolerance, limits, filter_spec.window.phase_deg, Path(build) / "size" / "margins")
+    try:
+        result = margins.draw(candidates.evaluator(prototype), figures, filter_spec.tolerance)
+    except margins.MarginError as error:
+        raise SizeError(f"ripple yield: {error}") from None
+    for corner, value in result.items():
+        say(f"yield at {corner}: {value['yield']:.1%} of {filter_spec.tolerance.yield_samples} "
+            f"samples hold both rows, {value['ripple_yield']:.1%} the ripple (worst "
+            f"{value['ripple_worst_db']:.3f} dB) and {value['stopband_yield']:.1%} the stopband "
+            f"(least {value['stopband_least_db']:.2f} dB)")
+    worst = min(result, key=lambda corner: result[corner]["yield"])
+    check_limit(f"yield of the ripple and stopband at {worst}", result[worst]["yield"],
+                filter_spec.tolerance.yield_min, above=False)
+    return result
 
 
 def sizes_text(sizes, budget, source):
@@ -643,6 +705,16 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
         f"{chosen['gate_um']:g} um (at a fixed Q the loop's lag does not depend on the "
         "amplifier current)")
 
+    # Hold the ripple yield at the cell's own figures, and keep them for the synthesis
+    figures = cell_figures(chosen, prediction, study)
+    figures_path = Path(build) / "size" / Path(margins.FIGURES).name
+    figures_path.parent.mkdir(parents=True, exist_ok=True)
+    figures_path.write_text(margins.figures_text(figures, spec_path))
+    say(f"g spread between cells {figures.g_sigma:.3%}; " + ", ".join(
+        f"{corner.name} z input R g {corner.z_rg:.4f} and omega0 L g {corner.z_xg:.5f}"
+        for corner in figures.corners))
+    draw = ripple_yield(filter_spec, synth, figures, build, say)
+
     # Write the sizes, the bench parameters and the study
     sizes_path = Path(sizes_path)
     text = sizes_text(chosen["sizes"], chosen["budget"], spec_path)
@@ -653,7 +725,7 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
               "noise_factor": NOISE_FACTOR, "quality": quality, "trade": rows,
               "chosen": chosen, "spans_hz": spans, "z_coupling_cu": coupling,
               "z_coupling_pf": chosen["z_pf"], "predictions": prediction,
-              "phase_window_deg": window, "window": synth["window"],
+              "phase_window_deg": window, "window": synth["window"], "ripple_yield": draw,
               "noise_uvrms": noise_uvrms(chosen["cu_pf"], quality)}
     out.write_text(json.dumps(result, indent=1) + "\n")
 

@@ -26,6 +26,8 @@ FIELDS = {
     "budget": ("supply_ua", "supply_ss_ua"),
     "window": ("ripple_band_hz", "ripple_max_db", "attenuation_min_db", "phase_deg"),
     "ideal": ("g_us", "output_load_pf"),
+    "tolerance": ("coupling_rel", "coupling_abs_ff", "load_rel", "cmim_rel", "yield_min",
+                  "yield_samples", "yield_seed"),
 }
 
 
@@ -60,6 +62,17 @@ class Ideal:
 
 
 @dataclass(frozen=True)
+class Tolerance:
+    coupling_rel: float
+    coupling_abs_ff: float
+    load_rel: float
+    cmim_rel: float
+    yield_min: float
+    yield_samples: int
+    yield_seed: int
+
+
+@dataclass(frozen=True)
 class Spec:
     """Fields of the [filter] table, then one small record per other table.
 
@@ -81,6 +94,7 @@ class Spec:
     budget: Budget
     window: Window
     ideal: Ideal
+    tolerance: Tolerance
 
 
 def passband_edges(spec):
@@ -169,6 +183,7 @@ def read(path):
     table = data["ideal"]
     ideal = Ideal(_positive(table, "ideal", "g_us"),
                   _number(table, "ideal", "output_load_pf", lowest=0.0))
+    tolerance = _tolerance(data["tolerance"])
 
     # Check the filter for contradictions
     if ripple >= stopband_db:
@@ -233,7 +248,7 @@ def read(path):
                 bandwidth_hz=bandwidth, ripple_db=ripple, stopband_db=stopband_db,
                 stopband_hz=stopband_hz, order=order, order_estimated=estimated,
                 decomposition=decomposition, kit=kit, level=level, budget=budget,
-                window=window, ideal=ideal)
+                window=window, ideal=ideal, tolerance=tolerance)
 
 
 def _edges(response, centre, bandwidth):
@@ -327,6 +342,32 @@ def _phase_span(table):
         raise SpecError(f"window.phase_deg: {lag:g} to {lead:g} degree is beyond 5 degrees, "
                         "where the constant-phase model of the ladder no longer holds")
     return lag, lead
+
+
+def _fraction(table, key, top=1.0):
+    value = _number(table, "tolerance", key, lowest=0.0)
+    if value >= top:
+        raise SpecError(f"tolerance.{key}: {value:g} must be below {top:g}")
+    return value
+
+
+def _whole(table, key, lowest):
+    value = _value(table, "tolerance", key)
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise SpecError(f"tolerance.{key}: must be a whole number, got {value!r}")
+    if value < lowest:
+        raise SpecError(f"tolerance.{key}: {value} must not be below {lowest}")
+    return value
+
+
+def _tolerance(table):
+    share = _positive(table, "tolerance", "yield_min")
+    if share > 1:
+        raise SpecError(f"tolerance.yield_min: {share:g} is a share and must not be above 1")
+    return Tolerance(_fraction(table, "coupling_rel"),
+                     _number(table, "tolerance", "coupling_abs_ff", lowest=0.0),
+                     _fraction(table, "load_rel"), _fraction(table, "cmim_rel"), share,
+                     _whole(table, "yield_samples", 1), _whole(table, "yield_seed", 0))
 
 
 def _stopband_hz(table, response):

@@ -8,7 +8,7 @@ import numpy as np
 
 import sympy
 
-from . import approx, decompose, ideal, ladder, matrices, proof, spec, window
+from . import approx, decompose, ideal, ladder, margins, matrices, proof, spec, window
 
 
 class SynthError(ValueError):
@@ -32,6 +32,23 @@ def coupling_sums(sections):
     """Sum of |k| of the coupling capacitors that each node drives."""
     coupling = np.abs(np.array(sections.coupling, dtype=float))
     return dict(zip(sections.names, coupling.sum(axis=0)))
+
+
+def sections_of(prototype, level, decomposition):
+    """Scaled sections of a band-pass prototype, without the proof or the report."""
+    zpk = approx.lowpass(prototype.kind, prototype.order, prototype.ripple_db,
+                         prototype.stopband_db)
+    lowpass = ladder.lowpass_ladder(zpk)
+    fraction = prototype.bandwidth_hz / prototype.centre_hz
+    individual = matrices.from_network(ladder.bandpass_network(lowpass, fraction),
+                                       len(lowpass.shunt))
+    peaks = matrices.peak_gains(individual, fraction)
+    return decompose.decompose(matrices.scale(individual, peaks / level), decomposition)
+
+
+def choose(limits, phases, candidates, say):
+    """Block prototype of the tolerant search."""
+    return margins.search(limits, phases, candidates, progress=lambda text: say(f"search: {text}"))
 
 
 def design(kind, order, ripple_db, stopband_db, centre_hz, bandwidth_hz, level, name, say,
@@ -105,7 +122,7 @@ def design(kind, order, ripple_db, stopband_db, centre_hz, bandwidth_hz, level, 
     return out, individual, scaled, sections, zpk
 
 
-def run(spec_path, build="build", say=print):
+def run(spec_path, build="build", say=print, figures=margins.FIGURES):
     filter_spec = spec.read(spec_path)
     if filter_spec.response != "bandpass":
         raise SynthError(f"{spec_path}: only band-pass synthesis is built so far")
@@ -136,8 +153,17 @@ def run(spec_path, build="build", say=print):
     example["window"] = window.report(example_prototype, limits, phases)
     say("worked example: " + describe(example["window"]))
 
-    # Block prototype
-    chosen, tried = window.search(limits, phases, progress=lambda text: say(f"search: {text}"))
+    # Block prototype, held under the tolerances at the cell's figures
+    cell = margins.load_figures(figures)
+    say(f"cell figures from {figures}: Cu {cell.cu_pf:g} pF, g spread {cell.g_sigma:.3%} "
+        "between cells, " + ", ".join(
+            f"{corner.name} phase {corner.phase_deg:+.3f} degree, cmim x{corner.cmim_scale:.4f}"
+            for corner in cell.corners))
+    candidates = margins.Candidates(
+        lambda prototype: sections_of(prototype, level, filter_spec.decomposition), name, centre,
+        filter_spec.ideal.output_load_pf, cell, filter_spec.tolerance, limits,
+        filter_spec.window.phase_deg, build / "synth" / "margins")
+    chosen, tried = choose(limits, phases, candidates, say)
     block, block_matrices, _, block_sections, _ = design(
         chosen.kind, chosen.order, chosen.ripple_db, chosen.stopband_db, centre,
         chosen.bandwidth_hz, level, "block", say, filter_spec.decomposition)
@@ -145,6 +171,11 @@ def run(spec_path, build="build", say=print):
     block["window"] = window.report(chosen, limits, phases)
     block["search"] = {"prototypes_tried": tried}
     say("block: " + describe(block["window"]))
+    result = candidates.report(chosen)
+    block["margins"] = {key: value for key, value in result.items() if key != "score"}
+    block["margins"]["cell_figures"] = str(figures)
+    for line in margins.describe(result, limits):
+        say(f"block margins: {line}")
     report["block"] = block
 
     # Ideal netlists and their read-back

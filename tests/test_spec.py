@@ -68,7 +68,10 @@ def test_default_spec_gives_worked_example():
     assert result.budget == spec.Budget(supply_ua=40.0, supply_ss_ua=38.0)
     assert result.window == spec.Window(ripple_band_hz=(380e3, 420e3), ripple_max_db=0.5,
                                         attenuation_min_db=45.0, phase_deg=(-0.10, 0.05))
-    assert result.ideal == spec.Ideal(g_us=5.0, output_load_pf=0.5)
+    assert result.ideal == spec.Ideal(g_us=5.0, output_load_pf=0.2)
+    assert result.tolerance == spec.Tolerance(coupling_rel=0.01, coupling_abs_ff=0.1,
+                                              load_rel=0.10, cmim_rel=0.10, yield_min=0.95,
+                                              yield_samples=400, yield_seed=1)
 
 
 def test_reader_writes_nothing(tmp_path):
@@ -190,7 +193,8 @@ def test_directory_instead_of_file(tmp_path):
 
 
 @pytest.mark.parametrize("changes, field, fragment", [
-    ((("[ideal]\ng_us = 5.0\noutput_load_pf = 0.5\n", ""),), "ideal", "missing"),
+    ((("[ideal]\ng_us = 5.0\noutput_load_pf = 0.2           # per side, the block's output load "
+        "in every filter bench\n", ""),), "ideal", "missing"),
     ((("[level]\ninput_peak_v = 0.2\ninternal_peak_v = 0.04\n", ""),
       ("[filter]", "level = 1\n[filter]")), "level", "must be a table"),
     ((("[ideal]", "[extra]\nvalue = 1\n\n[ideal]"),), "extra", "unknown section"),
@@ -227,7 +231,7 @@ def test_layout(tmp_path, changes, field, fragment):
     ("stopband_hz = [310.7e3, 515.0e3]", "stopband_hz = [310.7e3, \"515.0e3\"]", "filter.stopband_hz"),
     ("ripple_band_hz = [380e3, 420e3]", "ripple_band_hz = [380e3]", "window.ripple_band_hz"),
     ("supply_ua = 40.0", "supply_ua = \"40 uA\"", "budget.supply_ua"),
-    ("output_load_pf = 0.5", "output_load_pf = \"0.5\"", "ideal.output_load_pf"),
+    ("output_load_pf = 0.2", "output_load_pf = \"0.5\"", "ideal.output_load_pf"),
 ])
 def test_wrong_type(tmp_path, old, new, field):
     refused(edited(tmp_path, (old, new)), field)
@@ -273,11 +277,11 @@ def test_zero_or_negative(tmp_path, old, new, field, value):
 
 
 def test_output_load_may_be_zero(tmp_path):
-    assert accepted(edited(tmp_path, ("output_load_pf = 0.5", "output_load_pf = 0.0"))).ideal.output_load_pf == 0.0
+    assert accepted(edited(tmp_path, ("output_load_pf = 0.2", "output_load_pf = 0.0"))).ideal.output_load_pf == 0.0
 
 
 def test_output_load_not_negative(tmp_path):
-    refused(edited(tmp_path, ("output_load_pf = 0.5", "output_load_pf = -1e-6")), "ideal.output_load_pf")
+    refused(edited(tmp_path, ("output_load_pf = 0.2", "output_load_pf = -1e-6")), "ideal.output_load_pf")
 
 
 # Contradictions
@@ -431,3 +435,39 @@ def test_phase_span(tmp_path, span, good):
         accepted(path)
     else:
         refused(path, "window.phase_deg")
+
+
+# Tolerances of the prototype search
+
+TOLERANCE = DEFAULT.read_text()[DEFAULT.read_text().index("[tolerance]"):]
+
+
+def test_tolerance_section_missing(tmp_path):
+    assert "missing" in refused(edited(tmp_path, (TOLERANCE, "")), "tolerance")
+
+
+@pytest.mark.parametrize("old, new, field", [
+    ("coupling_rel = 0.01", "coupling_rel = \"1%\"", "tolerance.coupling_rel"),
+    ("coupling_rel = 0.01", "coupling_rel = 1.0", "tolerance.coupling_rel"),
+    ("coupling_abs_ff = 0.1", "coupling_abs_ff = -0.1", "tolerance.coupling_abs_ff"),
+    ("load_rel = 0.10", "load_rel = -0.01", "tolerance.load_rel"),
+    ("cmim_rel = 0.10", "cmim_rel = nan", "tolerance.cmim_rel"),
+    ("yield_min = 0.95", "yield_min = 95", "tolerance.yield_min"),
+    ("yield_min = 0.95", "yield_min = 0", "tolerance.yield_min"),
+    ("yield_samples = 400", "yield_samples = 400.0", "tolerance.yield_samples"),
+    ("yield_samples = 400", "yield_samples = 0", "tolerance.yield_samples"),
+    ("yield_seed = 1", "yield_seed = -1", "tolerance.yield_seed"),
+    ("yield_seed = 1", "yield_seed = true", "tolerance.yield_seed"),
+    ("yield_seed = 1", "yield_seeds = 1", "tolerance.yield_seeds"),
+], ids=["coupling_text", "coupling_whole", "absolute_negative", "load_negative", "cmim_nan",
+        "yield_percent", "yield_zero", "samples_float", "samples_zero", "seed_negative",
+        "seed_bool", "field_typo"])
+def test_malformed_tolerance_stops_with_one_message(tmp_path, old, new, field):
+    refused(edited(tmp_path, (old, new)), field)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("yield_min = 0.95", "yield_min = 1"), ("coupling_rel = 0.01", "coupling_rel = 0"),
+    ("coupling_rel = 0.01", "coupling_rel = 0.999"), ("yield_seed = 1", "yield_seed = 0")])
+def test_tolerance_edges_are_accepted(tmp_path, old, new):
+    accepted(edited(tmp_path, (old, new)))

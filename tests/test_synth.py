@@ -13,9 +13,12 @@ SPEC = ROOT / "specs/bpf400k.toml"
 QUICK = window.Prototype("elliptic", 3, 0.25, 47.5, 50e3, 400e3)
 
 
+FIGURES = ROOT / "cells/gm_fc.figures.toml"
+
+
 @pytest.fixture
 def quick_search(monkeypatch):
-    monkeypatch.setattr(window, "search", lambda limits, phases, progress=None: (QUICK, 1))
+    monkeypatch.setattr(synth, "choose", lambda limits, phases, candidates, say: (QUICK, 1))
 
 
 def test_bandpass_frequencies_of_the_worked_example():
@@ -41,7 +44,7 @@ def test_coupling_sums_per_driving_node():
 
 def test_run_writes_the_report_and_netlists(tmp_path, quick_search):
     lines = []
-    report = synth.run(SPEC, tmp_path, say=lines.append)
+    report = synth.run(SPEC, tmp_path, say=lines.append, figures=FIGURES)
     print("\n".join(lines))
     data = json.loads((tmp_path / "synth/bpf400k.json").read_text())
     example = data["worked_example"]
@@ -60,6 +63,24 @@ def test_run_writes_the_report_and_netlists(tmp_path, quick_search):
         peaks = [value for key, value in data[label]["node_peaks"].items() if key[0] in "VI"]
         assert peaks == pytest.approx([0.2] * 3, rel=1e-3)
     assert report["block"]["window"]["window_over_phases"][1] > 0.01
+
+    # The margin report of the chosen prototype
+    held = data["block"]["margins"]
+    assert held["nominal"]["attenuation_db"] == pytest.approx(
+        report["block"]["window"]["attenuation_db"], abs=0.01)
+    assert set(held["yield"]) == {"tt", "ss_85c", "ff_m40c"}
+    assert held["ripple"]["capacitor"] in held["ripple"]["coupling"]
+    assert any(line.startswith("block margins: least stopband") for line in lines)
+
+
+def test_missing_cell_figures_stop_the_synthesis(tmp_path, capsys):
+    build = tmp_path / "build"
+    assert cli.main(["synth", str(SPEC), "--build", str(build), "--figures",
+                     str(tmp_path / "none.toml")]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert "make figures" in error
+    assert not (build / "synth" / "bpf400k.json").exists()
 
 
 def test_lowpass_is_refused(tmp_path):

@@ -1,0 +1,280 @@
+"""Prototype margin tests"""
+
+import math
+import shutil
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from drylad import margins, spec, synth, window
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = spec.read(ROOT / "specs/bpf400k.toml")
+LIMITS = window.Limits(SPEC.centre_hz, SPEC.window.ripple_band_hz, SPEC.window.ripple_max_db,
+                       SPEC.stopband_hz, SPEC.window.attenuation_min_db)
+PHASES = SPEC.window.phase_deg
+LEVEL = SPEC.level.internal_peak_v / SPEC.level.input_peak_v
+
+# The first block prototype, which holds both rows only at nominal values
+FIRST = window.Prototype("elliptic", 3, 0.2437, 45.312, 51875.0, 400e3)
+TOLERANT = window.Prototype("elliptic", 3, 0.1, 47.5, 42500.0, 400e3)
+
+CELL = margins.CellFigures(1.0, 0.0036, (
+    margins.Corner("tt", 1.0, -0.017, 0.0416, 0.00546),
+    margins.Corner("ss_85c", 1.0997, -0.078, 0.0537, 0.00835),
+    margins.Corner("ff_m40c", 0.9004, 0.029, 0.0296, 0.00331)))
+
+
+def candidates(tmp_path, cell=CELL, limits=LIMITS, tolerance=SPEC.tolerance):
+    return margins.Candidates(lambda prototype: synth.sections_of(prototype, LEVEL, SPEC.decomposition),
+                              "bpf400k", SPEC.centre_hz, SPEC.ideal.output_load_pf, cell,
+                              tolerance, limits, PHASES, tmp_path)
+
+
+@pytest.fixture(scope="module")
+def first(tmp_path_factory):
+    """Worst case of the first block prototype."""
+    made = candidates(tmp_path_factory.mktemp("first"))
+    evaluator = made.evaluator(FIRST)
+    return evaluator, margins.worst_case(evaluator, CELL, SPEC.tolerance, PHASES)
+
+
+# Cell figures
+
+def test_parallel_fit_against_hand_values():
+    # R g 0.04 in parallel with omega0 L g 0.005 gives Z g = j0.005 * 0.04 / (0.04 + j0.005)
+    impedance = 1j * 0.005 * 0.04 / (0.04 + 1j * 0.005)
+    print(f"Z g {impedance:.6f}")
+    assert impedance.real == pytest.approx(6.1538e-4, rel=1e-4)
+    assert margins.parallel_fit(impedance, 400e3) == pytest.approx((0.04, 0.005), rel=1e-9)
+
+
+@pytest.mark.parametrize("impedance", [0.001 - 0.005j, -0.001 + 0.005j, 0.0])
+def test_parallel_fit_refuses_what_is_not_a_lossy_inductance(impedance):
+    with pytest.raises((margins.MarginError, ZeroDivisionError)):
+        margins.parallel_fit(impedance, 400e3)
+
+
+def test_figures_file_round_trip(tmp_path):
+    path = tmp_path / "figures.toml"
+    path.write_text(margins.figures_text(CELL, "a test"))
+    read = margins.load_figures(path)
+    print(read)
+    assert read.cu_pf == CELL.cu_pf and read.g_sigma == pytest.approx(CELL.g_sigma)
+    assert [corner.name for corner in read.corners] == ["tt", "ss_85c", "ff_m40c"]
+    assert read.corners[1].z_xg == pytest.approx(0.00835)
+
+
+@pytest.mark.parametrize("old, new, fragment", [
+    ("phase_deg = -0.078", "phase_deg = \"lag\"", "phase_deg"),
+    ("z_rg = 0.0416", "z_rg = -0.0416", "z_rg"),
+    ("z_rg = 0.0416\n", "", "z_rg"),
+    ("g_sigma = 0.0036", "g_sigma = 0.0036\nspread = 1", None),
+    ("cmim_scale = 1\n", "cmim_scale = 1\nextra = 2\n", "unknown fields"),
+    ("[cell]", "[cells]", "cell"),
+    ("cu_pf = 1", "cu_pf = [1", "unreadable"),
+], ids=["phase_text", "rg_negative", "rg_missing", "extra_cell_field", "extra_corner_field",
+        "cell_missing", "garbled"])
+def test_figures_file_garbled(tmp_path, old, new, fragment):
+    text = margins.figures_text(CELL, "a test")
+    assert old in text
+    path = tmp_path / "figures.toml"
+    path.write_text(text.replace(old, new, 1))
+    if fragment is None:
+        # Fields of the cell table other than the two it needs are not read
+        margins.load_figures(path)
+        return
+    with pytest.raises(margins.MarginError, match=fragment) as caught:
+        margins.load_figures(path)
+    print(caught.value)
+
+
+def test_figures_file_missing(tmp_path):
+    with pytest.raises(margins.MarginError, match="make figures"):
+        margins.load_figures(tmp_path / "none.toml")
+
+
+# The block read back
+
+def test_ideal_block_gives_the_prototype(tmp_path):
+    evaluator = candidates(tmp_path).evaluator(FIRST)
+    ripple, attenuation = evaluator.figures(margins.Condition(None))
+    expected = window.figures(FIRST, LIMITS, [0.0])
+    print(f"netlist {ripple:.5f} dB, {attenuation:.4f} dB; prototype {expected[0][0]:.5f}, "
+          f"{expected[1][0]:.4f}")
+    assert ripple == pytest.approx(expected[0][0], abs=1e-4)
+    assert attenuation == pytest.approx(expected[1][0], abs=1e-3)
+
+
+def test_phase_conductance_matches_the_common_phase_model(tmp_path):
+    """A conductance g phi across each cell output gives the ladder the phase of p = s exp(-j phi)."""
+    evaluator = candidates(tmp_path).evaluator(FIRST)
+    ideal_z = margins.Corner("ideal", 1.0, -0.1, 1e-7, 1e-7)
+    ripple, attenuation = evaluator.figures(margins.Condition(ideal_z))
+    expected = window.figures(FIRST, LIMITS, [0.0], phase_deg=-0.1)
+    print(f"netlist {ripple:.4f} dB, {attenuation:.3f} dB; common phase {expected[0][0]:.4f}, "
+          f"{expected[1][0]:.3f}")
+    assert ripple == pytest.approx(expected[0][0], abs=2e-3)
+    assert attenuation == pytest.approx(expected[1][0], abs=5e-3)
+
+
+def test_fast_sweep_against_direct_solve(tmp_path):
+    block = candidates(tmp_path).evaluator(FIRST).block
+    condition = margins.Condition(CELL.corners[1], cmim=1.1, load=0.9, phase_deg=-0.1,
+                                  coupling={"cx2_in": 0.05})
+    static, dynamic, drive, out = margins._stamp(block.netlist(condition), block.cells)
+    frequencies = np.geomspace(100e3, 2e6, 301)
+    fast = margins._sweep(static, dynamic, drive, out, frequencies, 2 * math.pi * 400e3)
+    direct = margins._direct(static, dynamic, drive, out, frequencies)
+    error = np.max(np.abs(fast - direct) / np.abs(direct))
+    print(f"largest relative difference {error:.3g}")
+    assert error < 1e-8
+
+
+def test_padding_fills_every_z_input_to_the_largest(tmp_path):
+    block = candidates(tmp_path).evaluator(FIRST).block
+    coupling = {}
+    for kind, label, nodes, value in block.elements:
+        if kind == "c" and label[:-1] in block.coupling:
+            coupling[nodes[1]] = coupling.get(nodes[1], 0.0) + value
+    totals = {node: coupling[node] + block.padding[node] for node in coupling}
+    print({node: f"{value * 1e12:.4f} pF" for node, value in totals.items()})
+    assert len(totals) == 6
+    assert min(block.padding.values()) == 0.0
+    assert np.ptp(list(totals.values())) < 1e-18
+    # The largest z node, X2's, carries 0.530 Cu of coupling per side at 1 pF
+    assert block.z_total == pytest.approx(0.530e-12, rel=2e-3)
+
+
+# Perturbed block against ngspice
+
+def test_perturbed_block_against_ngspice(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    made = candidates(tmp_path)
+    block = made.evaluator(FIRST).block
+    condition = margins.Condition(CELL.corners[1], cmim=1.1, load=0.9, phase_deg=-0.1,
+                                  coupling={"cx2_in": 0.1, "cx1_v1": -0.02})
+    (tmp_path / "block.spice").write_text(block.spice(condition, "bpf400k under one condition"))
+    deck = f"""* perturbed block AC
+.include block.spice
+Vinp inp 0 dc 0 ac 0.5
+Vinn inn 0 dc 0 ac 0.5 180
+Xblock inp inn outp outn {block.name()}
+.options rshunt=1e15
+.control
+set num_threads=1
+set wr_singlescale
+ac lin 3 {SPEC.stopband_hz[0]:g} {SPEC.stopband_hz[1]:g}
+wrdata ac.txt v(outp,outn)
+quit
+.endc
+.end
+"""
+    (tmp_path / "ac.sp").write_text(deck)
+    print("running ngspice on the perturbed block", flush=True)
+    run = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    rows = np.loadtxt(tmp_path / "ac.txt", ndmin=2)
+    assert rows.shape == (3, 3)
+    ngspice_db = 20 * np.log10(np.abs(rows[:, 1] + 1j * rows[:, 2]))
+    ours_db = 20 * np.log10(np.abs(block.response(condition, rows[:, 0])))
+    for frequency, theirs, ours in zip(rows[:, 0], ngspice_db, ours_db):
+        print(f"{frequency / 1e3:.2f} kHz: ngspice {theirs:.4f} dB, drylad {ours:.4f} dB")
+    assert ours_db == pytest.approx(ngspice_db, abs=0.05)
+
+    # The perturbation must show, or the comparison proves nothing
+    plain = 20 * np.log10(np.abs(block.response(margins.Condition(None), rows[:, 0])))
+    assert np.max(np.abs(plain - ours_db)) > 0.5
+
+
+# Worst case under the tolerances
+
+def test_first_prototype_fails_under_tolerance(first):
+    evaluator, result = first
+    for line in margins.describe(dict(result, **{"yield": {}}), LIMITS):
+        print(line)
+    assert result["nominal"]["attenuation_db"] == pytest.approx(45.312, abs=0.01)
+    assert not result["holds"]
+    assert result["attenuation_db"] < LIMITS.attenuation_min_db
+    assert result["attenuation"]["capacitor"] == "cx2_in"
+
+
+@pytest.mark.parametrize("figure", ["ripple", "attenuation"])
+def test_worst_case_just_inside_and_just_past_each_limit(first, tmp_path, figure):
+    _, result = first
+    worst = result["ripple_db"] if figure == "ripple" else result["attenuation_db"]
+    other = {"ripple_max_db": result["ripple_db"] + 1.0,
+             "attenuation_min_db": result["attenuation_db"] - 1.0}
+    key = "ripple_max_db" if figure == "ripple" else "attenuation_min_db"
+    sign = 1 if figure == "ripple" else -1
+    for offset, holds in ((1e-3, True), (-1e-3, False)):
+        limits = replace(LIMITS, **dict(other, **{key: worst + sign * offset}))
+        evaluator = candidates(tmp_path, limits=limits).evaluator(FIRST)
+        check = margins.worst_case(evaluator, CELL, SPEC.tolerance, PHASES)
+        print(f"{key} {getattr(limits, key):.4f}: holds {check['holds']}")
+        assert check["holds"] is holds
+
+
+def test_worst_case_does_not_depend_on_the_order_of_corners(first, tmp_path):
+    _, result = first
+    turned = replace(CELL, corners=tuple(reversed(CELL.corners)))
+    evaluator = candidates(tmp_path, cell=turned).evaluator(FIRST)
+    again = margins.worst_case(evaluator, turned, SPEC.tolerance, tuple(reversed(PHASES)))
+    for figure in ("ripple", "attenuation"):
+        print(figure, result[figure]["corner"], again[figure]["corner"])
+        assert again[figure]["value"] == pytest.approx(result[figure]["value"], abs=1e-9)
+        assert again[figure]["corner"] == result[figure]["corner"]
+
+
+def test_search_refuses_a_prototype_that_holds_only_at_nominal(tmp_path):
+    assert window._passes(FIRST, LIMITS, [0.0], FIRST.zpk, "both", (PHASES[0], 0.0, PHASES[1]))[0]
+    with pytest.raises(margins.MarginError, match="under tolerance"):
+        margins.search(LIMITS, (PHASES[0], 0.0, PHASES[1]), candidates(tmp_path),
+                       grid=[(FIRST.ripple_db, FIRST.stopband_db, FIRST.bandwidth_hz)],
+                       refine=False, progress=print)
+
+
+def test_search_takes_the_better_yield_in_either_order(tmp_path):
+    points = [(FIRST.ripple_db, FIRST.stopband_db, FIRST.bandwidth_hz),
+              (TOLERANT.ripple_db, TOLERANT.stopband_db, TOLERANT.bandwidth_hz)]
+    for grid in (points, points[::-1]):
+        best, tried = margins.search(LIMITS, (PHASES[0], 0.0, PHASES[1]), candidates(tmp_path),
+                                     grid=grid, refine=False, progress=print)
+        assert best == TOLERANT and tried == 2
+
+
+# Yield
+
+def test_draw_is_the_same_on_every_run(tmp_path):
+    evaluator = candidates(tmp_path).evaluator(TOLERANT)
+    few = replace(SPEC.tolerance, yield_samples=40)
+    first, second = (margins.draw(evaluator, CELL, few) for _ in range(2))
+    print(first)
+    assert first == second
+
+
+def test_draw_without_spread_is_the_corner_itself(tmp_path):
+    """With no spread every sample is the corner's own block, so the share is all or none."""
+    evaluator = candidates(tmp_path).evaluator(TOLERANT)
+    few = replace(SPEC.tolerance, yield_samples=5)
+    still = replace(CELL, g_sigma=1e-12)
+    result = margins.draw(evaluator, still, few)
+    for corner in CELL.corners:
+        ripple, attenuation = evaluator.figures(margins.Condition(corner))
+        print(corner.name, result[corner.name], ripple, attenuation)
+        assert result[corner.name]["ripple_worst_db"] == pytest.approx(ripple, abs=1e-9)
+        assert result[corner.name]["stopband_least_db"] == pytest.approx(attenuation, abs=1e-9)
+        assert result[corner.name]["yield"] == (1.0 if ripple <= 0.5 and attenuation >= 45 else 0.0)
+
+
+def test_draw_falls_as_the_spread_grows(tmp_path):
+    evaluator = candidates(tmp_path).evaluator(FIRST)
+    few = replace(SPEC.tolerance, yield_samples=100)
+    small = margins.draw(evaluator, replace(CELL, g_sigma=0.001), few)
+    large = margins.draw(evaluator, replace(CELL, g_sigma=0.01), few)
+    print({name: (small[name]["yield"], large[name]["yield"]) for name in small})
+    assert all(large[name]["yield"] < small[name]["yield"] for name in small)
