@@ -126,7 +126,9 @@ generates (Cu 1.5 pF) where they say so.
        detunes the last resonator by about 6% and raises the ripple to about 1.2 dB.
      - State the load per side in the filter's port table, subtract it from the V3
        floating capacitor and apply it in every filter bench.
-     - Filter benches, not built yet. Listed in signoff/pending.
+     - The specification states 0.2 pF per side (R24), the ideal netlists subtract it
+       and hold it, and the README's port table gives it. tests/test_ideal.py. The filter
+       benches are not built yet.
    * - C3
      - high
      - A stopband row read only at 310.7 and 515.0 kHz can land on a transmission
@@ -217,8 +219,8 @@ generates (Cu 1.5 pF) where they say so.
    * - R15
      - high
      - The filter output V3 had no stated load.
-     - 0.5 pF per side, applied by every filter bench and taken from V3's capacitor.
-     - Filter benches, not built yet (C2).
+     - 0.2 pF per side (R24), applied by every filter bench and taken from V3's capacitor.
+     - Ideal netlists and the tolerant search. Filter benches, not built yet (C2).
    * - R16
      - high
      - A prototype whose transmission zeros fall on the stopband edges reads far more
@@ -294,16 +296,23 @@ generates (Cu 1.5 pF) where they say so.
      - high
      - The input coupling into X2 places the transmission zeros, and 0.25 fF more per side
        costs about 0.6 dB of stopband.
-     - The tolerant prototype search and the extracted-netlist coupling rule are not built
-       yet (synthesis margins). The router now keeps inp and inn off both z nets. In the
-       extraction of the present layout the couplings are 1.74 and 0.68 fF of lead type
-       (inp to zp, inn to zn) against 1.08 and 0.89 fF of lag type.
-     - Not built yet.
+     - ``drylad synth`` holds the prototype under tolerance: each coupling pair at plus and
+       minus (1% + 0.1 fF), the load at plus and minus 10% and the cmim at plus and minus
+       10% with the tuning following it, over the phase span and the z input of each
+       corner. The first prototype reads 43.46 dB there and is refused. The chosen one
+       (0.0625 dB, 47.188 dB, 40.9375 kHz) keeps 45.23 dB, set most by the input pair into
+       X2 (2.64 fF per side at Cu 1 pF), in the run of ``make synth``. The router keeps inp
+       and inn off both z nets. The extracted-netlist coupling rule is not built yet.
+     - tests/test_margins.py (each limit just inside and just past, the corners in both
+       orders, the first prototype refused, the perturbed block against ngspice within
+       0.05 dB at the stopband edges), tests/test_spec.py for malformed tolerances.
    * - R24
      - high
      - The stated 0.5 pF output load does not follow the cmim corner.
-     - 0.2 pF per side, in the filter benches, which are not built yet.
-     - Not built yet (C2, drylad:miss:output_load).
+     - 0.2 pF per side in the specification and the ideal netlists, and the tolerant
+       search moves it by plus and minus 10% against the cmim.
+     - tests/test_margins.py and the margin report of ``make synth``. The filter benches
+       and the 40-sample yield row are not built yet.
    * - R25
      - medium
      - At DC each resonator is a loop of two cells, and 100 Mohm alone across Cu adds lead.
@@ -315,6 +324,32 @@ generates (Cu 1.5 pF) where they say so.
      - gm bench op_count and ops_stepped. In ``signoff sim signoff/bpf400k.toml gm`` on the
        extracted cell all five operating points stepped gmin or sources at every corner, and
        the search took two steps.
+   * - R26
+     - high
+     - The cells' z inputs carry their own impedance, which lowers the stopband by up to
+       0.7 dB at ss_85c.
+     - The sizing predicts each corner's z input of the laid-out cell at 400 kHz and fits
+       R in parallel with L (R g 0.0416, 0.0537 and 0.0296 with omega0 L g 0.0055, 0.0083
+       and 0.0033 at tt, ss_85c and ff_m40c). The tolerant search and the draw put it in
+       every z input beside the padding. The worst stopband of the chosen prototype falls
+       at the ss_85c z input.
+     - tests/test_margins.py (the fit against a hand value, the padding of every z input,
+       ngspice on the block with the z inputs in place); the ac bench is not built yet.
+   * - R29
+     - high
+     - A draw at one phase with nominal capacitors hides the corners, where the errors
+       between resonators set the ripple.
+     - The draw runs 400 fixed-seed samples at each corner with its cmim ratio, predicted
+       integrator phase and z input, each cell's g spread by the sizing's sigma between
+       cells (0.355%, one tail device against the shared itune diode) and the tuning
+       resonator's two cells as a common error. A sample passes when it holds the ripple
+       and the stopband. The search prefers the best worst-corner share, and ``drylad size``
+       stops below 95%. The chosen prototype gave 99.75%, 99.0% and 98.75% in the run of
+       ``make size``.
+     - tests/test_margins.py (the draw repeats, tracks the corner without spread and falls
+       as the spread grows), tests/test_size.py (the stop below 95% naming the corner in
+       every order, the spread against a hand calculation). The 40-sample yield row is not
+       built yet.
    * - S1
      - medium
      - The tables kept only the magnitude of every capacitance but cgg, cgs, cgd and

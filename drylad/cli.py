@@ -3,8 +3,8 @@
 import argparse
 import sys
 
-from . import (cellmodel, corners, decompose, gmfc, gmid, ideal, ladder, margins, ngspice, passives, proof,
-               ratios, size, spec, synth, window, wiring)
+from . import (cellmodel, corners, decompose, gmfc, gmid, ideal, ladder, margins, ngspice,
+               passives, proof, ratios, size, spec, synth, window, wiring)
 
 
 def netlist(args):
@@ -20,8 +20,9 @@ def netlist(args):
 def synthesise(args):
     try:
         synth.run(args.spec, args.build, figures=args.figures)
-    except (spec.SpecError, synth.SynthError, margins.MarginError, ladder.LadderError, window.WindowError,
-            ideal.IdealError, proof.ProofError, decompose.DecompositionError) as error:
+    except (spec.SpecError, synth.SynthError, margins.MarginError, ladder.LadderError,
+            window.WindowError, ideal.IdealError, proof.ProofError,
+            decompose.DecompositionError) as error:
         print(f"drylad synth: {error}", file=sys.stderr)
         return 1
     return 0
@@ -44,8 +45,8 @@ def sizing(args):
     try:
         size.run(args.spec, args.synth, args.tables, args.sizes, args.build,
                  wiring_path=args.wiring)
-    except (spec.SpecError, size.SizeError, ratios.RatioError, gmid.TableError,
-            passives.PassiveError, corners.KitError, cellmodel.ModelError,
+    except (spec.SpecError, size.SizeError, margins.MarginError, ratios.RatioError,
+            gmid.TableError, passives.PassiveError, corners.KitError, cellmodel.ModelError,
             gmfc.SizesError) as error:
         print(f"drylad size: {error}", file=sys.stderr)
         return 1

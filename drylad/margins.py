@@ -13,8 +13,7 @@ from . import ideal
 FIGURES = "cells/gm_fc.figures.toml"
 CORNER_FIELDS = ("cmim_scale", "phase_deg", "z_rg", "z_xg")
 
-# The fast sweep is checked against a direct solve at these points, relative
-CHECK_POINTS = 3
+# Largest relative difference of the fast sweep from a direct solve at its check points
 CHECK_TOLERANCE = 1e-6
 
 

@@ -278,3 +278,27 @@ def test_draw_falls_as_the_spread_grows(tmp_path):
     large = margins.draw(evaluator, replace(CELL, g_sigma=0.01), few)
     print({name: (small[name]["yield"], large[name]["yield"]) for name in small})
     assert all(large[name]["yield"] < small[name]["yield"] for name in small)
+
+
+def test_worst_signs_against_every_combination(tmp_path):
+    """The signs taken from each pair's own effect against all 2^N sign patterns, at the
+    tolerant prototype's worst stopband and ripple conditions."""
+    from itertools import product as every
+
+    made = candidates(tmp_path)
+    evaluator = made.evaluator(TOLERANT)
+    result = margins.worst_case(evaluator, CELL, SPEC.tolerance, PHASES)
+    spans = evaluator.block.coupling_tolerance(SPEC.tolerance)
+    corners = {corner.name: corner for corner in CELL.corners}
+    for figure in ("ripple", "attenuation"):
+        case = result[figure]
+        base = margins.Condition(corners[case["corner"]], cmim=case["cmim"], load=case["load"],
+                                 phase_deg=case["phase_deg"])
+        worst = None
+        for signs in every((-1, 1), repeat=len(spans)):
+            coupling = {pair: sign * spans[pair] for pair, sign in zip(spans, signs)}
+            ripple, stop = evaluator.figures(replace(base, coupling=coupling), False)
+            value = ripple if figure == "ripple" else -stop
+            worst = value if worst is None else max(worst, value)
+        print(f"{figure}: signs from each effect {case['value']:.4f}, every pattern {worst:.4f}")
+        assert case["value"] == pytest.approx(worst, abs=0.01)

@@ -8,7 +8,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from drylad import cli, gmfc, passives, ratios, size
+from drylad import cli, gmfc, margins, passives, ratios, size, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/gmid"
@@ -388,8 +388,8 @@ def test_z_load_of_the_benches_covers_the_chosen_cu():
 
 
 @pytest.mark.xfail(strict=True, reason="the tables stop at 10 um of length, and the longest tail "
-                   "mirror there (8/10 um at Cu 1 pF) moves a resonator's centre by 0.50% at one "
-                   "sigma against its share of 0.25%")
+                   "mirror there (8/10 um at Cu 1 pF) moves a resonator's centre by 0.25% at one "
+                   "sigma against its share of 0.11% of the tolerant prototype's window")
 def test_tail_mirror_keeps_its_share_of_the_window(study):
     mirror = study.data["chosen"]["tail_mirror"]
     print(f"centre sigma {mirror['centre_sigma']:.3%} against {mirror['target']:.3%}")
@@ -407,3 +407,63 @@ def test_schematic_integrator_phase_in_the_window(study):
         value = study.data["predictions"][corner]["phase_deg"]
         print(f"{corner}: schematic integrator phase {value:+.4f} degree")
         assert low <= value <= high
+
+
+# Cell figures and the yield of the prototype
+
+def test_spread_between_cells_is_one_tail_device(study):
+    """Hand check: the shared diode's error is tuned out, so a cell's g moves by the slope
+    times its two tails' mean, each tail one device of the mirror pair's spread."""
+    mirror = study.data["chosen"]["tail_mirror"]
+    device = mirror["mirror_sigma"] / math.sqrt(2)
+    by_hand = mirror["slope"] * device / math.sqrt(2)
+    print(f"mirror {mirror['mirror_sigma']:.4%}, device {device:.4%}, g {by_hand:.4%} per cell")
+    assert mirror["g_sigma"] == pytest.approx(by_hand, rel=1e-9)
+    assert mirror["centre_sigma"] == pytest.approx(by_hand / math.sqrt(2), rel=1e-9)
+
+
+def test_committed_figures_match_the_sizing(study):
+    """The synthesis reads the committed figures, so they must be the sizing's within the
+    resolution that moves its search; run make figures when this fails."""
+    committed = margins.load_figures(ROOT / margins.FIGURES)
+    fresh = margins.load_figures(study.folder / "size" / Path(margins.FIGURES).name)
+    assert committed.cu_pf == fresh.cu_pf
+    assert committed.g_sigma == pytest.approx(fresh.g_sigma, rel=1e-3)
+    for old, new in zip(committed.corners, fresh.corners, strict=True):
+        print(f"{new.name}: phase {old.phase_deg:+.5f} against {new.phase_deg:+.5f} degree, "
+              f"R g {old.z_rg:.5f} against {new.z_rg:.5f}")
+        assert old.name == new.name
+        assert old.phase_deg == pytest.approx(new.phase_deg, abs=0.002)
+        assert old.cmim_scale == pytest.approx(new.cmim_scale, rel=1e-4)
+        assert (old.z_rg, old.z_xg) == pytest.approx((new.z_rg, new.z_xg), rel=0.01)
+
+
+def test_run_keeps_the_yield(study):
+    held = study.data["ripple_yield"]
+    print(held)
+    assert set(held) == set(CORNERS)
+    assert min(value["yield"] for value in held.values()) >= 0.95
+
+
+@pytest.mark.parametrize("shares, stops", [
+    ({"tt": 0.96, "ss_85c": 0.9475, "ff_m40c": 0.97}, "ss_85c"),
+    ({"tt": 0.9475, "ss_85c": 0.96, "ff_m40c": 0.99}, "tt"),
+    ({"tt": 0.99, "ss_85c": 0.96, "ff_m40c": 0.9475}, "ff_m40c"),
+    ({"tt": 0.95, "ss_85c": 0.96, "ff_m40c": 0.9525}, None),
+])
+def test_yield_below_its_limit_stops_the_sizing(tmp_path, monkeypatch, shares, stops):
+    def draw(evaluator, cell, tolerance):
+        return {corner: {"yield": share, "ripple_yield": share, "stopband_yield": 1.0,
+                         "ripple_median_db": 0.2, "ripple_worst_db": 0.6,
+                         "stopband_least_db": 45.5} for corner, share in shares.items()}
+
+    monkeypatch.setattr(margins, "draw", draw)
+    filter_spec = spec.read(SPEC)
+    figures = margins.load_figures(ROOT / margins.FIGURES)
+    synth_data = size.load_synth(SYNTH)
+    if stops is None:
+        size.ripple_yield(filter_spec, synth_data, figures, tmp_path, print)
+        return
+    with pytest.raises(size.SizeError, match=f"at {stops}:") as caught:
+        size.ripple_yield(filter_spec, synth_data, figures, tmp_path, print)
+    print(caught.value)

@@ -94,32 +94,89 @@ excess phase phi in every cell of a Left Inverse type 2 ladder with C = Gamma tu
 into s exp(-j phi) in the C and Gamma terms alone, so the window is also given over the
 phase span of the gm_fc_phase row. The worked example's window is too narrow for the
 error budget of the centre frequency (design review R5), so the command searches third-order
-elliptic prototypes (ripple, attenuation and bandwidth) for the widest window over that
-phase span. A prototype counts only if it keeps 45 dB over both stopband ranges at the
-exact centre. Its window is taken as the smaller of its two sides, because the error
-budget is symmetric. The command also gives the range of common excess phase over which
-the limits hold at the exact centre. The block prototype tolerates less lead than the
-worked example (+0.076 degree), which still covers the +0.05 degree top of the
-gm_fc_phase row.
+elliptic prototypes (ripple, attenuation and bandwidth) for one that keeps its margins in
+the laid-out filter. A prototype counts only if it keeps 45 dB over both stopband ranges at
+the exact centre, and is then held under tolerance as described in the next section. The
+command also gives the range of common excess phase over which the limits hold at the
+exact centre.
 
 | Block prototype (from `make synth`) | Value |
 |---|---|
-| Approximation | elliptic, order 3, 0.2437 dB ripple, 45.312 dB stopband |
-| Bandwidth | 51.875 kHz (passband edges 374.9 and 426.8 kHz) |
-| Shunt capacitors C1, C3 | 1.2558 |
-| Series arm | L2 = 1.0969 with C2 = 0.050357 |
-| Transmission zeros | 304.6 and 525.3 kHz |
-| Ripple and least stopband attenuation at the centre | 0.244 dB, 45.31 dB |
-| Centre-frequency window | -1.56% to +1.59% |
-| Window over -0.10 to +0.05 degree of excess phase | -1.50% to +1.50% |
-| Common excess phase that holds the limits at the centre | -0.217 to +0.076 degree |
+| Approximation | elliptic, order 3, 0.0625 dB ripple, 47.188 dB stopband |
+| Bandwidth | 40.9375 kHz (passband edges 380.1 and 421.0 kHz) |
+| Shunt capacitors C1, C3 | 0.90397 |
+| Series arm | L2 = 1.0930 with C2 = 0.027965 |
+| Transmission zeros | 299.7 and 533.9 kHz |
+| Ripple and least stopband attenuation at the centre | 0.066 dB, 47.19 dB |
+| Centre-frequency window | -0.83% to +0.84% |
+| Window over -0.10 to +0.05 degree of excess phase | -0.76% to +0.68% |
+| Common excess phase that holds the limits at the centre | -0.247 to +0.252 degree |
+
+### Margins under tolerance
+
+A prototype that meets the rows only at its nominal element values has no margin for the
+layout (design review R23, R24, R26 and R29). The search therefore writes each candidate as
+an ideal netlist at the sized Cu with the block's output load, reads the netlist back and
+evaluates it in a nodal analysis with these changes, taken from `[tolerance]` of the
+specification and from the cell figures in `cells/gm_fc.figures.toml`:
+
+| Change | Range |
+|---|---|
+| Each coupling capacitor pair (both sides together) | plus and minus (1% + 0.1 fF) |
+| Output load | plus and minus 10% |
+| Every other capacitor (cmim), with the tuning following it | plus and minus 10% |
+| Integrator phase of every cell | -0.10 and +0.05 degree |
+| Each z input | the cell's own impedance at tt, ss_85c and ff_m40c, as R in parallel with L fitted at 400 kHz, padded to the largest z-node capacitance with a cmim to vss |
+
+The integrator phase is put in as a conductance g phi across each cell's output, which
+gives the same ladder as the common-phase model of the window within 0.002 dB. For each z
+corner and phase the sign of each coupling pair's change that hurts the ripple (or the
+stopband) most is taken from its own effect, and the worst signs are then held at every
+cmim and load step. A prototype holds when the worst ripple stays at or below 0.5 dB and
+the least stopband at or above 45 dB.
+
+The same block then runs a fixed-seed draw of 400 samples at each of tt, ss_85c and
+ff_m40c, with the corner's cmim ratio on every capacitor but the load, the corner's
+predicted integrator phase and z input, each cell's g spread by the sizing's predicted
+sigma between cells, and the tuning resonator's own two cells as a common error. A sample
+passes when it holds both the ripple and the stopband, because the common error of the
+tuning moves the stopband edges of a die as it moves its centre. Among the prototypes that
+hold under tolerance the search takes the best worst-corner yield, and the larger
+worst-case margin between equals. The coarse grid is followed by a pattern search that
+halves its steps, and at most 400 prototypes are scored.
+
+The run of `make synth` at the committed cell figures (Cu 1 pF, g spread 0.355% between
+cells, laid-out integrator phase -0.018, -0.079 and +0.029 degree) prints this margin
+report for the chosen prototype.
+
+| Figure | Value |
+|---|---|
+| Nominal ripple and stopband | 0.066 dB, 47.19 dB |
+| Worst ripple | 0.395 dB at the ss_85c z input, -0.10 degree, cmim +10%, load -10%, set most by the I12 pair into X2 (305 fF per side) |
+| Least stopband | 45.23 dB at the ss_85c z input, +0.05 degree, cmim +10%, load -10%, set most by the input pair into X2 (2.64 fF per side) |
+| Centre-frequency window under those two worst cases | -0.60% to +0.54% |
+| Share of the draw holding both rows at tt, ss_85c, ff_m40c | 99.75%, 99.0%, 98.75% |
+
+The first block prototype (0.2437 dB, 45.312 dB, 51.875 kHz) is refused by this search.
+Under the same tolerances it reads 0.544 dB of ripple and 43.46 dB of stopband
+(tests/test_margins.py).
+
+The perturbed block is compared with an ngspice AC run of the same netlist, written out
+with every change in place, within 0.05 dB at both stopband edges (tests/test_margins.py).
+
+The cell figures come from the sizing, which in turn comes from the prototype, so `drylad
+size` writes them to `build/size/gm_fc.figures.toml` and `make figures` copies them to
+`cells/gm_fc.figures.toml`, which is committed. tests/test_size.py fails when the sizing's
+figures have moved from the committed ones by more than 0.002 degree of phase or 1% of z
+impedance. The sizing itself runs the same draw on the chosen prototype with its fresh
+figures, and stops when any corner's share is below 95%.
 
 Both ladders are written with their Left Inverse type 2 sections as fully differential
 ideal netlists (`build/ideal/bpf400k_worked_example.spice` and `build/ideal/bpf400k.spice`)
 of gm_ideal cells (two VCCS, 0 V z inputs whose current is copied to the outputs), one
 floating capacitor per node and a pair of 2 abs(k) Cu coupling capacitors per term into
 the z inputs. Each V node's floating capacitor is Cu (1 - sum abs(k)), and the output
-node also loses half of the 0.5 pF per side output load that the block holds. The command
+node also loses half of the 0.2 pF per side output load that the block holds. The command
 reads each netlist back from its file into a nodal analysis and stops unless it matches
 the prototype within 1e-6 relative at 200 frequencies from 200 to 800 kHz. The tests also run
 the netlist in ngspice. Everything else goes to `build/synth/bpf400k.json`.
@@ -214,8 +271,8 @@ The sizing works as follows:
 1. Cu and g. For each Cu, g = 2 pi 400 kHz Cu, and the tail current per side that gives
    that g is found at each corner with the corner's rppd and cmim. Six cells and 1.5 uA of
    bias are added up. The noise is the survey's resonator figure sqrt((kT/C)(1 + F Q)), with
-   F = 4 (Voorman, section 4 and Figure 25) and Q = 7.71 of the block prototype.
-2. Padding. Every z input is padded to the largest coupling capacitance of the block, 0.53
+   F = 4 (Voorman, section 4 and Figure 25) and Q = 9.77 of the block prototype.
+2. Padding. Every z input is padded to the largest coupling capacitance of the block, 0.537
    Cu per side on the X2 cell.
 3. Cell model. `drylad/cellmodel.py` builds the cell's operating point and its
    small-signal nodal model from the tables. The model includes the intrinsic charge rows and
@@ -234,15 +291,23 @@ The sizing works as follows:
    tail for the schematic and for the laid-out cell, with each z input padded by the
    cmim that the filter uses. The laid-out cell runs the kit's devices with pre_layout=0
    and adds the routing capacitance of the last extraction from `cells/gm_fc.wiring.toml`.
-   Cf gives a lead of Cf / (2 Cu) and is centred on the three laid-out phases, on a 0.01
-   um grid. Cu is accepted when they leave 0.02 degree at each edge of the phase window,
-   which is the cell's span (-0.10 to +0.05 degree) inside the prototype's (-0.217 to
-   +0.076 degree). The schematic's phases are printed beside them.
-7. Tail mirror. The tail's length and gm/ID grow until the mirror's spread, from the kit's
-   own mismatch coefficients (`drylad/mismatch.py`), moves a resonator's centre by at most
-   half the narrower side of the centre-frequency window at three sigma.
+   Cf gives a lead of Cf / (2 Cu) and is centred on the three laid-out phases, on the 5 nm
+   grid, and the neighbouring grid step is taken when it leaves more room to the nearer
+   edge. Cu is accepted when the phases leave 0.02 degree at each edge of the phase window,
+   which is the cell's span (-0.10 to +0.05 degree) inside the prototype's (-0.247 to
+   +0.252 degree). The schematic's phases are printed beside them.
+7. Tail mirror. Every tail mirrors the one itune diode, whose own error is common to every
+   cell and to the tuning resonator and is tuned out, so the spread between cells is one
+   tail device's, from the kit's own mismatch coefficients (`drylad/mismatch.py`). A cell's
+   g follows the mean of its two tails. The tail's length and gm/ID grow until a
+   resonator's centre moves by at most half the narrower side of the centre-frequency
+   window at three sigma.
 8. Other groups. The other groups follow their gm/ID at tt, and the mirror groups are whole
    units of the vbp (0.5/10 um, 0.05 uA) and vcn (1/10 um, 0.1 uA) lines.
+9. Cell figures and yield. The laid-out cell's integrator phase and z input at each
+   corner, the cmim ratio and the g spread between cells go to
+   `build/size/gm_fc.figures.toml`, and the draw of the synthesis runs on the chosen
+   prototype with them.
 
 The sizing stops with a message that names the figure if any of these fail:
 
@@ -251,7 +316,8 @@ The sizing stops with a message that names the figure if any of these fail:
 - the cascode branch is below the peak signal plus z-input current at ff_m40c;
 - a saturation margin is below 0.1 V;
 - a predicted laid-out phase falls outside the window less its guard;
-- the loop Q is above 0.7.
+- the loop Q is above 0.7;
+- the share of the draw that holds the ripple and the stopband is below 95% at any corner.
 
 The routing capacitance comes from the layout, which comes from the sizes. After a layout
 change you run `make wiring` (`signoff extract` and `drylad wiring`), then `make size`
@@ -260,17 +326,18 @@ drawn layout and fails when it no longer matches the committed file.
 
 | Chosen by `make size` | Value |
 |---|---|
-| Cu | 1.0 pF (g 2.513 uS), noise 363 uV |
-| z inputs padded to | 0.530 pF per side, an 18.75 um cmim |
+| Cu | 1.0 pF (g 2.513 uS), noise 407 uV |
+| z inputs padded to | 0.537 pF per side, an 18.85 um cmim |
 | Tail at tt, ss_85c, ff_m40c | 0.212, 0.292, 0.142 uA per side |
 | Cascode, amplifier, CMFB branches | 2.5, 0.05, 0.15 uA per side |
-| Cf, cascode gate cmim | 3.47 and 2.6 um square (18.6 fF for Cf) |
-| Tail mirror | 8/10 um, centre sigma 0.503% against 0.249% (not met) |
+| Cf, cascode gate cmim | 3.48 and 2.6 um square (18.7 fF for Cf) |
+| Tail mirror | 8/10 um, g sigma 0.355% per cell, centre sigma 0.251% against 0.114% (not met) |
+| Share of the draw holding both rows | 99.75% at tt, 99.0% at ss_85c, 98.75% at ff_m40c |
 | Filter current | 36.44 uA at tt, 37.41 uA at ss_85c |
 
 Every Cu from 1.25 to 3 pF misses the laid-out phase spread that the window leaves (0.128
-degree at 1.25 pF and 0.148 at 1.5 pF, against 0.110). The output admittance's lag grows
-with the z-node padding, which is 0.53 Cu, and its spread over the corners is what limits
+degree at 1.25 pF and 0.153 at 1.5 pF, against 0.110). The output admittance's lag grows
+with the z-node padding, which is 0.537 Cu, and its spread over the corners is what limits
 Cu. The tables stop at 10 um of length, so the tail mirror cannot reach its share of the
 window. It stays on the pending list as drylad:miss:tail_mirror.
 
@@ -280,9 +347,9 @@ and the phases are in degrees.
 
 | Corner | g (uS) | Tuned tail (uA) | Re(Yout) at 400 kHz (nS) | Integrator phase, laid out | Resonator | Phase of g | Agreement |
 |---|---|---|---|---|---|---|---|
-| tt | 2.517 / 2.520 | 0.212 / 0.216 | -17.11 / -17.33 | -0.016 / -0.021 | -0.018 | +0.372 / +0.366 | 0.003 |
-| ss_85c | 2.113 / 2.116 | 0.292 / 0.295 | -20.63 / -20.67 | -0.077 / -0.074 | -0.071 | +0.348 / +0.348 | 0.002 |
-| ff_m40c | 3.172 / 3.177 | 0.142 / 0.146 | -14.08 / -14.44 | +0.029 / +0.015 | +0.019 | +0.385 / +0.370 | 0.005 |
+| tt | 2.517 / 2.520 | 0.212 / 0.216 | -17.26 / -17.49 | -0.017 / -0.022 | -0.019 | +0.375 / +0.368 | 0.003 |
+| ss_85c | 2.113 / 2.116 | 0.292 / 0.296 | -20.82 / -20.86 | -0.078 / -0.075 | -0.072 | +0.351 / +0.351 | 0.003 |
+| ff_m40c | 3.172 / 3.177 | 0.142 / 0.146 | -14.21 / -14.57 | +0.029 / +0.014 | +0.019 | +0.388 / +0.373 | 0.005 |
 
 The integrator phase of the schematic, with the kit's pre-layout overlaps, is predicted
 at -0.094, -0.142 and -0.062 degree at the three corners, and `signoff sim
@@ -303,7 +370,7 @@ capacitance to 0.63 pF of the 1 pF Cu (design review table, S8).
 | zp, zn | input | low impedance current summing inputs at the folding nodes |
 | outp, outn | output | differential current output |
 | vcm | input | common-mode reference, 1.4 V |
-| itail | input | gate line of the PMOS tail mirror, 0.348 uA per tail at tt |
+| itail | input | gate line of the PMOS tail mirror, 0.212 uA per tail at tt |
 | vbp, vcp, vcn | input | source, cascode and sink bias voltages |
 | vdd, vss | supply | 3.3 V and ground |
 
@@ -377,6 +444,21 @@ The excess phase moves with the router's paths. In extracted gm bench runs with 
 capacitors of 4.0, 3.85, 3.75 and 3.80 um, each step moved it by 0.005 to 0.027 degree, not in
 proportion to the capacitance, so rerun the gm bench on the extracted cell after any
 layout change.
+
+## Filter block bpf400k
+
+The block's transistor netlist, bias cell and benches are not built yet. Its interface is
+fixed by the specification, and the synthesis and the ideal netlists already hold its
+output load.
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | differential input, common mode at vcm, driven from a low impedance source |
+| outp, outn | output | differential output (V2 of the ladder), for a load of 0.2 pF on each side to vss, which every filter bench applies |
+| itune | input | tuning current, sets every tail |
+| ibias | input | fixed bias current for the cascodes, regulating amplifiers and CMFB |
+| vcm | input | common-mode reference, 1.4 V |
+| vdd, vss | supply | 3.3 V and ground |
 
 ## Open items
 
