@@ -289,9 +289,10 @@ generates (Cu 1.5 pF) where they say so.
        ``drylad size`` writes (cz_side), and the cell model takes the padding from the
        corner's cmim.
      - tests/test_gmfc.py and tests/test_size.py, every z load of both benches is that
-       cmim. In ``signoff sim signoff/bpf400k.toml gm --schematic`` the model's integrator
-       phase (-0.094, -0.142 and -0.062 degree) met the bench's resonator figure (-0.093,
-       -0.136 and -0.066) within 0.006 degree and its sum within 0.003.
+       cmim. In ``signoff sim signoff/bpf400k.toml gm --schematic`` on the cell with the
+       3.48 um Cf the model's integrator phase (-0.095, -0.145 and -0.062 degree) met the
+       bench's resonator figure (-0.094, -0.138 and -0.067) within 0.007 degree, and the
+       bench's two figures agreed within 0.005.
    * - R23
      - high
      - The input coupling into X2 places the transmission zeros, and 0.25 fF more per side
@@ -414,11 +415,11 @@ generates (Cu 1.5 pF) where they say so.
        cells/gm_fc.wiring.toml, which the laid-out prediction adds. Cf is centred on the
        laid-out cell, with 0.02 degree of guard, and the sizing repeats until the layout's
        wiring and the sizes stop moving. The schematic, with the kit's pre-layout overlaps,
-       is printed and reads -0.142 degree at ss_85c (drylad:miss:schematic_phase).
+       is printed and reads -0.145 degree at ss_85c (drylad:miss:schematic_phase).
      - tests/test_wiring.py extracts the drawn layout and compares it with the committed
-       file. ``signoff sim signoff/bpf400k.toml gm`` on the extracted cell read -0.018,
-       -0.071 and +0.019 degree at tt, ss_85c and ff_m40c against -0.016, -0.077 and +0.029
-       predicted.
+       file. ``signoff sim signoff/bpf400k.toml gm`` on the extracted cell with the 3.48
+       um Cf read -0.019, -0.072 and +0.019 degree at tt, ss_85c and ff_m40c against
+       -0.017, -0.078 and +0.029 predicted.
    * - S7
      - high
      - With KLU the extracted Cu 1 pF cell's resonator at ff_m40c jumped by up to 5% in

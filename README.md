@@ -352,12 +352,12 @@ and the phases are in degrees.
 | ff_m40c | 3.172 / 3.177 | 0.142 / 0.146 | -14.21 / -14.57 | +0.029 / +0.014 | +0.019 | +0.388 / +0.373 | 0.005 |
 
 The integrator phase of the schematic, with the kit's pre-layout overlaps, is predicted
-at -0.094, -0.142 and -0.062 degree at the three corners, and `signoff sim
-signoff/bpf400k.toml gm --schematic` read -0.093, -0.136 and -0.066 from the resonator, so
+at -0.095, -0.145 and -0.062 degree at the three corners, and `signoff sim
+signoff/bpf400k.toml gm --schematic` read -0.094, -0.138 and -0.067 from the resonator, so
 it misses the window at ss_85c. It is listed as
 drylad:miss:schematic_phase. After extraction the loaded Q is 0.46 to 0.48 and |Z| g is
 0.0046 to 0.0111, which keeps gm_fc_rz_g on the pending list. The loops bench (`signoff
-sim signoff/bpf400k.toml loops`) gives 64.1 to 66.5 degrees of regulating-loop margin
+sim signoff/bpf400k.toml loops`) gives 64.0 to 66.4 degrees of regulating-loop margin
 and 58.3 to 63.2 degrees of CMFB margin, which misses 60 at ff_m40c and is listed. A 28
 um compensation cmim gave 63.7 degrees there, but it brought the cell's own differential
 capacitance to 0.63 pF of the 1 pF Cu (design review table, S8).
