@@ -302,3 +302,19 @@ def test_worst_signs_against_every_combination(tmp_path):
             worst = value if worst is None else max(worst, value)
         print(f"{figure}: signs from each effect {case['value']:.4f}, every pattern {worst:.4f}")
         assert case["value"] == pytest.approx(worst, abs=0.01)
+
+
+def test_centre_window_against_the_prototype_window(tmp_path):
+    """With no tolerance and near-ideal z inputs the window under tolerance is the
+    prototype's own window over the phases of the two worst cases."""
+    still = replace(SPEC.tolerance, coupling_rel=0.0, coupling_abs_ff=0.0, load_rel=0.0,
+                    cmim_rel=0.0)
+    ideal_cell = replace(CELL, corners=(margins.Corner("ideal", 1.0, 0.0, 1e-5, 1e-5),))
+    evaluator = candidates(tmp_path, cell=ideal_cell, tolerance=still).evaluator(TOLERANT)
+    result = margins.worst_case(evaluator, ideal_cell, still, PHASES)
+    ours = margins.centre_window(evaluator, ideal_cell, result)
+    phases = sorted({result["ripple"]["phase_deg"], result["attenuation"]["phase_deg"]})
+    theirs = window.window(TOLERANT, LIMITS, phases=tuple(phases))
+    print(f"phases {phases}: netlist {ours[0]:+.4%} to {ours[1]:+.4%}, prototype "
+          f"{theirs[0]:+.4%} to {theirs[1]:+.4%}")
+    assert ours == pytest.approx(theirs, abs=2e-5)
