@@ -20,7 +20,7 @@ SYNTH := build/synth/bpf400k.json
 
 TABLES := build/gmid/tables.done
 
-.PHONY: all venv synth tables size netlist layout wiring figures test pytest signoff guard-ring lock pending clean
+.PHONY: all venv synth tables size netlist layout wiring figures spread test pytest signoff guard-ring lock pending clean
 
 all: synth size netlist
 
@@ -65,6 +65,11 @@ build/size/bpf400k.json: $(SYNTH) $(TABLES) cells/gm_fc.wiring.toml drylad/size.
 	$(PYTHON) -m drylad.ratios --tables build/gmid --sizes cells/gm_fc.sizes.toml
 
 cells/gm_fc.sizes.toml build/size/gm_bench.inc build/size/gm_fc.figures.toml: build/size/bpf400k.json
+
+# Spread of g over 80 cells on one bias, mismatch on, each in its own ngspice run
+spread: build/size/bpf400k.json cells/gm_fc.spice | $(PYTHON)
+	mkdir -p build/spread
+	$(PYTHON) -m drylad.spread --cells 80 --seed 11
 
 # Keep the cell figures of the sizing for the synthesis. Run it after a sizing change and
 # synthesise and size again until the prototype and the figures stop moving.

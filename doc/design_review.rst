@@ -336,6 +336,20 @@ generates (Cu 1.5 pF) where they say so.
        at the ss_85c z input.
      - tests/test_margins.py (the fit against a hand value, the padding of every z input,
        ngspice on the block with the z inputs in place); the ac bench is not built yet.
+   * - R27
+     - high
+     - The sizing predicted 0.51% of g per cell from a mirror pair's spread, against 0.32%
+       in an 80-cell mismatch run, and the tables stopped at 10 um.
+     - The cells share one itune diode, so a tail's spread is one device's and a cell's g
+       follows the mean of its two tails. With the kit's rppd mismatch (R3 model, smm_rsh
+       and smm_w) the prediction for the 8/10 um tail was 0.357% per cell, against 0.375%
+       and 0.353% in two 80-cell runs (seeds 11 and 12) and 0.360% in 400 cells (seed 13)
+       of ``python -m drylad.spread``. Each cell runs with mismatch on and its bias lines
+       held at the voltages of one shared gmbias. The 4/20 um tail is predicted at 0.212%,
+       and 80 cells (seed 11) gave 0.228%, 400 cells (seed 13) 0.218%. The pair's own
+       mismatch is left out, because it moves g only in second order.
+     - tests/test_spread.py (80 cells within 15% of the prediction, the rppd term against
+       a hand value); the 40-sample yield row is not built yet.
    * - R29
      - high
      - A draw at one phase with nominal capacitors hides the corners, where the errors
@@ -375,9 +389,14 @@ generates (Cu 1.5 pF) where they say so.
      - The tail mirror's spread moves each resonator's centre. Within the tables' 10 um
        of length the best tail (14/10 um at Cu 1.5 pF) gives 0.36% at one sigma, against its share of
        half the narrower side of the centre window at three sigma, 0.25%.
-     - Open, listed as drylad:miss:tail_mirror. A longer tail needs tables beyond 10 um.
-     - tests/test_size.py (strict xfail) and the ripple yield row of the ac bench, which
-       is not built yet.
+     - The tables reach 15, 20 and 30 um, and the look-up holds ids and gm within 1.4% of
+       ngspice operating points at 12.5, 25 and 30 um. The spread between cells is one
+       tail device against the shared itune diode, with the degeneration resistor beside
+       it (R27). The tail grows to 4/20 um at gm/ID 6.7, 0.212% of g per cell and 0.150%
+       of a resonator's centre, against a share of 0.152% of the tolerant prototype's
+       window.
+     - tests/test_size.py (the share, now a plain test), tests/test_gmid.py at the new
+       lengths, tests/test_spread.py. The ripple yield row is not built yet.
    * - S4
      - high
      - The schematic runs the kit's devices with pre_layout=1, whose overlap length holds

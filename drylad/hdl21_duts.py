@@ -17,8 +17,8 @@ from ihp_hdl21.pdk_data import IhpCapParams, IhpResParams
 from ihp_hdl21.primitives.primitives import CAP_CMIM, RPPD
 
 LENGTHS = {
-    "sg13_hv_nmos": (0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 10.0),
-    "sg13_hv_pmos": (0.4, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 10.0),
+    "sg13_hv_nmos": (0.45, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 10.0, 15.0, 20.0, 30.0),
+    "sg13_hv_pmos": (0.4, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 10.0, 15.0, 20.0, 30.0),
 }
 FINGER_WIDTHS = (0.5, 1.0, 2.0, 3.0, 5.0, 10.0)
 TYPES = {"sg13_hv_nmos": MosType.NMOS, "sg13_hv_pmos": MosType.PMOS}

@@ -549,7 +549,8 @@ class Candidates:
         return Evaluator(Block(self.path, self.name, self.centre_hz, self.cell.cu_pf), self.limits)
 
     def score(self, prototype):
-        """(holds under tolerance, worst-corner yield, smaller worst-case margin in dB)."""
+        """(holds under tolerance, worst-corner yield, narrower side of the centre window
+        under tolerance, smaller worst-case margin in dB)."""
         key = prototype
         if key in self.seen:
             return self.seen[key]["score"]
@@ -558,12 +559,15 @@ class Candidates:
         margin = min(self.limits.ripple_max_db - result["ripple_db"],
                      result["attenuation_db"] - self.limits.attenuation_min_db)
         result["margin_db"] = margin
-        least = 0.0
+        least, side = 0.0, -1.0
         if result["holds"]:
             result["yield"] = draw(evaluator, self.cell, self.tolerance)
             least = min(value["yield"] for value in result["yield"].values())
+            result["centre_window"] = centre_window(evaluator, self.cell, result)
+            side = -1.0 if result["centre_window"] is None else min(-result["centre_window"][0],
+                                                                    result["centre_window"][1])
         self.evaluations += evaluator.count
-        result["score"] = (bool(result["holds"]), least, margin)
+        result["score"] = (bool(result["holds"]), least, side, margin)
         self.seen[key] = result
         return result["score"]
 
@@ -571,10 +575,10 @@ class Candidates:
         """Every figure of one prototype, with the centre window under tolerance."""
         self.score(prototype)
         result = dict(self.seen[prototype])
-        evaluator = self.evaluator(prototype)
         if "yield" not in result:
+            evaluator = self.evaluator(prototype)
             result["yield"] = draw(evaluator, self.cell, self.tolerance)
-        result["centre_window"] = centre_window(evaluator, self.cell, result)
+            result["centre_window"] = centre_window(evaluator, self.cell, result)
         return result
 
 
@@ -606,8 +610,9 @@ def search(limits, phases, candidates, kind="elliptic", order=3, progress=None, 
 
     A coarse grid is screened at zero error and phase with the prototype's own response,
     every survivor is scored under tolerance, and a pattern search that halves its steps
-    follows from the best. Ties in yield go to the larger worst-case margin. At most `most`
-    prototypes are scored under tolerance."""
+    follows from the best. Ties in yield go to the wider centre window under tolerance,
+    then to the larger worst-case margin. At most `most` prototypes are scored
+    under tolerance."""
     from . import window
 
     def make(point):
@@ -668,8 +673,9 @@ def search(limits, phases, candidates, kind="elliptic", order=3, progress=None, 
 
 
 def _text(prototype, score):
-    holds, least, margin = score
+    holds, least, window, margin = score
     return (f"{prototype.ripple_db:g} dB, {prototype.stopband_db:g} dB, "
             f"{prototype.bandwidth_hz / 1e3:g} kHz: " + (
-                f"holds with {margin:.3f} dB to spare, worst-corner yield {least:.1%}" if holds
+                f"holds with {margin:.3f} dB to spare, worst-corner yield {least:.1%}, centre "
+                f"window under tolerance +-{window:.2%}" if holds
                 else f"misses by {-margin:.3f} dB"))

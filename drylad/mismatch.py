@@ -152,3 +152,35 @@ def mirror_sigma(device, w_um, l_um, ng, gm_id, m=1, kit_root=None):
     threshold = sigma_vth(device, w_um, l_um, ng, m, kit_root)
     beta = sigma_beta(device, w_um, l_um, ng, m, kit_root)
     return math.sqrt(2.0) * math.hypot(gm_id * threshold, beta)
+
+
+RESISTORS = MODELS / "resistors_mod_mismatch.lib"
+
+
+def rppd_parameters(kit_root=None):
+    """smm_rsh (% um) and smm_w (um^1.5) of the kit's rppd mismatch model."""
+    root = Path(kit_root) if kit_root is not None else find_kit_root()
+    path = root / RESISTORS
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise KitError(f"{path}: cannot be read ({error})") from None
+    match = re.search(r"^\.subckt rppd\b(.*?)^\.ends rppd", text, re.M | re.S | re.I)
+    if not match:
+        raise KitError(f"{path}: no rppd subcircuit")
+    values = {}
+    for name in ("smm_rsh", "smm_w"):
+        found = re.findall(rf"^\+\s*{name}\s*=\s*([0-9.eE+-]+)", match.group(1), re.M)
+        if len(found) != 1:
+            raise KitError(f"{path}: rppd has {len(found)} values of {name}, not one")
+        values[name] = float(found[0])
+    return values
+
+
+def rppd_sigma(w_um, l_um, kit_root=None):
+    """Relative sigma of one rppd's resistance from its sheet and width terms (R3 model)."""
+    area = _area(w_um, l_um, 1, 1)
+    kit = rppd_parameters(kit_root)
+    sheet = kit["smm_rsh"] * 1e-2 / math.sqrt(area)
+    width = kit["smm_w"] / math.sqrt(l_um) / w_um
+    return math.hypot(sheet, width)

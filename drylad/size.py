@@ -67,7 +67,9 @@ PLAN = {
 # The tail mirror may take this share of the narrower side of the centre-frequency window
 # at three sigma, and it grows over these steps of length and gm/ID until it does
 TAIL_SHARE = 0.5
-TAIL_STEPS = ((4.0, 8.0), (6.0, 8.0), (10.0, 8.0), (10.0, 10.0), (10.0, 12.0))
+TAIL_STEPS = ((4.0, 8.0), (6.0, 8.0), (10.0, 8.0), (10.0, 10.0), (10.0, 12.0), (15.0, 6.0),
+              (15.0, 8.0), (20.0, 6.0), (20.0, 8.0), (30.0, 4.0), (30.0, 5.0), (30.0, 6.0),
+              (30.0, 8.0))
 
 # Degeneration for the linearity row and CMFB compensation for its loop, as drawn
 FIXED = {
@@ -259,10 +261,16 @@ def tail_mirror(pair, tables, tail_ua, window, say=None):
     Every tail mirrors the one itune diode, whose own error is common to every cell and to
     the tuning resonator and is tuned out, so a tail's spread is one device's, the mirror
     pair's over sqrt(2). A cell's g follows the mean of its two tails times d(ln g)/d(ln I),
-    and a resonator's centre moves by its two cells' mean over sqrt(2). The kit's mismatch
-    coefficients give the device spread."""
+    and its degeneration resistor's spread times d(ln g)/d(ln R). A resonator's centre moves
+    by its two cells' mean over sqrt(2). The kit's mismatch coefficients give the device and
+    resistor spreads. The pair's own mismatch moves the two branch currents apart through R
+    and g only in second order, so it is left out."""
     slope = (math.log(pair.g("tt", tail_ua * 1.01)) - math.log(pair.g("tt", tail_ua / 1.01))) \
         / (2 * math.log(1.01))
+    resistance = [ratios.pair_g(pair.tables["tt"], pair.resistance["tt"] * factor,
+                                tail_ua * 1e-6, pair.sizes)[0] for factor in (1.01, 1 / 1.01)]
+    degeneration = (math.log(resistance[0]) - math.log(resistance[1])) / (2 * math.log(1.01)) \
+        * mismatch.rppd_sigma(pair.sizes["r_w"], pair.sizes["r_l"])
     target = TAIL_SHARE * min(abs(window[0]), abs(window[1])) / 3
     rows = []
     for step in TAIL_STEPS:
@@ -271,7 +279,7 @@ def tail_mirror(pair, tables, tail_ua, window, say=None):
         gm_id = tables["sg13_hv_pmos"].at_current(tail_ua * 1e-6, tail["w"], tail["l"], 0.9, 0.0,
                                                   tail["w"] / tail["ng"])["gm_id"]
         spread = mismatch.mirror_sigma("sg13_hv_pmos", tail["w"], tail["l"], tail["ng"], gm_id)
-        cell_sigma = slope * spread / 2
+        cell_sigma = math.hypot(slope * spread / 2, degeneration)
         sigma = cell_sigma / math.sqrt(2)
         rows.append((step, tail, spread, sigma, cell_sigma))
         if say:
@@ -281,6 +289,7 @@ def tail_mirror(pair, tables, tail_ua, window, say=None):
         if sigma <= target:
             break
     return rows[-1][0], {"slope": slope, "target": target, "mirror_sigma": rows[-1][2],
+                         "degeneration_sigma": abs(degeneration),
                          "centre_sigma": rows[-1][3], "g_sigma": rows[-1][4],
                          "met": rows[-1][3] <= target}
 

@@ -27,10 +27,10 @@ CURRENTS = (1e-6, 3e-6, 10e-6)
 
 # Points as (L um, vds V, vsb V, finger width um), grouped by the axes they leave the grid on
 GROUPS = {
-    "grid": [(length, vds, vsb, finger) for length in (1.0, 4.0) for vds in (0.5, 1.0)
+    "grid": [(length, vds, vsb, finger) for length in (1.0, 4.0, 30.0) for vds in (0.5, 1.0)
              for vsb in (0.0, 0.5) for finger in (2.0, 5.0)],
-    "length": [(2.5, vds, vsb, finger) for vds, vsb in ((0.5, 0.0), (1.0, 0.5))
-               for finger in (2.0, 5.0)],
+    "length": [(length, vds, vsb, finger) for length in (2.5, 12.5, 25.0)
+               for vds, vsb in ((0.5, 0.0), (1.0, 0.5)) for finger in (2.0, 5.0)],
     "finger": [(1.0, vds, vsb, finger) for vds, vsb in ((0.5, 0.0), (1.0, 0.5))
                for finger in (3.0, 4.0)],
     "vds": [(1.0, vds, 0.0, 5.0) for vds in (0.75, 1.3)],
@@ -448,7 +448,7 @@ BASE = {"length": 1.0, "vds": 1.0, "vsb": 0.0, "finger_width": 5.0}
 
 
 def limit_cases(device):
-    edges = {"length": (LENGTH_LOW[device], 10.0), "vds": (0.2, 2.2), "vsb": (0.0, 1.0),
+    edges = {"length": (LENGTH_LOW[device], 30.0), "vds": (0.2, 2.2), "vsb": (0.0, 1.0),
              "finger_width": (0.5, 10.0)}
     for axis, (low, high) in edges.items():
         yield device, axis, low, True
@@ -479,7 +479,8 @@ def test_table_grids(device):
     for corner in CORNERS:
         lookup = table(device, corner)
         print(f"{device} {corner}: L {lookup.lengths.tolist()}, fingers {lookup.widths.tolist()}")
-        assert lookup.lengths.tolist() == [LENGTH_LOW[device], 0.6, 0.8, 1, 1.5, 2, 3, 4, 6, 10]
+        assert lookup.lengths.tolist() == [LENGTH_LOW[device], 0.6, 0.8, 1, 1.5, 2, 3, 4, 6, 10,
+                                           15, 20, 30]
         assert lookup.widths.tolist() == [0.5, 1, 2, 3, 5, 10]
         assert lookup.vds.tolist() == [0.2, 0.5, 1.0, 1.6, 2.2]
         assert lookup.vsb.tolist() == [0.0, 0.25, 0.5, 0.75, 1.0]
@@ -585,8 +586,8 @@ def test_nmos_intrinsic_charges_keep_their_layout_value():
 
 def test_layout_ratio_outside_the_lengths_fails():
     table = gmid.Table.load("sg13_hv_nmos", "tt", TABLES)
-    with pytest.raises(gmid.TableError, match="L 12"):
-        table.layout_ratio("cgdol", 12.0, 1.0)
+    with pytest.raises(gmid.TableError, match="L 31"):
+        table.layout_ratio("cgdol", 31.0, 1.0)
 
 
 def test_garbled_layout_ratio_fails(tmp_path):

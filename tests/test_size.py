@@ -387,9 +387,6 @@ def test_z_load_of_the_benches_covers_the_chosen_cu():
     assert "0.8p" not in bench and "0.8e-12" not in bench
 
 
-@pytest.mark.xfail(strict=True, reason="the tables stop at 10 um of length, and the longest tail "
-                   "mirror there (8/10 um at Cu 1 pF) moves a resonator's centre by 0.25% at one "
-                   "sigma against its share of 0.11% of the tolerant prototype's window")
 def test_tail_mirror_keeps_its_share_of_the_window(study):
     mirror = study.data["chosen"]["tail_mirror"]
     print(f"centre sigma {mirror['centre_sigma']:.3%} against {mirror['target']:.3%}")
@@ -413,10 +410,11 @@ def test_schematic_integrator_phase_in_the_window(study):
 
 def test_spread_between_cells_is_one_tail_device(study):
     """Hand check: the shared diode's error is tuned out, so a cell's g moves by the slope
-    times its two tails' mean, each tail one device of the mirror pair's spread."""
+    times its two tails' mean, each tail one device of the mirror pair's spread, beside
+    its degeneration resistor's spread."""
     mirror = study.data["chosen"]["tail_mirror"]
     device = mirror["mirror_sigma"] / math.sqrt(2)
-    by_hand = mirror["slope"] * device / math.sqrt(2)
+    by_hand = math.hypot(mirror["slope"] * device / math.sqrt(2), mirror["degeneration_sigma"])
     print(f"mirror {mirror['mirror_sigma']:.4%}, device {device:.4%}, g {by_hand:.4%} per cell")
     assert mirror["g_sigma"] == pytest.approx(by_hand, rel=1e-9)
     assert mirror["centre_sigma"] == pytest.approx(by_hand / math.sqrt(2), rel=1e-9)

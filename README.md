@@ -196,7 +196,7 @@ one thread per run and one run per worker. A failed or missing run stops the bui
 |---|---|
 | Devices | sg13_hv_nmos, sg13_hv_pmos |
 | Corners | tt 27 C, ss_85c, ff_m40c, ss_m40c, ff_85c (cornerMOShv.lib, with cornerRES.lib and cornerCAP.lib for the passives) |
-| L | 0.45 um (pmos 0.4 um), 0.6, 0.8, 1, 1.5, 2, 3, 4, 6, 10 um |
+| L | 0.45 um (pmos 0.4 um), 0.6, 0.8, 1, 1.5, 2, 3, 4, 6, 10, 15, 20, 30 um |
 | Finger width | 0.5, 1, 2, 3, 5, 10 um, one finger each |
 | VGS | 0 to 3.3 V in 10 mV steps |
 | VDS | 0.2, 0.5, 1.0, 1.6, 2.2 V |
@@ -299,9 +299,10 @@ The sizing works as follows:
 7. Tail mirror. Every tail mirrors the one itune diode, whose own error is common to every
    cell and to the tuning resonator and is tuned out, so the spread between cells is one
    tail device's, from the kit's own mismatch coefficients (`drylad/mismatch.py`). A cell's
-   g follows the mean of its two tails. The tail's length and gm/ID grow until a
-   resonator's centre moves by at most half the narrower side of the centre-frequency
-   window at three sigma.
+   g follows the mean of its two tails, and its degeneration resistor adds its own spread
+   from the kit's rppd mismatch model. The tail's length (up to 30 um) and gm/ID step
+   until a resonator's centre moves by at most half the narrower side of the
+   centre-frequency window at three sigma.
 8. Other groups. The other groups follow their gm/ID at tt, and the mirror groups are whole
    units of the vbp (0.5/10 um, 0.05 uA) and vcn (1/10 um, 0.1 uA) lines.
 9. Cell figures and yield. The laid-out cell's integrator phase and z input at each
@@ -338,8 +339,24 @@ drawn layout and fails when it no longer matches the committed file.
 Every Cu from 1.25 to 3 pF misses the laid-out phase spread that the window leaves (0.128
 degree at 1.25 pF and 0.153 at 1.5 pF, against 0.110). The output admittance's lag grows
 with the z-node padding, which is 0.537 Cu, and its spread over the corners is what limits
-Cu. The tables stop at 10 um of length, so the tail mirror cannot reach its share of the
-window. It stays on the pending list as drylad:miss:tail_mirror.
+Cu.
+
+### Spread between cells
+
+Every tail mirrors the one itune diode, so the diode's own error is common to every cell
+and to the tuning resonator, and the tuning search removes it. `python -m drylad.spread`
+(`make spread`) checks the sizing's spread against ngspice. It runs the gm bench's bias
+once without mismatch, then each of 80 cells in its own ngspice run with the kit's mismatch
+sections (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch), a seed of its own and its
+bias lines held at the shared bias's voltages. The cells draw no DC current from those
+lines, so this is the same as one shared bias. It prints the spread of the short-circuit g
+at 1 kHz. One run of all 80 cells in one deck needed thousands of Newton iterations and
+took more than 10 minutes, against 6 s this way on 8 cores.
+
+| Tail | Predicted g spread per cell | ngspice, 80 cells (seed 11) | ngspice, 400 cells (seed 13) |
+|---|---|---|---|
+| 8/10 um, gm/ID 11.7 | 0.357% | 0.375% | 0.360% |
+| 4/20 um, gm/ID 6.7 | 0.212% | 0.228% | 0.218% |
 
 The predictions were compared with `signoff sim signoff/bpf400k.toml gm` on the extracted
 cell at the chosen sizes. Each cell gives the prediction first and the measure second,
