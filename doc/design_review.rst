@@ -290,9 +290,9 @@ generates (Cu 1.5 pF) where they say so.
        corner's cmim.
      - tests/test_gmfc.py and tests/test_size.py, every z load of both benches is that
        cmim. In ``signoff sim signoff/bpf400k.toml gm --schematic`` on the cell with the
-       3.48 um Cf the model's integrator phase (-0.095, -0.145 and -0.062 degree) met the
-       bench's resonator figure (-0.094, -0.138 and -0.067) within 0.007 degree, and the
-       bench's two figures agreed within 0.005.
+       3.46 um Cf and the 4/20 um tail the model's integrator phase (-0.097, -0.145 and
+       -0.065 degree) met the bench's resonator figure (-0.096, -0.139 and -0.069) within
+       0.006 degree, and the bench's two figures agreed within 0.005.
    * - R23
      - high
      - The input coupling into X2 places the transmission zeros, and 0.25 fF more per side
@@ -301,8 +301,8 @@ generates (Cu 1.5 pF) where they say so.
        minus (1% + 0.1 fF), the load at plus and minus 10% and the cmim at plus and minus
        10% with the tuning following it, over the phase span and the z input of each
        corner. The first prototype reads 43.46 dB there and is refused. The chosen one
-       (0.0625 dB, 47.188 dB, 40.9375 kHz) keeps 45.23 dB, set most by the input pair into
-       X2 (2.64 fF per side at Cu 1 pF), in the run of ``make synth``. The router keeps inp
+       (0.1063 dB, 47.031 dB, 44.5312 kHz) keeps 45.08 dB, set most by the input pair into
+       X2 (2.66 fF per side at Cu 1 pF), in the run of ``make synth``. The router keeps inp
        and inn off both z nets. The extracted-netlist coupling rule is not built yet.
      - tests/test_margins.py (each limit just inside and just past, the corners in both
        orders, the first prototype refused, the perturbed block against ngspice within
@@ -356,11 +356,12 @@ generates (Cu 1.5 pF) where they say so.
        between resonators set the ripple.
      - The draw runs 400 fixed-seed samples at each corner with its cmim ratio, predicted
        integrator phase and z input, each cell's g spread by the sizing's sigma between
-       cells (0.355%, one tail device against the shared itune diode) and the tuning
-       resonator's two cells as a common error. A sample passes when it holds the ripple
-       and the stopband. The search prefers the best worst-corner share, and ``drylad size``
-       stops below 95%. The chosen prototype gave 99.75%, 99.0% and 98.75% in the run of
-       ``make size``.
+       cells (0.212% with the 4/20 um tail, R27) and the tuning resonator's two cells as a
+       common error. A sample passes when it holds the ripple and the stopband. The search
+       prefers the best worst-corner share, then the wider centre window under tolerance,
+       and ``drylad size`` stops below 95%. The chosen prototype gave 100% at all three
+       corners in the run of ``make size`` (99.75%, 99.0% and 98.75% at 0.355% with the
+       8/10 um tail).
      - tests/test_margins.py (the draw repeats, tracks the corner without spread and falls
        as the spread grows), tests/test_size.py (the stop below 95% naming the corner in
        every order, the spread against a hand calculation). The 40-sample yield row is not
@@ -436,9 +437,9 @@ generates (Cu 1.5 pF) where they say so.
        wiring and the sizes stop moving. The schematic, with the kit's pre-layout overlaps,
        is printed and reads -0.145 degree at ss_85c (drylad:miss:schematic_phase).
      - tests/test_wiring.py extracts the drawn layout and compares it with the committed
-       file. ``signoff sim signoff/bpf400k.toml gm`` on the extracted cell with the 3.48
-       um Cf read -0.019, -0.072 and +0.019 degree at tt, ss_85c and ff_m40c against
-       -0.017, -0.078 and +0.029 predicted.
+       file. ``signoff sim signoff/bpf400k.toml gm`` on the extracted cell with the 3.46
+       um Cf and the 4/20 um tail read -0.027, -0.079 and +0.010 degree at tt, ss_85c and
+       ff_m40c against -0.018, -0.079 and +0.027 predicted.
    * - S7
      - high
      - With KLU the extracted Cu 1 pF cell's resonator at ff_m40c jumped by up to 5% in

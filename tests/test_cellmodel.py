@@ -318,7 +318,7 @@ def test_missing_passive_table_stops(tmp_path):
 
 @pytest.mark.parametrize("change, fails", [
     ({"w": 0.5}, None), ({"w": 0.49}, "finger width"), ({"w": 0.3}, "finger width"),
-    ({"l": 10.0}, None), ({"l": 10.5}, "L 10.5")])
+    ({"l": 30.0}, None), ({"l": 30.5}, "L 30.5")])
 def test_device_outside_the_table(tt, change, fails):
     sizes = gmfc.read_sizes(SIZES)
     sizes["device"]["regulator"].update(change)

@@ -97,11 +97,22 @@ def bench_deck(folder):
     return bench.replace(INCLUDE, f".include {bench_parameters(folder)}")
 
 
+def standin(cell):
+    """The stand-in with its tail drawn as the sized itune diode, so that it mirrors 1:1."""
+    text = (ROOT / "tests/cases" / cell).read_text()
+    diode = re.search(r"^xtail itail itail vdd vdd sg13_hv_pmos (.+)$",
+                      SIZED_PARAMETERS.read_text(), re.M)
+    assert diode, f"{SIZED_PARAMETERS} has no itune diode"
+    drawn = "xtail sense itail vdd vdd sg13_hv_pmos w=4u l=4u ng=1"
+    assert text.count(drawn) == 1, f"{cell} has no single '{drawn}'"
+    return text.replace(drawn, f"xtail sense itail vdd vdd sg13_hv_pmos {diode.group(1)}")
+
+
 def run_bench(folder, cell):
     """Run benches/gm.sp with a stand-in cell, return the printed figures."""
     assert MODELS.is_dir(), f"{MODELS} is missing"
     ngspice.spiceinit(folder)
-    deck = HEADER + (ROOT / "tests/cases" / cell).read_text() + bench_deck(folder)
+    deck = HEADER + standin(cell) + bench_deck(folder)
     (folder / "run.sp").write_text(deck)
     print(f"running ngspice on {cell}", flush=True)
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,

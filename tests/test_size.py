@@ -396,7 +396,7 @@ def test_tail_mirror_keeps_its_share_of_the_window(study):
 
 @pytest.mark.xfail(strict=True, reason="with the kit's pre-layout overlaps the schematic reads "
                    "about 0.07 degree more lag than the laid-out cell with its extracted wiring, "
-                   "and Cf is centred on the laid-out cell, so the schematic is predicted at -0.142 degree "
+                   "and Cf is centred on the laid-out cell, so the schematic is predicted at -0.145 degree "
                    "at ss_85c")
 def test_schematic_integrator_phase_in_the_window(study):
     low, high = study.data["phase_window_deg"]

@@ -102,15 +102,15 @@ exact centre.
 
 | Block prototype (from `make synth`) | Value |
 |---|---|
-| Approximation | elliptic, order 3, 0.0625 dB ripple, 47.188 dB stopband |
-| Bandwidth | 40.9375 kHz (passband edges 380.1 and 421.0 kHz) |
-| Shunt capacitors C1, C3 | 0.90397 |
-| Series arm | L2 = 1.0930 with C2 = 0.027965 |
-| Transmission zeros | 299.7 and 533.9 kHz |
-| Ripple and least stopband attenuation at the centre | 0.066 dB, 47.19 dB |
-| Centre-frequency window | -0.83% to +0.84% |
-| Window over -0.10 to +0.05 degree of excess phase | -0.76% to +0.68% |
-| Common excess phase that holds the limits at the centre | -0.247 to +0.252 degree |
+| Approximation | elliptic, order 3, 0.1063 dB ripple, 47.031 dB stopband |
+| Bandwidth | 44.5312 kHz (passband edges 378.4 and 422.9 kHz) |
+| Shunt capacitors C1, C3 | 1.0220 |
+| Series arm | L2 = 1.1112 with C2 = 0.033180 |
+| Transmission zeros | 300.5 and 532.4 kHz |
+| Ripple and least stopband attenuation at the centre | 0.106 dB, 47.03 dB |
+| Centre-frequency window | -0.99% to +1.00% |
+| Window over -0.10 to +0.05 degree of excess phase | -0.92% to +0.91% |
+| Common excess phase that holds the limits at the centre | -0.216 to +0.303 degree |
 
 ### Margins under tolerance
 
@@ -141,21 +141,23 @@ predicted integrator phase and z input, each cell's g spread by the sizing's pre
 sigma between cells, and the tuning resonator's own two cells as a common error. A sample
 passes when it holds both the ripple and the stopband, because the common error of the
 tuning moves the stopband edges of a die as it moves its centre. Among the prototypes that
-hold under tolerance the search takes the best worst-corner yield, and the larger
-worst-case margin between equals. The coarse grid is followed by a pattern search that
+hold under tolerance the search takes the best worst-corner yield. Between equal yields
+it takes the wider centre window under the two worst cases, then the larger worst-case
+margin. A tie broken by the margin alone chose a prototype whose centre window under
+tolerance was -0.11% to +0.47%. The coarse grid is followed by a pattern search that
 halves its steps, and at most 400 prototypes are scored.
 
-The run of `make synth` at the committed cell figures (Cu 1 pF, g spread 0.355% between
-cells, laid-out integrator phase -0.018, -0.079 and +0.029 degree) prints this margin
+The run of `make synth` at the committed cell figures (Cu 1 pF, g spread 0.212% between
+cells, laid-out integrator phase -0.018, -0.079 and +0.027 degree) prints this margin
 report for the chosen prototype.
 
 | Figure | Value |
 |---|---|
-| Nominal ripple and stopband | 0.066 dB, 47.19 dB |
-| Worst ripple | 0.395 dB at the ss_85c z input, -0.10 degree, cmim +10%, load -10%, set most by the I12 pair into X2 (305 fF per side) |
-| Least stopband | 45.23 dB at the ss_85c z input, +0.05 degree, cmim +10%, load -10%, set most by the input pair into X2 (2.64 fF per side) |
-| Centre-frequency window under those two worst cases | -0.60% to +0.54% |
-| Share of the draw holding both rows at tt, ss_85c, ff_m40c | 99.75%, 99.0%, 98.75% |
+| Nominal ripple and stopband | 0.106 dB, 47.03 dB |
+| Worst ripple | 0.484 dB at the ss_85c z input, -0.10 degree, cmim +10%, load -10%, set most by the I12 pair into X2 (307 fF per side) |
+| Least stopband | 45.08 dB at the ss_85c z input, +0.05 degree, cmim +10%, load -10%, set most by the input pair into X2 (2.66 fF per side) |
+| Centre-frequency window under those two worst cases | -0.77% to +0.76% |
+| Share of the draw holding both rows at tt, ss_85c, ff_m40c | 100%, 100%, 100% (worst ripple 0.248, 0.449 and 0.285 dB) |
 
 The first block prototype (0.2437 dB, 45.312 dB, 51.875 kHz) is refused by this search.
 Under the same tolerances it reads 0.544 dB of ripple and 43.46 dB of stopband
@@ -271,8 +273,8 @@ The sizing works as follows:
 1. Cu and g. For each Cu, g = 2 pi 400 kHz Cu, and the tail current per side that gives
    that g is found at each corner with the corner's rppd and cmim. Six cells and 1.5 uA of
    bias are added up. The noise is the survey's resonator figure sqrt((kT/C)(1 + F Q)), with
-   F = 4 (Voorman, section 4 and Figure 25) and Q = 9.77 of the block prototype.
-2. Padding. Every z input is padded to the largest coupling capacitance of the block, 0.537
+   F = 4 (Voorman, section 4 and Figure 25) and Q = 8.98 of the block prototype.
+2. Padding. Every z input is padded to the largest coupling capacitance of the block, 0.530
    Cu per side on the X2 cell.
 3. Cell model. `drylad/cellmodel.py` builds the cell's operating point and its
    small-signal nodal model from the tables. The model includes the intrinsic charge rows and
@@ -294,8 +296,8 @@ The sizing works as follows:
    Cf gives a lead of Cf / (2 Cu) and is centred on the three laid-out phases, on the 5 nm
    grid, and the neighbouring grid step is taken when it leaves more room to the nearer
    edge. Cu is accepted when the phases leave 0.02 degree at each edge of the phase window,
-   which is the cell's span (-0.10 to +0.05 degree) inside the prototype's (-0.247 to
-   +0.252 degree). The schematic's phases are printed beside them.
+   which is the cell's span (-0.10 to +0.05 degree) inside the prototype's (-0.216 to
+   +0.303 degree). The schematic's phases are printed beside them.
 7. Tail mirror. Every tail mirrors the one itune diode, whose own error is common to every
    cell and to the tuning resonator and is tuned out, so the spread between cells is one
    tail device's, from the kit's own mismatch coefficients (`drylad/mismatch.py`). A cell's
@@ -327,18 +329,18 @@ drawn layout and fails when it no longer matches the committed file.
 
 | Chosen by `make size` | Value |
 |---|---|
-| Cu | 1.0 pF (g 2.513 uS), noise 407 uV |
-| z inputs padded to | 0.537 pF per side, an 18.85 um cmim |
+| Cu | 1.0 pF (g 2.513 uS), noise 391 uV |
+| z inputs padded to | 0.530 pF per side, an 18.75 um cmim |
 | Tail at tt, ss_85c, ff_m40c | 0.212, 0.292, 0.142 uA per side |
 | Cascode, amplifier, CMFB branches | 2.5, 0.05, 0.15 uA per side |
-| Cf, cascode gate cmim | 3.48 and 2.6 um square (18.7 fF for Cf) |
-| Tail mirror | 8/10 um, g sigma 0.355% per cell, centre sigma 0.251% against 0.114% (not met) |
-| Share of the draw holding both rows | 99.75% at tt, 99.0% at ss_85c, 98.75% at ff_m40c |
+| Cf, cascode gate cmim | 3.46 and 2.6 um square (18.5 fF for Cf) |
+| Tail mirror | 4/20 um in 2 fingers at gm/ID 6.7, g sigma 0.212% per cell, centre sigma 0.150% against 0.152% |
+| Share of the draw holding both rows | 100% at tt, ss_85c and ff_m40c |
 | Filter current | 36.44 uA at tt, 37.41 uA at ss_85c |
 
 Every Cu from 1.25 to 3 pF misses the laid-out phase spread that the window leaves (0.128
 degree at 1.25 pF and 0.153 at 1.5 pF, against 0.110). The output admittance's lag grows
-with the z-node padding, which is 0.537 Cu, and its spread over the corners is what limits
+with the z-node padding, which is 0.530 Cu, and its spread over the corners is what limits
 Cu.
 
 ### Spread between cells
@@ -364,17 +366,17 @@ and the phases are in degrees.
 
 | Corner | g (uS) | Tuned tail (uA) | Re(Yout) at 400 kHz (nS) | Integrator phase, laid out | Resonator | Phase of g | Agreement |
 |---|---|---|---|---|---|---|---|
-| tt | 2.517 / 2.520 | 0.212 / 0.216 | -17.26 / -17.49 | -0.017 / -0.022 | -0.019 | +0.375 / +0.368 | 0.003 |
-| ss_85c | 2.113 / 2.116 | 0.292 / 0.296 | -20.82 / -20.86 | -0.078 / -0.075 | -0.072 | +0.351 / +0.351 | 0.003 |
-| ff_m40c | 3.172 / 3.177 | 0.142 / 0.146 | -14.21 / -14.57 | +0.029 / +0.014 | +0.019 | +0.388 / +0.373 | 0.005 |
+| tt | 2.517 / 2.520 | 0.212 / 0.216 | -17.08 / -17.31 | -0.018 / -0.024 | -0.027 | +0.370 / +0.362 | 0.002 |
+| ss_85c | 2.113 / 2.115 | 0.292 / 0.296 | -20.60 / -20.65 | -0.079 / -0.078 | -0.079 | +0.346 / +0.343 | 0.001 |
+| ff_m40c | 3.172 / 3.176 | 0.142 / 0.146 | -14.06 / -14.42 | +0.027 / +0.014 | +0.010 | +0.383 / +0.369 | 0.004 |
 
 The integrator phase of the schematic, with the kit's pre-layout overlaps, is predicted
-at -0.095, -0.145 and -0.062 degree at the three corners, and `signoff sim
-signoff/bpf400k.toml gm --schematic` read -0.094, -0.138 and -0.067 from the resonator, so
+at -0.097, -0.145 and -0.065 degree at the three corners, and `signoff sim
+signoff/bpf400k.toml gm --schematic` read -0.096, -0.139 and -0.069 from the resonator, so
 it misses the window at ss_85c. It is listed as
 drylad:miss:schematic_phase. After extraction the loaded Q is 0.46 to 0.48 and |Z| g is
-0.0046 to 0.0111, which keeps gm_fc_rz_g on the pending list. The loops bench (`signoff
-sim signoff/bpf400k.toml loops`) gives 64.0 to 66.4 degrees of regulating-loop margin
+0.0046 to 0.0112, which keeps gm_fc_rz_g on the pending list. The loops bench (`signoff
+sim signoff/bpf400k.toml loops`) gives 64.1 to 66.5 degrees of regulating-loop margin
 and 58.3 to 63.2 degrees of CMFB margin, which misses 60 at ff_m40c and is listed. A 28
 um compensation cmim gave 63.7 degrees there, but it brought the cell's own differential
 capacitance to 0.63 pF of the 1 pF Cu (design review table, S8).
