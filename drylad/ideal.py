@@ -260,6 +260,62 @@ def _flatten(subcircuits, name, mapping, prefix, out, depth=0):
             out.append((kind, prefix + label, [node(n) for n in nodes], value))
 
 
+def stamp(elements):
+    """Modified nodal matrices, Y = static + s dynamic, for +0.5 V and -0.5 V on the inputs.
+
+    Elements are (kind, label, nodes, value) of kinds c, r, l, g, v and f, where an f's value
+    is (controlling source, gain). Returns the matrices, the drive and the node index."""
+    elements = elements + [("v", "vinp", ["inp", "0"], 0.5), ("v", "vinn", ["inn", "0"], -0.5)]
+
+    # Number nodes then branch currents
+    names = sorted({n for _, _, nodes, _ in elements for n in nodes} - {"0"})
+    index = {n: k for k, n in enumerate(names)}
+    branches = [label for kind, label, _, _ in elements if kind in "vl"]
+    branch = {label: len(names) + k for k, label in enumerate(branches)}
+    size = len(names) + len(branches)
+    static = np.zeros((size, size))
+    dynamic = np.zeros((size, size))
+    drive = np.zeros(size)
+
+    def add(matrix, row, column, value):
+        if row != "0" and column != "0":
+            matrix[index[row], index[column]] += value
+
+    def two(matrix, a, b, value):
+        for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            add(matrix, row, column, sign * value)
+
+    # Stamp with currents leaving each node
+    for kind, label, nodes, value in elements:
+        if kind == "c":
+            two(dynamic, *nodes, value)
+        elif kind == "r":
+            two(static, *nodes, 1 / value)
+        elif kind == "g":
+            out_plus, out_minus, control_plus, control_minus = nodes
+            for row, column, sign in ((out_plus, control_plus, 1), (out_plus, control_minus, -1),
+                                      (out_minus, control_plus, -1), (out_minus, control_minus, 1)):
+                add(static, row, column, sign * value)
+        elif kind in "vl":
+            k = branch[label]
+            for node, sign in ((nodes[0], 1), (nodes[1], -1)):
+                if node != "0":
+                    static[index[node], k] += sign
+                    static[k, index[node]] += sign
+            if kind == "v":
+                drive[k] = value
+            else:
+                dynamic[k, k] -= value
+        elif kind == "f":
+            control, gain = value
+            if control not in branch:
+                raise IdealError(f"{label}: unknown controlling source {control}")
+            for node, sign in ((nodes[0], 1), (nodes[1], -1)):
+                if node != "0":
+                    static[index[node], branch[control]] += sign * gain
+    return static, dynamic, drive, index
+
+
 def read_back(path, name, frequencies_hz):
     """Differential output over differential input of `<name>_ideal`, read from the file."""
     subcircuits = _parse(path)
@@ -272,52 +328,9 @@ def read_back(path, name, frequencies_hz):
     elements = []
     _flatten(subcircuits, block, {port: port for port in ports}, "", elements)
 
-    # Drive the input with +0.5 V and -0.5 V
-    elements.append(("v", "vinp", ["inp", "0"], 0.5))
-    elements.append(("v", "vinn", ["inn", "0"], -0.5))
-
-    # Number nodes then branch currents
-    names = sorted({n for _, _, nodes, _ in elements for n in nodes} - {"0"})
-    index = {n: k for k, n in enumerate(names)}
-    sources = [label for kind, label, _, _ in elements if kind == "v"]
-    branch = {label: len(names) + k for k, label in enumerate(sources)}
-    size = len(names) + len(sources)
-    static = np.zeros((size, size))
-    dynamic = np.zeros((size, size))
-    drive = np.zeros(size)
-
-    def add(matrix, row, column, value):
-        if row != "0" and column != "0":
-            matrix[index[row], index[column]] += value
-
-    # Stamp with currents leaving each node
-    for kind, label, nodes, value in elements:
-        if kind == "c":
-            a, b = nodes
-            for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-                add(dynamic, row, column, sign * value)
-        elif kind == "g":
-            out_plus, out_minus, control_plus, control_minus = nodes
-            for row, column, sign in ((out_plus, control_plus, 1), (out_plus, control_minus, -1),
-                                      (out_minus, control_plus, -1), (out_minus, control_minus, 1)):
-                add(static, row, column, sign * value)
-        elif kind == "v":
-            a, b = nodes
-            k = branch[label]
-            for node, sign in ((a, 1), (b, -1)):
-                if node != "0":
-                    static[index[node], k] += sign
-                    static[k, index[node]] += sign
-            drive[k] = value
-        elif kind == "f":
-            control, gain = value
-            if control not in branch:
-                raise IdealError(f"{label}: unknown controlling source {control}")
-            for node, sign in ((nodes[0], 1), (nodes[1], -1)):
-                if node != "0":
-                    static[index[node], branch[control]] += sign * gain
+    static, dynamic, drive, index = stamp(elements)
     shunt = SHUNT * max((abs(value) for kind, _, _, value in elements if kind == "g"), default=1.0)
-    for k in range(len(names)):
+    for k in range(len(index)):
         static[k, k] += shunt
 
     # Solve each frequency

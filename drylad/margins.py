@@ -3,7 +3,6 @@
 import math
 import tomllib
 from dataclasses import dataclass, field, replace
-from itertools import product
 from pathlib import Path
 
 import numpy as np
@@ -287,58 +286,16 @@ def _direct(static, dynamic, drive, out, frequencies):
 
 
 def _stamp(elements, cells):
-    """Modified nodal matrices, Y = static + s dynamic, for 1 V across the inputs."""
-    elements = elements + [("v", "vinp", ["inp", "0"], 0.5), ("v", "vinn", ["inn", "0"], -0.5)]
-    names = sorted({n for _, _, nodes, _ in elements for n in nodes} - {"0"})
-    index = {n: k for k, n in enumerate(names)}
-    branches = [label for kind, label, _, _ in elements if kind in "vl"]
-    branch = {label: len(names) + k for k, label in enumerate(branches)}
-    size = len(names) + len(branches)
-    static = np.zeros((size, size))
-    dynamic = np.zeros((size, size))
-    drive = np.zeros(size)
-
-    def add(matrix, row, column, value):
-        if row != "0" and column != "0":
-            matrix[index[row], index[column]] += value
-
-    def two(matrix, a, b, value):
-        for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-            add(matrix, row, column, sign * value)
-
-    for kind, label, nodes, value in elements:
-        if kind == "c":
-            two(dynamic, *nodes, value)
-        elif kind == "r":
-            two(static, *nodes, 1 / value)
-        elif kind == "g":
-            out_plus, out_minus, control_plus, control_minus = nodes
-            for row, column, sign in ((out_plus, control_plus, 1), (out_plus, control_minus, -1),
-                                      (out_minus, control_plus, -1), (out_minus, control_minus, 1)):
-                add(static, row, column, sign * value)
-        elif kind in "vl":
-            k = branch[label]
-            for node, sign in ((nodes[0], 1), (nodes[1], -1)):
-                if node != "0":
-                    static[index[node], k] += sign
-                    static[k, index[node]] += sign
-            if kind == "v":
-                drive[k] = value
-            else:
-                dynamic[k, k] -= value
-        elif kind == "f":
-            control, gain = value
-            for node, sign in ((nodes[0], 1), (nodes[1], -1)):
-                if node != "0":
-                    static[index[node], branch[control]] += sign * gain
+    """Modified nodal matrices of the block, its drive and its output v(outp, outn)."""
+    static, dynamic, drive, index = ideal.stamp(elements)
 
     # Hold each cell's output common mode as its CMFB does, without touching the difference
     for record in cells.values():
-        plus, minus = record["out"]
+        plus, minus = (index[node] for node in record["out"])
         for row in (plus, minus):
             for column in (plus, minus):
-                add(static, row, column, record["g"] / 2)
-    out = np.zeros(size)
+                static[row, column] += record["g"] / 2
+    out = np.zeros(len(drive))
     out[index["outp"]], out[index["outn"]] = 1.0, -1.0
     return static, dynamic, drive, out
 
@@ -633,8 +590,7 @@ def search(limits, phases, candidates, kind="elliptic", order=3, progress=None, 
 
     best, best_score = None, None
     if grid is None:
-        grid = product(np.arange(0.05, 0.451, 0.05), np.arange(45.0, 55.1, 2.5),
-                       np.arange(40e3, 60.1e3, 2.5e3))
+        grid = window.coarse_grid()
     for point in grid:
         candidate = make(point)
         if candidate is None:
@@ -648,21 +604,12 @@ def search(limits, phases, candidates, kind="elliptic", order=3, progress=None, 
         progress(f"coarse grid: {len(candidates.seen)} prototypes under tolerance, best "
                  + _text(best, best_score))
 
-    point = np.array([best.ripple_db, best.stopband_db, best.bandwidth_hz])
-    steps = np.array([0.025, 1.25, 1250.0])
-    directions = [d for d in product((-1, 0, 1), repeat=3) if any(d)]
-    while refine and steps[0] >= 0.003:
-        moved = False
-        for direction in directions:
-            trial = point + np.array(direction) * steps
-            candidate = make(trial)
-            if candidate is None:
-                continue
-            value = score(candidate)
-            if value > best_score:
-                best, best_score, point, moved = candidate, value, trial, True
-        if not moved:
-            steps = steps / 2
+    def evaluate(point):
+        candidate = make(point)
+        return (None, None) if candidate is None else (score(candidate), candidate)
+
+    if refine:
+        best, best_score = window.pattern_search(best, best_score, evaluate)
     if progress:
         progress(f"pattern search: {len(candidates.seen)} prototypes under tolerance in all, "
                  f"{candidates.evaluations} evaluations, best " + _text(best, best_score))

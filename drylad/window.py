@@ -170,6 +170,33 @@ def margin(edges):
     return -1.0 if edges is None else min(-edges[0], edges[1])
 
 
+def coarse_grid():
+    """Ripple (dB), stopband (dB) and bandwidth (Hz) of the search's first pass."""
+    return product(np.arange(0.05, 0.451, 0.05), np.arange(45.0, 55.1, 2.5),
+                   np.arange(40e3, 60.1e3, 2.5e3))
+
+
+def pattern_search(best, value, evaluate, smallest=0.003):
+    """Move over the 26 neighbours of (ripple, stopband, bandwidth) while one scores higher,
+    halving the steps when none does, until the ripple step is below smallest.
+
+    evaluate(point) gives (score, prototype), with a score of None for a prototype that
+    does not count."""
+    point = np.array([best.ripple_db, best.stopband_db, best.bandwidth_hz])
+    steps = np.array([0.025, 1.25, 1250.0])
+    directions = [d for d in product((-1, 0, 1), repeat=3) if any(d)]
+    while steps[0] >= smallest:
+        moved = False
+        for direction in directions:
+            trial = point + np.array(direction) * steps
+            score, candidate = evaluate(trial)
+            if score is not None and score > value:
+                best, value, point, moved = candidate, score, trial, True
+        if not moved:
+            steps = steps / 2
+    return best, value
+
+
 def search(limits, phases, kind="elliptic", order=3, progress=None, grid=None, refine=True):
     """Prototype of the given order with the widest window over the phases.
 
@@ -193,8 +220,7 @@ def search(limits, phases, kind="elliptic", order=3, progress=None, grid=None, r
 
     best_margin, best = -1.0, None
     if grid is None:
-        grid = product(np.arange(0.05, 0.451, 0.05), np.arange(45.0, 55.1, 2.5),
-                       np.arange(40e3, 60.1e3, 2.5e3))
+        grid = coarse_grid()
     for point in grid:
         value, candidate = score(point)
         if value > best_margin:
@@ -206,18 +232,8 @@ def search(limits, phases, kind="elliptic", order=3, progress=None, grid=None, r
 
     # Refine by a pattern search over the 26 neighbours, because the optimum lies on a ridge
     # where stopband and bandwidth must move together
-    point = np.array([best.ripple_db, best.stopband_db, best.bandwidth_hz])
-    steps = np.array([0.025, 1.25, 1250.0])
-    directions = [d for d in product((-1, 0, 1), repeat=3) if any(d)]
-    while refine and steps[0] >= 0.003:
-        moved = False
-        for direction in directions:
-            trial = point + np.array(direction) * steps
-            value, candidate = score(trial)
-            if value > best_margin:
-                best_margin, best, point, moved = value, candidate, trial, True
-        if not moved:
-            steps = steps / 2
+    if refine:
+        best, best_margin = pattern_search(best, best_margin, score)
     if progress:
         progress(f"pattern search: {tried} prototypes in all, best window +-{best_margin:.2%}")
     return best, tried
