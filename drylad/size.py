@@ -716,13 +716,13 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
 
     # Hold the ripple yield at the cell's own figures, and keep them for the synthesis
     figures = cell_figures(chosen, prediction, study)
-    figures_path = Path(build) / "size" / Path(margins.FIGURES).name
-    figures_path.parent.mkdir(parents=True, exist_ok=True)
-    figures_path.write_text(margins.figures_text(figures, spec_path))
     say(f"g spread between cells {figures.g_sigma:.3%}; " + ", ".join(
         f"{corner.name} z input R g {corner.z_rg:.4f} and omega0 L g {corner.z_xg:.5f}"
         for corner in figures.corners))
     draw = ripple_yield(filter_spec, synth, figures, build, say)
+    figures_path = Path(build) / "size" / Path(margins.FIGURES).name
+    figures_path.parent.mkdir(parents=True, exist_ok=True)
+    figures_path.write_text(margins.figures_text(figures, spec_path))
 
     # Write the sizes, the bench parameters and the study
     sizes_path = Path(sizes_path)
