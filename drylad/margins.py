@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ideal
+from . import ideal, window
 
 FIGURES = "cells/gm_fc.figures.toml"
 CORNER_FIELDS = ("cmim_scale", "phase_deg", "z_rg", "z_xg")
@@ -325,7 +325,6 @@ class Evaluator:
     """Ripple and least stopband attenuation of a block on the window's frequency grids."""
 
     def __init__(self, block, limits):
-        from . import window
         ripple, passband, stop = window._grids(limits)
         self.block = block
         self.limits = limits
@@ -458,24 +457,11 @@ def centre_window(evaluator, cell, result, step=1e-3, span=0.05, bisections=8):
                 return False
         return True
 
-    if not holds(0.0):
-        return None
-    edges = []
-    for sign in (-1, 1):
-        inside = 0.0
-        while holds(inside + sign * step):
-            inside += sign * step
-            if abs(inside) > span:
-                raise MarginError(f"the centre window reaches the scan limit of {sign * span:+.0%}")
-        outside = inside + sign * step
-        for _ in range(bisections):
-            middle = (inside + outside) / 2
-            if holds(middle):
-                inside = middle
-            else:
-                outside = middle
-        edges.append(float(inside))
-    return tuple(edges)
+    try:
+        return window.edges_around_zero(holds, step, span, bisections)
+    except window.ScanLimit as limit:
+        raise MarginError(f"the centre window reaches the scan limit of "
+                          f"{limit.sign * span:+.0%}") from None
 
 
 class Candidates:
@@ -570,7 +556,6 @@ def search(limits, phases, candidates, kind="elliptic", order=3, progress=None, 
     follows from the best. Ties in yield go to the wider centre window under tolerance,
     then to the larger worst-case margin. At most `most` prototypes are scored
     under tolerance."""
-    from . import window
 
     def make(point):
         ripple_db, stopband_db, bandwidth = point

@@ -130,6 +130,23 @@ def phase_window(prototype, limits, step=0.01, span=5.0):
     def holds(phase):
         return bool(_passes(prototype, limits, [0.0], zpk, "both", (phase,))[0])
 
+    try:
+        return edges_around_zero(holds, step, span, BISECTIONS)
+    except ScanLimit as limit:
+        raise WindowError(f"the phase window reaches the scan limit of {limit.sign * span:+g} "
+                          "degree") from None
+
+
+class ScanLimit(Exception):
+    def __init__(self, sign):
+        super().__init__(sign)
+        self.sign = sign
+
+
+def edges_around_zero(holds, step, span, bisections):
+    """Edges of the range around zero where holds() is true, stepped out and then bisected.
+
+    None when it fails at zero; ScanLimit when a side runs past span."""
     if not holds(0.0):
         return None
     edges = []
@@ -138,9 +155,9 @@ def phase_window(prototype, limits, step=0.01, span=5.0):
         while holds(inside + sign * step):
             inside += sign * step
             if abs(inside) > span:
-                raise WindowError(f"the phase window reaches the scan limit of {sign * span:+g} degree")
+                raise ScanLimit(sign)
         outside = inside + sign * step
-        for _ in range(BISECTIONS):
+        for _ in range(bisections):
             middle = (inside + outside) / 2
             if holds(middle):
                 inside = middle

@@ -185,3 +185,17 @@ def test_phase_window_empty_when_the_centre_fails():
 def test_phase_window_scan_limit_is_an_error():
     with pytest.raises(window.WindowError, match="scan limit"):
         window.phase_window(EXAMPLE, limits(ripple_max_db=30.0, attenuation_min_db=1.0), span=0.5)
+
+
+def test_edges_around_zero_against_known_edges():
+    edges = window.edges_around_zero(lambda x: -0.3 <= x <= 0.5, 0.07, 5.0, 20)
+    print(edges)
+    assert edges == pytest.approx((-0.3, 0.5), abs=1e-6)
+    assert window.edges_around_zero(lambda x: x > 0.1, 0.07, 5.0, 20) is None
+
+
+@pytest.mark.parametrize("holds, sign", [(lambda x: x <= 1.0, -1), (lambda x: x >= -1.0, 1)])
+def test_edges_around_zero_past_the_span(holds, sign):
+    with pytest.raises(window.ScanLimit) as caught:
+        window.edges_around_zero(holds, 0.1, 2.0, 10)
+    assert caught.value.sign == sign
