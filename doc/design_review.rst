@@ -461,3 +461,40 @@ generates (Cu 1.5 pF) where they say so.
        V nodes, Cu (1 - sum abs(k)), too little. The compensation must be revisited with
        the filter's node capacitances.
      - loops bench row gm_fc_pm_cmfb, listed in signoff/pending.
+   * - S9
+     - high
+     - A copy of specs/bpf400k.toml with every frequency scaled to another centre stopped
+       ``drylad synth`` with no prototype, because the search's bandwidth grid and steps
+       were in hertz, and the sizing and the cell model fixed 400 kHz and the 300 to 530
+       kHz tuning span in code.
+     - The specification carries ``tuning.span_hz``; the coarse grid and the pattern
+       search are relative to the specification's bandwidth, and the centre, the stopband
+       edges and the span reach the sizing and the cell model from the specification.
+     - tests/test_rerun.py: the whole synthesis of bpf400k scaled to 100 kHz chose 0.1063
+       dB, 47.031 dB and 0.111328 of the centre, as bpf400k does, and the sizing at 100,
+       200 and 400 kHz is printed against the centre. ``make synth`` and ``make size`` for
+       bpf400k gave the same synthesis output and the same committed sizes and figures,
+       byte for byte, as before the change.
+   * - S10
+     - high
+     - At a higher centre the sizing takes a smaller Cu, and the input coupling into X2,
+       2 abs(k) Cu per side, fell below the kit's smallest legal cmim (MIM.a 1.14 um and
+       MIM.f 1.30 um2, 2.15 fF at tt): 1.84 fF at 1 MHz in the review run.
+     - ``drylad size`` stops when the smallest coupling capacitor is below the kit's
+       smallest cmim, naming both.
+     - tests/test_size.py (just past in both orders, no coupling, the rule values read
+       from the kit's DRC deck, the least cmim by hand from the kit's cmim model) and
+       tests/test_rerun.py, where bpf400k scaled to 700 kHz is refused at 0.53 fF.
+   * - S11
+     - medium
+     - The z input's series R grows about as f squared (244, 385 and 613 ohm at 310.7, 400
+       and 515 kHz at tt in the review run), and the block held it only as R || L fitted
+       at the centre.
+     - Each Cu of the sizing's search is also held on the laid-out cell's R g at both
+       stopband edges and every corner, against the factor on the corner's fitted z input
+       with which the block still holds both rows at nominal capacitors, and the search
+       steps down when it misses. The fit's real part at the edges is checked by hand and
+       the cell model's against ngspice at the edges of bpf400k (within 6%).
+     - tests/test_size.py and tests/test_margins.py (the limit just past, its two ends,
+       the search stepping down past a miss). No scaled specification tried reached this
+       refusal first: the phase spread or the smallest coupling stopped it before.

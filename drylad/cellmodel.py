@@ -9,7 +9,6 @@ from . import gmid, passives
 
 VDD = 3.3
 VCM = 1.4
-CENTRE_HZ = 400e3
 
 
 class ModelError(ValueError):
@@ -258,7 +257,7 @@ class Cell:
         sources = {"inp": 0.5, "inn": -0.5, "outp": 0.0, "outn": 0.0, "cmc": 0.0}
         return self._terminal_current("outp", frequency, sources)
 
-    def phase_deg(self, frequency=CENTRE_HZ):
+    def phase_deg(self, frequency):
         value = self.g(frequency) / np.sign(self.g(1e3).real)
         return math.degrees(math.atan2(value.imag, value.real))
 
@@ -268,7 +267,7 @@ class Cell:
         voltages, _, _ = self.solve(frequency, sources, {"zp": 1.0})
         return voltages["zp"]
 
-    def z_input(self, frequency=CENTRE_HZ):
+    def z_input(self, frequency):
         """Impedance of one z input without its padding, other ports held."""
         return 1 / (1 / self.z_loaded(frequency) - 2j * math.pi * frequency * self.z)
 
@@ -308,8 +307,8 @@ class Cell:
         above = crossing(top, grid[-1])
         return float(math.exp((below + above) / 2) / (math.exp(above) - math.exp(below)))
 
-    def zg(self, g_tuned, low=300e3, high=530e3):
-        """Largest cell z-input impedance over the band, times g."""
+    def zg(self, g_tuned, low, high):
+        """Largest cell z-input impedance from low to high (Hz), times g."""
         worst = 0.0
         for frequency in np.linspace(low, high, 24):
             worst = max(worst, abs(self.z_input(frequency)))
@@ -319,13 +318,13 @@ class Cell:
         """Output conductance per side at 1 kHz, twice the real admittance across the outputs."""
         return 2 * self.output_admittance(1e3).real
 
-    def output_admittance(self, frequency=CENTRE_HZ):
+    def output_admittance(self, frequency):
         """Admittance across outp and outn, the current into outp and out of outn per volt."""
         sources = {"inp": 0.0, "inn": 0.0}
         voltages, _, _ = self.solve(frequency, sources, {"outp": 0.5, "outn": -0.5})
         return complex(0.5 / (voltages["outp"] - voltages["outn"]))
 
-    def integrator_phase_deg(self, frequency=CENTRE_HZ):
+    def integrator_phase_deg(self, frequency):
         """Excess phase of the cell driving a floating capacitor, phi_g + Re(Yout) / g.
 
         The regulated cascode gives the output a negative real admittance above the
@@ -333,7 +332,7 @@ class Cell:
         lag = self.output_admittance(frequency).real / abs(self.g(frequency))
         return self.phase_deg(frequency) + math.degrees(lag)
 
-    def capacitance(self, frequency=CENTRE_HZ):
+    def capacitance(self, frequency):
         """Differential output and input capacitance of the cell, F."""
         omega = 2 * math.pi * frequency
         sources = {"inp": 0.0, "inn": 0.0}

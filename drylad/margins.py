@@ -45,7 +45,7 @@ class Condition:
     """One evaluation of the block, every factor relative to the written netlist.
 
     cmim is the ratio of every capacitor but the load to its value at tt, the corner's own
-    unless given."""
+    unless given, and z_scale multiplies the corner's z-input impedance."""
     corner: Corner | None
     cmim: float | None = None
     load: float = 1.0
@@ -53,6 +53,7 @@ class Condition:
     coupling: dict = field(default_factory=dict)
     cells: dict = field(default_factory=dict)
     error: float = 0.0
+    z_scale: float = 1.0
 
     @property
     def phase(self):
@@ -114,6 +115,11 @@ def figures_text(figures, source):
         lines += ["", f"[corner.{corner.name}]"]
         lines += [f"{key} = {getattr(corner, key):.6g}" for key in CORNER_FIELDS]
     return "\n".join(lines) + "\n"
+
+
+def fitted_rg(corner, frequency_hz, centre_hz):
+    """Real part of R || L times g at a frequency, for a corner's figures fitted at the centre."""
+    return float((1 / (1 / corner.z_rg + 1 / (1j * frequency_hz / centre_hz * corner.z_xg))).real)
 
 
 def parallel_fit(impedance, centre_hz):
@@ -215,9 +221,11 @@ class Block:
                 if corner is not None and node in self.padding:
                     inner = f"{node}.i"
                     g = tuned * condition.cells.get(label.rsplit(".", 1)[0], 1.0)
-                    out.append(("r", f"rz.{node}", [node, inner], corner.z_rg / g))
+                    out.append(("r", f"rz.{node}", [node, inner],
+                                corner.z_rg / g * condition.z_scale))
                     out.append(("l", f"lz.{node}", [node, inner],
-                                corner.z_xg / (g * 2 * math.pi * self.centre_hz)))
+                                corner.z_xg / (g * 2 * math.pi * self.centre_hz)
+                                * condition.z_scale))
                     if self.padding[node] > 0:
                         out.append(("c", f"cpad.{node}", [node, "0"],
                                     self.padding[node] * scale))
@@ -441,6 +449,36 @@ def draw(evaluator, cell, tolerance):
     return out
 
 
+def z_scale_limit(evaluator, corner, top=16.0, bisections=20):
+    """Largest factor on a corner's z-input impedance with which both rows hold at nominal
+    capacitors, bisected in log between 1/top and top; top when top holds, 0 when 1/top fails.
+
+    Gives the factor and the row that sets it."""
+    limits = evaluator.limits
+
+    def missed(scale):
+        ripple, stop = evaluator.figures(Condition(corner, z_scale=scale))
+        if stop < limits.attenuation_min_db:
+            return "stopband"
+        return "ripple" if ripple > limits.ripple_max_db else None
+
+    if missed(top) is None:
+        return top, None
+    row = missed(1 / top)
+    if row is not None:
+        return 0.0, row
+    low, high = -math.log(top), math.log(top)
+    row = missed(top)
+    for _ in range(bisections):
+        middle = (low + high) / 2
+        which = missed(math.exp(middle))
+        if which is None:
+            low = middle
+        else:
+            high, row = middle, which
+    return math.exp(low), row
+
+
 def centre_window(evaluator, cell, result, step=1e-3, span=0.05, bisections=8):
     """Common centre errors over which both rows hold at the two worst cases."""
     limits = evaluator.limits
@@ -547,9 +585,10 @@ def describe(result, limits):
     return lines
 
 
-def search(limits, phases, candidates, kind="elliptic", order=3, progress=None, grid=None,
-           refine=True, most=400):
-    """Prototype that holds both rows under tolerance with the best worst-corner yield.
+def search(limits, phases, candidates, bandwidth_hz, kind="elliptic", order=3, progress=None,
+           grid=None, refine=True, most=400):
+    """Prototype that holds both rows under tolerance with the best worst-corner yield,
+    searched around the specification's bandwidth_hz.
 
     A coarse grid is screened at zero error and phase with the prototype's own response,
     every survivor is scored under tolerance, and a pattern search that halves its steps
@@ -562,8 +601,8 @@ def search(limits, phases, candidates, kind="elliptic", order=3, progress=None, 
         if ripple_db <= 0 or ripple_db >= stopband_db or bandwidth <= 0:
             return None
         candidate = window.Prototype(kind, order, round(float(ripple_db), 4),
-                                     round(float(stopband_db), 3), round(float(bandwidth), 1),
-                                     limits.centre_hz)
+                                     round(float(stopband_db), 3),
+                                     window.significant(bandwidth), limits.centre_hz)
         if not window._passes(candidate, limits, [0.0], candidate.zpk, "both", phases)[0]:
             return None
         return candidate
@@ -575,7 +614,7 @@ def search(limits, phases, candidates, kind="elliptic", order=3, progress=None, 
 
     best, best_score = None, None
     if grid is None:
-        grid = window.coarse_grid()
+        grid = window.coarse_grid(bandwidth_hz)
     for point in grid:
         candidate = make(point)
         if candidate is None:
@@ -594,7 +633,7 @@ def search(limits, phases, candidates, kind="elliptic", order=3, progress=None, 
         return (None, None) if candidate is None else (score(candidate), candidate)
 
     if refine:
-        best, best_score = window.pattern_search(best, best_score, evaluate)
+        best, best_score = window.pattern_search(best, best_score, evaluate, bandwidth_hz)
     if progress:
         progress(f"pattern search: {len(candidates.seen)} prototypes under tolerance in all, "
                  f"{candidates.evaluations} evaluations, best " + _text(best, best_score))

@@ -25,6 +25,12 @@ TREF = 27.0
 # 1.7% (bcs at -40 C) because the kit's head resistance scales as 1/w, which a single Rend
 # cannot follow.
 CMIM_LIMIT = 0.005
+
+# The kit's least cmim, from its DRC deck: MIM.a, least width 1.14 um, and MIM.f, least
+# area 1.30 um2 per device, on the 5 nm grid
+MIM_WIDTH_UM = 1.14
+MIM_AREA_UM2 = 1.30
+GRID_UM = 0.005
 RPPD_LIMIT = 0.02
 
 NAME = re.compile(r"^[A-Za-z0-9_]+$")
@@ -179,6 +185,12 @@ def measure(dut_folder, folder, corner, kit="ihp-sg13g2"):
 
 
 # Fits
+
+def least_cmim_side():
+    """Side in um of the smallest square cmim that MIM.a and MIM.f allow, on the grid."""
+    side = max(MIM_WIDTH_UM, math.sqrt(MIM_AREA_UM2))
+    return round(math.ceil(side / GRID_UM - 1e-9) * GRID_UM, 3)
+
 
 def fit_cmim(w_um, l_um, capacitance, limit=CMIM_LIMIT):
     """Capacitance per area (F/m^2) and per perimeter (F/m), and the largest relative misfit."""

@@ -3,12 +3,14 @@
 import copy
 import json
 import math
+import tempfile
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from . import cellmodel, gmfc, gmid, margins, mismatch, ratios, spec, synth, window, wiring
+from . import (cellmodel, gmfc, gmid, margins, mismatch, passives, ratios, spec, synth, window,
+               wiring)
 from .corners import CORNERS
 
 BOLTZMANN = 1.380649e-23
@@ -22,7 +24,10 @@ BIAS_UA = 1.5
 CELLS = 6
 SPAN_SPARE = 0.10
 TUNE_LOW, TUNE_HIGH = 0.3, 3.5
-CU_PF = np.round(np.arange(1.0, 4.001, 0.25), 3)
+# Cu steps: 0.05 pF below 1 pF, 0.25 pF to 4 pF, then 0.5 pF, for centres from about
+# 100 kHz to 1 MHz at the same currents
+CU_PF = np.round(np.concatenate([np.arange(0.2, 0.951, 0.05), np.arange(1.0, 4.001, 0.25),
+                                 np.arange(4.5, 8.001, 0.5)]), 3)
 SIGNOFF_CORNERS = ("tt", "ss_85c", "ff_m40c")
 LOOP_Q_LIMIT = 0.7
 SATURATION_LIMIT = 0.1
@@ -141,8 +146,10 @@ def check_limit(name, value, limit, above=True):
     return value
 
 
-def check_span(pair, corner, tail_tt_ua, cu_pf, low_hz=300e3, high_hz=530e3):
-    """Centre frequency at the ends of the itune sweep, with 10% of current to spare."""
+def check_span(pair, corner, tail_tt_ua, cu_pf, span_hz):
+    """Centre frequency at the ends of the itune sweep, with 10% of current to spare, against
+    the specification's tuning span."""
+    low_hz, high_hz = span_hz
     def centre(tail):
         return pair.g(corner, tail) / (2 * math.pi * cu_pf * 1e-12 * pair.cap[corner])
     bottom = centre(TUNE_LOW * tail_tt_ua * (1 + SPAN_SPARE))
@@ -307,8 +314,10 @@ def replicas(tables, sink_ua):
 class Study:
     """The cell at the signoff corners, from the tables."""
 
-    def __init__(self, folder, corners=SIGNOFF_CORNERS, wiring_path=WIRING):
+    def __init__(self, folder, centre_hz, span_hz, corners=SIGNOFF_CORNERS, wiring_path=WIRING):
         self.corners = corners
+        self.centre_hz = centre_hz
+        self.span_hz = tuple(span_hz)
         try:
             self.wiring = wiring.load(wiring_path)
         except wiring.WiringError as error:
@@ -332,7 +341,7 @@ class Study:
 
 def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
     """Size one cell for Cu and a cascode branch; the integrator phase is centred by Cf."""
-    g = 2 * math.pi * 400e3 * cu_pf * 1e-12
+    g = 2 * math.pi * study.centre_hz * cu_pf * 1e-12
     budget = {"tail": round(tails["tt"], 3), "cascode": float(cascode_ua),
               "regulator": VBP_UNIT["ua"], "cmfb": CMFB_UA}
     tt = study.tables["tt"]
@@ -357,7 +366,7 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
     def phases(sizes):
         """Integrator phase of the schematic and the laid-out cell at each corner's tuned tail."""
         return ({corner: study.cell(corner, sizes, budget, tails[corner], pad_um, sink_ua,
-                                    layout=layout).integrator_phase_deg()
+                                    layout=layout).integrator_phase_deg(study.centre_hz)
                  for corner in study.corners} for layout in (False, True))
 
     # Centre Cf on the laid-out cell, which is the one signed off. Cf also loads the z
@@ -438,11 +447,14 @@ def trade(pair, centre_hz, quality, z_per_cu, cascode_ua=1.6):
     return rows
 
 
-def search(study, pair, rows, z_per_cu, window, centre_window, limit_ua, say):
-    """Largest Cu that holds the phase and the loop Q with the largest cascode branch that fits.
+def search(study, pair, rows, z_per_cu, window, centre_window, limit_ua, say, edges=None):
+    """Largest Cu that holds the phase, the loop Q and the z input at the stopband edges,
+    with the largest cascode branch that fits.
 
     The lag spread and the z-input impedance both fall as the cascode branch grows, and the
-    z-input row needs more than any branch inside the budget, so every Cu gets the largest."""
+    z-input row needs more than any branch inside the budget, so every Cu gets the largest.
+    edges(candidate) gives what the candidate's z input misses at the stopband edges."""
+    reasons = []
     for row in sorted(rows, key=lambda row: -row["cu_pf"]):
         if "error" in row:
             continue
@@ -454,48 +466,70 @@ def search(study, pair, rows, z_per_cu, window, centre_window, limit_ua, say):
             say(f"  Cu {row['cu_pf']:g} pF: no cascode branch fits {limit_ua:g} uA")
             continue
 
-        tail_step, _ = tail_mirror(pair, study.tables["tt"], tails["tt"], centre_window)
+        tail_step, mirror = tail_mirror(pair, study.tables["tt"], tails["tt"], centre_window)
         candidate = design(study, tails, row["cu_pf"], z_per_cu * row["cu_pf"], allowed[-1],
                            window, tail_step, say)
+        candidate["tail_mirror"] = mirror
         reasons = fits(candidate, window, limit_ua)
+        if not reasons and edges is not None:
+            reasons = edges(candidate)
         if not reasons:
             return candidate
-        say("    misses: " + ", ".join(reasons))
+        reasons = [f"Cu {row['cu_pf']:g} pF misses {', '.join(reasons)}"]
+        say("    misses: " + reasons[0].split(" misses ", 1)[1])
     raise SizeError(f"filter current at ss_85c: no Cu from {CU_PF[0]:g} to {CU_PF[-1]:g} pF "
-                    f"holds the phase window and the loop Q within {limit_ua:g} uA")
+                    f"holds the phase window, the loop Q and the z input within {limit_ua:g} uA"
+                    + "".join(f"; the last, {reason}" for reason in reasons))
 
 
-def predict(study, pair, chosen):
+def laid_out_figures(study, candidate, stopband_hz):
+    """The laid-out cell at each corner's tuned tail: its integrator phase, its z input
+    fitted at the centre as R g and omega0 L g, and its R g at each stopband edge."""
+    out = {}
+    centre = study.centre_hz
+    for corner in study.corners:
+        cell = study.cell(corner, candidate["sizes"], candidate["budget"],
+                          candidate["tails"][corner], candidate["pad_um"], candidate["sink_ua"],
+                          layout=True)
+        g = abs(cell.g(1e3))
+        out[corner] = {
+            "phase_layout_deg": cell.integrator_phase_deg(centre),
+            "phase_g_layout_deg": cell.phase_deg(centre),
+            "gout400_layout_ns": cell.output_admittance(centre).real * 1e9,
+            **dict(zip(("z_rg", "z_xg"), margins.parallel_fit(cell.z_input(centre) * g, centre))),
+            "z_edge_rg": [float((cell.z_input(edge) * g).real) for edge in stopband_hz],
+        }
+    return out
+
+
+def predict(study, pair, chosen, stopband_hz):
     """Figures of the chosen cell at each corner, at the nominal and the tuned tails."""
     out = {}
+    centre = study.centre_hz
     budget, sizes = chosen["budget"], chosen["sizes"]
+    laid_out = laid_out_figures(study, chosen, stopband_hz)
     for corner in study.corners:
         nominal = study.cell(corner, sizes, budget, budget["tail"], chosen["pad_um"],
                              chosen["sink_ua"])
         tuned = study.cell(corner, sizes, budget, chosen["tails"][corner], chosen["pad_um"],
                            chosen["sink_ua"])
-        laid_out = study.cell(corner, sizes, budget, chosen["tails"][corner], chosen["pad_um"],
-                              chosen["sink_ua"], layout=True)
         g_tuned = abs(tuned.g(1e3))
         saturation = {**{f"nominal {k}": v for k, v in nominal.margins().items()},
                       **{f"tuned {k}": v for k, v in tuned.margins().items()}}
-        c_out, c_in = tuned.capacitance()
+        c_out, c_in = tuned.capacitance(centre)
         out[corner] = {
             "g_us": float(nominal.g(1e3).real) * 1e6,
             "pair_g_us": pair.g(corner, budget["tail"]) * 1e6,
             "idd_ua": cell_current_ua(budget["tail"], budget),
             "tail_tuned_ua": chosen["tails"][corner],
             "g_tuned_us": g_tuned * 1e6,
-            "phase_deg": tuned.integrator_phase_deg(),
-            "phase_g_deg": tuned.phase_deg(),
-            "gout400_ns": tuned.output_admittance().real * 1e9,
-            "phase_layout_deg": laid_out.integrator_phase_deg(),
-            "phase_g_layout_deg": laid_out.phase_deg(),
-            "gout400_layout_ns": laid_out.output_admittance().real * 1e9,
-            **dict(zip(("z_rg", "z_xg"), margins.parallel_fit(
-                laid_out.z_input() * abs(laid_out.g(1e3)), cellmodel.CENTRE_HZ))),
+            "phase_deg": tuned.integrator_phase_deg(centre),
+            "phase_g_deg": tuned.phase_deg(centre),
+            # gout400_ns is the gm bench's name for the real output admittance at the centre
+            "gout400_ns": tuned.output_admittance(centre).real * 1e9,
+            **laid_out[corner],
             "loop_q": tuned.loop_q(),
-            "rz_g": tuned.zg(g_tuned),
+            "rz_g": tuned.zg(g_tuned, *study.span_hz),
             "gout_ns": tuned.output_conductance() * 1e9,
             "sat_margin_v": min(saturation.values()),
             "sat_worst": min(saturation, key=saturation.get),
@@ -505,7 +539,9 @@ def predict(study, pair, chosen):
 
 
 def cell_figures(chosen, prediction, study):
-    """Figures of the laid-out cell that the synthesis holds its prototype against."""
+    """Figures of the laid-out cell that the synthesis holds its prototype against.
+
+    prediction gives phase_layout_deg, z_rg and z_xg at each corner."""
     side = chosen["pad_um"]
     tt = study.passive["tt"].cmim(side, side)
     corners = tuple(margins.Corner(corner, study.passive[corner].cmim(side, side) / tt,
@@ -515,8 +551,29 @@ def cell_figures(chosen, prediction, study):
     return margins.CellFigures(chosen["cu_pf"], chosen["tail_mirror"]["g_sigma"], corners)
 
 
-def ripple_yield(filter_spec, synth_data, figures, build, say):
-    """The draw of the synthesis on the chosen prototype at the cell's new figures."""
+def check_coupling(sections, cu_pf, passive):
+    """The smallest coupling capacitor of the block, 2 |k| Cu per side, against the smallest
+    cmim that the kit's rules allow, both at tt."""
+    side = passives.least_cmim_side()
+    least_ff = passive.cmim(side, side) * 1e15
+    smallest = None
+    for row in sections:
+        for source, k in row.get("capacitive", {}).items():
+            value = 2 * abs(float(k)) * cu_pf * 1e3
+            if value > 0 and (smallest is None or value < smallest[0]):
+                smallest = (value, row["node"], source)
+    if smallest is None:
+        raise SizeError("the block has no coupling capacitor")
+    value, node, source = smallest
+    check_limit(f"smallest coupling capacitor, from {source} into {node} per side, in fF against "
+                f"the kit's smallest cmim of {side:g} um square (MIM.a and MIM.f)", value,
+                least_ff, above=False)
+    return {"coupling_ff": value, "node": node, "source": source, "least_cmim_ff": least_ff,
+            "least_cmim_um": side}
+
+
+def prototype_evaluator(filter_spec, synth_data, figures, folder):
+    """Evaluator of the synthesis's chosen prototype at the cell's figures."""
     limits = window.Limits(filter_spec.centre_hz, filter_spec.window.ripple_band_hz,
                            filter_spec.window.ripple_max_db, filter_spec.stopband_hz,
                            filter_spec.window.attenuation_min_db)
@@ -531,11 +588,49 @@ def ripple_yield(filter_spec, synth_data, figures, build, say):
     candidates = margins.Candidates(
         lambda chosen: synth.sections_of(chosen, level, filter_spec.decomposition),
         filter_spec.name, filter_spec.centre_hz, filter_spec.ideal.output_load_pf, figures,
-        filter_spec.tolerance, limits, filter_spec.window.phase_deg, Path(build) / "size" / "margins")
+        filter_spec.tolerance, limits, filter_spec.window.phase_deg, folder)
     try:
-        result = margins.draw(candidates.evaluator(prototype), figures, filter_spec.tolerance)
+        return candidates.evaluator(prototype)
     except margins.MarginError as error:
-        raise SizeError(f"ripple yield: {error}") from None
+        raise SizeError(f"the synthesis prototype: {error}") from None
+
+
+def check_z_edges(evaluator, figures, prediction, stopband_hz, say):
+    """The laid-out cell's z-input R g at each stopband edge and corner against the most
+    that the block bears there.
+
+    The most is the factor on the corner's fitted R || L with which both rows still hold
+    at nominal capacitors, times the fit's own R g at the edge."""
+    centre = evaluator.block.centre_hz
+    out = {}
+    for corner in figures.corners:
+        try:
+            scale, row = margins.z_scale_limit(evaluator, corner)
+        except margins.MarginError as error:
+            raise SizeError(f"z input at {corner.name}: {error}") from None
+        for label, edge, value in zip(("lower", "upper"), stopband_hz,
+                                      prediction[corner.name]["z_edge_rg"]):
+            limit = scale * margins.fitted_rg(corner, edge, centre)
+            say(f"z input R g at the {label} stopband edge ({edge / 1e3:.1f} kHz) at "
+                f"{corner.name}: {value:.4f}, the block bears {limit:.4f} ({scale:.2f} times "
+                f"the fit, then the {row or 'no'} row misses)")
+            check_limit(f"z input R g at the {label} stopband edge ({edge / 1e3:.1f} kHz) at "
+                        f"{corner.name}, against the most with which the block holds its "
+                        "ripple and stopband at nominal capacitors", value, limit)
+            out[f"{corner.name}_{label}"] = {"rz_g": value, "limit": limit, "scale": scale,
+                                             "row": row}
+    return out
+
+
+def ripple_yield(filter_spec, synth_data, figures, say, evaluator=None):
+    """The draw of the synthesis on the chosen prototype at the cell's new figures."""
+    with tempfile.TemporaryDirectory(prefix="drylad-size-") as folder:
+        if evaluator is None:
+            evaluator = prototype_evaluator(filter_spec, synth_data, figures, folder)
+        try:
+            result = margins.draw(evaluator, figures, filter_spec.tolerance)
+        except margins.MarginError as error:
+            raise SizeError(f"ripple yield: {error}") from None
     for corner, value in result.items():
         say(f"yield at {corner}: {value['yield']:.1%} of {filter_spec.tolerance.yield_samples} "
             f"samples hold both rows, {value['ripple_yield']:.1%} the ripple (worst "
@@ -608,8 +703,8 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
     filter_spec = spec.read(spec_path)
     synth_path = Path(synth_path or Path(build) / "synth" / f"{filter_spec.name}.json")
     synth = load_synth(synth_path)
-    study = Study(tables, wiring_path=wiring_path)
     centre = filter_spec.centre_hz
+    study = Study(tables, centre, filter_spec.tuning.span_hz, wiring_path=wiring_path)
     prototype = synth["prototype"]
     quality = centre / prototype["bandwidth_hz"]
     # Hold the cell's own phase row inside the filter's phase window
@@ -649,9 +744,22 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
             f"{row['tail_ua_ff_m40c']:8.3f} {row['cell_ua_tt']:8.3f} {row['cell_ua_ss_85c']:8.3f} "
             f"{row['filter_ua_tt']:10.2f} {row['filter_ua_ss_85c']:10.2f}")
 
-    # Search Cu downwards, each with the largest cascode branch that fits
+    # Search Cu downwards, each with the largest cascode branch that fits, and hold each
+    # candidate's z input at the stopband edges against what the prototype bears
+    def edges(candidate):
+        laid_out = laid_out_figures(study, candidate, filter_spec.stopband_hz)
+        figures = cell_figures(candidate, laid_out, study)
+        with tempfile.TemporaryDirectory(prefix="drylad-size-") as folder:
+            evaluator = prototype_evaluator(filter_spec, synth, figures, folder)
+        try:
+            check_z_edges(evaluator, figures, laid_out, filter_spec.stopband_hz, lambda text: None)
+        except SizeError as error:
+            return [str(error)]
+        return []
+
     say("cascode branch and Cf for each Cu, largest first:")
-    chosen = search(study, pair, rows, coupling[worst], window, synth["window"], limit, say)
+    chosen = search(study, pair, rows, coupling[worst], window, synth["window"], limit, say,
+                    edges)
     say("tail mirror against the centre-frequency window:")
     _, chosen["tail_mirror"] = tail_mirror(pair, study.tables["tt"], chosen["tails"]["tt"],
                                            synth["window"], say)
@@ -661,7 +769,8 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
         f"{chosen['z_pf']:.3f} pF, ss_85c total {chosen['filter_ua_ss_85c']:.2f} uA")
 
     # Check the span, the cascode branch, the saturation margins and the phase
-    spans = {corner: check_span(pair, corner, chosen["tails"]["tt"], chosen["cu_pf"])
+    spans = {corner: check_span(pair, corner, chosen["tails"]["tt"], chosen["cu_pf"],
+                                filter_spec.tuning.span_hz)
              for corner in SIGNOFF_CORNERS}
     for corner, (bottom, top) in spans.items():
         say(f"tuning span at {corner}: {bottom / 1e3:.1f} to {top / 1e3:.1f} kHz over "
@@ -671,7 +780,7 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
     signal = chosen["g_us"] * pair.cap["ff_m40c"] * peak
     z_current = omega * chosen["z_pf"] * 1e-12 * peak / 2 * 1e6
     check_cascode(chosen["budget"]["cascode"], signal, z_current)
-    prediction = predict(study, pair, chosen)
+    prediction = predict(study, pair, chosen, filter_spec.stopband_hz)
     check_margins({corner: value["sat_margin_v"] for corner, value in prediction.items()})
     check_phase({f"{corner} laid out": value["phase_layout_deg"]
                  for corner, value in prediction.items()}, window, PHASE_GUARD_DEG)
@@ -685,8 +794,8 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
     say(f"cascode branch {chosen['budget']['cascode']:.2f} uA against {signal:.3f} uA of peak "
         f"signal and {z_current:.3f} uA into the z inputs at ff_m40c")
     say(f"{'corner':<9} {'g uS':>7} {'idd uA':>7} {'tuned uA':>9} {'phase g':>8} "
-        f"{'gout400':>8} {'phase':>8} {'laid out':>9} {'loop Q':>7} {'|Z| g':>7} {'gout nS':>8} "
-        f"{'margin V':>9}   phases in degree, gout400 in nS")
+        f"{'gout f0':>8} {'phase':>8} {'laid out':>9} {'loop Q':>7} {'|Z| g':>7} {'gout nS':>8} "
+        f"{'margin V':>9}   phases in degree, gout f0 in nS at the centre")
     for corner, value in prediction.items():
         say(f"{corner:<9} {value['g_us']:7.3f} {value['idd_ua']:7.3f} {value['tail_tuned_ua']:9.3f} "
             f"{value['phase_g_deg']:+8.4f} {value['gout400_ns']:+8.3f} {value['phase_deg']:+8.4f} "
@@ -714,12 +823,26 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
         f"{chosen['gate_um']:g} um (at a fixed Q the loop's lag does not depend on the "
         "amplifier current)")
 
-    # Hold the ripple yield at the cell's own figures, and keep them for the synthesis
+    # The smallest coupling capacitor must be a legal cmim
+    least = check_coupling(synth["sections"], chosen["cu_pf"], study.passive["tt"])
+    say(f"smallest coupling capacitor {least['coupling_ff']:.2f} fF per side, from "
+        f"{least['source']} into {least['node']}, against {least['least_cmim_ff']:.2f} fF of the "
+        f"kit's smallest cmim ({least['least_cmim_um']:g} um square)")
+
+    # Hold the z input at the stopband edges and the ripple yield at the cell's own figures,
+    # and keep the figures for the synthesis
     figures = cell_figures(chosen, prediction, study)
     say(f"g spread between cells {figures.g_sigma:.3%}; " + ", ".join(
         f"{corner.name} z input R g {corner.z_rg:.4f} and omega0 L g {corner.z_xg:.5f}"
         for corner in figures.corners))
-    draw = ripple_yield(filter_spec, synth, figures, build, say)
+    with tempfile.TemporaryDirectory(prefix="drylad-size-") as folder:
+        evaluator = prototype_evaluator(filter_spec, synth, figures, folder)
+    z_edges = check_z_edges(evaluator, figures, prediction, filter_spec.stopband_hz, say)
+    draw = ripple_yield(filter_spec, synth, figures, say, evaluator)
+    say(f"scaling: centre {centre / 1e3:g} kHz, Cu {chosen['cu_pf']:g} pF, g "
+        f"{chosen['g_us']:.3f} uS (2 pi f0 Cu), Cu f0 {chosen['cu_pf'] * centre / 1e6:.4g} pF MHz, "
+        f"tail {chosen['tails']['tt']:.3f} uA and filter {chosen['filter_ua_tt']:.2f} uA at tt, "
+        f"filter {chosen['filter_ua_ss_85c']:.2f} uA at ss_85c")
     figures_path = Path(build) / "size" / Path(margins.FIGURES).name
     figures_path.parent.mkdir(parents=True, exist_ok=True)
     figures_path.write_text(margins.figures_text(figures, spec_path))
@@ -735,6 +858,7 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
               "chosen": chosen, "spans_hz": spans, "z_coupling_cu": coupling,
               "z_coupling_pf": chosen["z_pf"], "predictions": prediction,
               "phase_window_deg": window, "window": synth["window"], "ripple_yield": draw,
+              "least_coupling": least, "z_edges": z_edges,
               "noise_uvrms": noise_uvrms(chosen["cu_pf"], quality)}
     out.write_text(json.dumps(result, indent=1) + "\n")
 

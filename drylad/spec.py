@@ -28,6 +28,7 @@ FIELDS = {
     "ideal": ("g_us", "output_load_pf"),
     "tolerance": ("coupling_rel", "coupling_abs_ff", "load_rel", "cmim_rel", "yield_min",
                   "yield_samples", "yield_seed"),
+    "tuning": ("span_hz",),
 }
 
 
@@ -59,6 +60,12 @@ class Window:
 class Ideal:
     g_us: float
     output_load_pf: float
+
+
+@dataclass(frozen=True)
+class Tuning:
+    """Centre frequencies that the tuning input must reach at every corner."""
+    span_hz: tuple
 
 
 @dataclass(frozen=True)
@@ -95,6 +102,7 @@ class Spec:
     window: Window
     ideal: Ideal
     tolerance: Tolerance
+    tuning: Tuning
 
 
 def passband_edges(spec):
@@ -184,6 +192,7 @@ def read(path):
     ideal = Ideal(_positive(table, "ideal", "g_us"),
                   _number(table, "ideal", "output_load_pf", lowest=0.0))
     tolerance = _tolerance(data["tolerance"])
+    tuning = Tuning(_positive_pair(data["tuning"], "tuning", "span_hz"))
 
     # Check the filter for contradictions
     if ripple >= stopband_db:
@@ -214,6 +223,10 @@ def read(path):
     if response == "lowpass" and not band_low < band_high <= centre:
         raise SpecError(f"window.ripple_band_hz: {_khz(band_low)} to {_khz(band_high)} must be an "
                         f"increasing pair inside the passband, up to centre_hz ({_khz(centre)})")
+    span_low, span_high = tuning.span_hz
+    if not span_low < centre < span_high:
+        raise SpecError(f"tuning.span_hz: {_khz(span_low)} to {_khz(span_high)} must be an "
+                        f"increasing pair around centre_hz ({_khz(centre)})")
     if budget.supply_ss_ua > budget.supply_ua:
         raise SpecError(f"budget.supply_ss_ua: {budget.supply_ss_ua:g} uA is above "
                         f"supply_ua ({budget.supply_ua:g} uA)")
@@ -248,7 +261,7 @@ def read(path):
                 bandwidth_hz=bandwidth, ripple_db=ripple, stopband_db=stopband_db,
                 stopband_hz=stopband_hz, order=order, order_estimated=estimated,
                 decomposition=decomposition, kit=kit, level=level, budget=budget,
-                window=window, ideal=ideal, tolerance=tolerance)
+                window=window, ideal=ideal, tolerance=tolerance, tuning=tuning)
 
 
 def _edges(response, centre, bandwidth):

@@ -46,9 +46,10 @@ def sections_of(prototype, level, decomposition):
     return decompose.decompose(matrices.scale(individual, peaks / level), decomposition)
 
 
-def choose(limits, phases, candidates, say):
-    """Block prototype of the tolerant search."""
-    return margins.search(limits, phases, candidates, progress=lambda text: say(f"search: {text}"))
+def choose(limits, phases, candidates, bandwidth_hz, say):
+    """Block prototype of the tolerant search around the specification's bandwidth."""
+    return margins.search(limits, phases, candidates, bandwidth_hz,
+                          progress=lambda text: say(f"search: {text}"))
 
 
 def design(kind, order, ripple_db, stopband_db, centre_hz, bandwidth_hz, level, name, say,
@@ -163,7 +164,7 @@ def run(spec_path, build="build", say=print, figures=margins.FIGURES):
         lambda prototype: sections_of(prototype, level, filter_spec.decomposition), name, centre,
         filter_spec.ideal.output_load_pf, cell, filter_spec.tolerance, limits,
         filter_spec.window.phase_deg, build / "synth" / "margins")
-    chosen, tried = choose(limits, phases, candidates, say)
+    chosen, tried = choose(limits, phases, candidates, filter_spec.bandwidth_hz, say)
     block, block_matrices, _, block_sections, _ = design(
         chosen.kind, chosen.order, chosen.ripple_db, chosen.stopband_db, centre,
         chosen.bandwidth_hz, level, "block", say, filter_spec.decomposition)

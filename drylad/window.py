@@ -12,6 +12,13 @@ STEP = 1e-3
 SPAN = 0.05
 BISECTIONS = 14
 
+# The prototype searches are relative to the specification's bandwidth: the coarse grid runs
+# from 1 to 1.5 times it in steps of 1/16, the pattern search starts with a step of 1/32 of
+# it, and a bandwidth is kept to six significant figures
+BANDWIDTHS = np.arange(1.0, 1.5001, 0.0625)
+BANDWIDTH_STEP = 0.03125
+DIGITS = 6
+
 
 class WindowError(ValueError):
     pass
@@ -187,20 +194,27 @@ def margin(edges):
     return -1.0 if edges is None else min(-edges[0], edges[1])
 
 
-def coarse_grid():
-    """Ripple (dB), stopband (dB) and bandwidth (Hz) of the search's first pass."""
+def coarse_grid(bandwidth_hz):
+    """Ripple (dB), stopband (dB) and bandwidth (Hz) of the search's first pass, around the
+    specification's bandwidth."""
     return product(np.arange(0.05, 0.451, 0.05), np.arange(45.0, 55.1, 2.5),
-                   np.arange(40e3, 60.1e3, 2.5e3))
+                   bandwidth_hz * BANDWIDTHS)
 
 
-def pattern_search(best, value, evaluate, smallest=0.003):
+def significant(value, digits=DIGITS):
+    """A value rounded to a number of significant figures."""
+    return float(f"{value:.{digits}g}")
+
+
+def pattern_search(best, value, evaluate, bandwidth_hz, smallest=0.003):
     """Move over the 26 neighbours of (ripple, stopband, bandwidth) while one scores higher,
     halving the steps when none does, until the ripple step is below smallest.
 
+    The bandwidth step starts at BANDWIDTH_STEP of the specification's bandwidth_hz.
     evaluate(point) gives (score, prototype), with a score of None for a prototype that
     does not count."""
     point = np.array([best.ripple_db, best.stopband_db, best.bandwidth_hz])
-    steps = np.array([0.025, 1.25, 1250.0])
+    steps = np.array([0.025, 1.25, BANDWIDTH_STEP * bandwidth_hz])
     directions = [d for d in product((-1, 0, 1), repeat=3) if any(d)]
     while steps[0] >= smallest:
         moved = False
@@ -214,8 +228,10 @@ def pattern_search(best, value, evaluate, smallest=0.003):
     return best, value
 
 
-def search(limits, phases, kind="elliptic", order=3, progress=None, grid=None, refine=True):
-    """Prototype of the given order with the widest window over the phases.
+def search(limits, phases, bandwidth_hz, kind="elliptic", order=3, progress=None, grid=None,
+           refine=True):
+    """Prototype of the given order with the widest window over the phases, searched
+    around the specification's bandwidth_hz.
 
     A coarse grid is followed by a pattern search that halves its steps. The stopband limits
     must hold at zero error and zero phase. The window counted is the smaller of its two
@@ -229,7 +245,7 @@ def search(limits, phases, kind="elliptic", order=3, progress=None, grid=None, r
         if ripple_db <= 0 or ripple_db >= stopband_db or bandwidth <= 0:
             return -1.0, None
         candidate = Prototype(kind, order, round(float(ripple_db), 4), round(float(stopband_db), 3),
-                              round(float(bandwidth), 1), limits.centre_hz)
+                              significant(bandwidth), limits.centre_hz)
         tried += 1
         if not _passes(candidate, limits, [0.0], candidate.zpk, "both", phases)[0]:
             return -1.0, candidate
@@ -237,7 +253,7 @@ def search(limits, phases, kind="elliptic", order=3, progress=None, grid=None, r
 
     best_margin, best = -1.0, None
     if grid is None:
-        grid = coarse_grid()
+        grid = coarse_grid(bandwidth_hz)
     for point in grid:
         value, candidate = score(point)
         if value > best_margin:
@@ -250,7 +266,7 @@ def search(limits, phases, kind="elliptic", order=3, progress=None, grid=None, r
     # Refine by a pattern search over the 26 neighbours, because the optimum lies on a ridge
     # where stopband and bandwidth must move together
     if refine:
-        best, best_margin = pattern_search(best, best_margin, score)
+        best, best_margin = pattern_search(best, best_margin, score, bandwidth_hz)
     if progress:
         progress(f"pattern search: {tried} prototypes in all, best window +-{best_margin:.2%}")
     return best, tried

@@ -6,9 +6,12 @@ from pathlib import Path
 import pytest
 
 from benchmods import post
-from drylad import cellmodel, gmfc, gmid, ngspice, passives, size
+from drylad import cellmodel, gmfc, gmid, ngspice, passives, size, spec
 
 ROOT = Path(__file__).resolve().parents[1]
+# The deck measures the cell at the centre of the specification
+CENTRE_HZ = spec.read(ROOT / "specs/bpf400k.toml").centre_hz
+STOPBAND_HZ = spec.read(ROOT / "specs/bpf400k.toml").stopband_hz
 TABLES = ROOT / "build/gmid"
 SIZES = ROOT / "cells/gm_fc.sizes.toml"
 Z_PF = 1.0
@@ -42,12 +45,12 @@ def build(sizes, tables, passive, layout=False):
 
 def deck(cell, sizes, schematic, passive):
     """AC deck of three copies of the cell, each with the bias replicas of the gm bench."""
-    c_out, c_in = cell.capacitance()
+    c_out, c_in = cell.capacitance(CENTRE_HZ)
     chosen = {"sizes": sizes["device"], "budget": sizes["budget"], "z_pf": Z_PF,
               "pad_um": PAD_UM, "tails": {corner: sizes["budget"]["tail"]
                                           for corner in size.SIGNOFF_CORNERS},
               "tail_mirror": {"slope": 0.8},
-              "cu_pf": abs(cell.g(1e3)) / (2 * math.pi * cellmodel.CENTRE_HZ) * 1e12}
+              "cu_pf": abs(cell.g(1e3)) / (2 * math.pi * CENTRE_HZ) * 1e12}
     bench = size.bench_text(chosen, {"tt": {"c_out_ff": c_out * 1e15, "c_in_ff": c_in * 1e15}},
                              passive)
     lets = [f"let v_{node} = v({net})" for node, net in NODES.items()]
@@ -101,17 +104,21 @@ def deck(cell, sizes, schematic, passive):
         "let g_us = real(i(vop1))*1e6",
         "let gout_ns = real(1/(v(outp2)-v(outn2)))*1e9",
         "print g_us gout_ns",
-        "ac lin 1 400k 400k",
+        f"ac lin 1 {CENTRE_HZ:g} {CENTRE_HZ:g}",
         "let phase_deg = 180/pi*cph(i(vop1))",
         "let g400_us = mag(i(vop1))*1e6",
         "let gout400_ns = real(0.5/(v(outp2)-v(outn2)))*1e9",
         "print phase_deg g400_us gout400_ns",
+        *[line for name, edge in zip(("zlow", "zhigh"), STOPBAND_HZ) for line in (
+            f"ac lin 1 {edge:g} {edge:g}", f"let {name}_re_ohm = real(v(zp3))",
+            f"print {name}_re_ohm")],
         "ac dec 100 100k 1g",
         "let zload = mag(v(zp3))",
         "wrdata zload.txt zload",
         ".endc",
         ".end",
-        ""]), names + ["g_us", "gout_ns", "phase_deg", "g400_us", "gout400_ns"]
+        ""]), names + ["g_us", "gout_ns", "phase_deg", "g400_us", "gout400_ns", "zlow_re_ohm",
+                       "zhigh_re_ohm"]
 
 
 def simulate(sizes_path, folder, tables, passive, layout=False):
@@ -155,7 +162,7 @@ def laid_out(tt, tmp_path_factory):
 
 
 def test_laid_out_phase_and_g(laid_out):
-    model, spice = laid_out["cell"].phase_deg(), laid_out["figures"]["phase_deg"]
+    model, spice = laid_out["cell"].phase_deg(CENTRE_HZ), laid_out["figures"]["phase_deg"]
     report("excess phase at 400 kHz, pre_layout=0", model, spice, "degree")
     assert model == pytest.approx(spice, abs=0.01)
     model, spice = laid_out["cell"].g(1e3).real * 1e6, laid_out["figures"]["g_us"]
@@ -191,13 +198,13 @@ def test_g_at_1khz(committed):
 
 
 def test_excess_phase_at_400khz(committed):
-    model, spice = committed["cell"].phase_deg(), committed["figures"]["phase_deg"]
+    model, spice = committed["cell"].phase_deg(CENTRE_HZ), committed["figures"]["phase_deg"]
     report("excess phase at 400 kHz", model, spice, "degree")
     assert model == pytest.approx(spice, abs=0.03)
 
 
 def test_output_admittance_at_400khz(committed):
-    model = committed["cell"].output_admittance().real * 1e9
+    model = committed["cell"].output_admittance(CENTRE_HZ).real * 1e9
     spice = committed["figures"]["gout400_ns"]
     report("real output admittance at 400 kHz", model, spice, "nS")
     assert spice < 0
@@ -209,9 +216,18 @@ def test_integrator_phase_at_400khz(request, cell):
     run = request.getfixturevalue(cell)
     figures = run["figures"]
     spice = post.phase_sum_deg(figures["phase_deg"], figures["gout400_ns"], figures["g400_us"])
-    model = run["cell"].integrator_phase_deg()
+    model = run["cell"].integrator_phase_deg(CENTRE_HZ)
     report(f"integrator phase at 400 kHz, {cell}", model, spice, "degree")
     assert model == pytest.approx(spice, abs=0.02)
+
+
+@pytest.mark.parametrize("side, name", [(0, "zlow_re_ohm"), (1, "zhigh_re_ohm")])
+def test_z_input_real_part_at_the_stopband_edges(committed, side, name):
+    edge = STOPBAND_HZ[side]
+    model, spice = committed["cell"].z_loaded(edge).real, committed["figures"][name]
+    report(f"real part of the padded z input at {edge / 1e3:g} kHz", model, spice, "ohm")
+    assert spice > 0
+    assert model == pytest.approx(spice, rel=0.1)
 
 
 def test_loop_q(committed):

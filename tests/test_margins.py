@@ -233,7 +233,7 @@ def test_worst_case_does_not_depend_on_the_order_of_corners(first, tmp_path):
 def test_search_refuses_a_prototype_that_holds_only_at_nominal(tmp_path):
     assert window._passes(FIRST, LIMITS, [0.0], FIRST.zpk, "both", (PHASES[0], 0.0, PHASES[1]))[0]
     with pytest.raises(margins.MarginError, match="under tolerance"):
-        margins.search(LIMITS, (PHASES[0], 0.0, PHASES[1]), candidates(tmp_path),
+        margins.search(LIMITS, (PHASES[0], 0.0, PHASES[1]), candidates(tmp_path), 40e3,
                        grid=[(FIRST.ripple_db, FIRST.stopband_db, FIRST.bandwidth_hz)],
                        refine=False, progress=print)
 
@@ -242,7 +242,7 @@ def test_search_takes_the_better_yield_in_either_order(tmp_path):
     points = [(FIRST.ripple_db, FIRST.stopband_db, FIRST.bandwidth_hz),
               (TOLERANT.ripple_db, TOLERANT.stopband_db, TOLERANT.bandwidth_hz)]
     for grid in (points, points[::-1]):
-        best, tried = margins.search(LIMITS, (PHASES[0], 0.0, PHASES[1]), candidates(tmp_path),
+        best, tried = margins.search(LIMITS, (PHASES[0], 0.0, PHASES[1]), candidates(tmp_path), 40e3,
                                      grid=grid, refine=False, progress=print)
         assert best == TOLERANT and tried == 2
 
@@ -318,3 +318,57 @@ def test_centre_window_against_the_prototype_window(tmp_path):
     print(f"phases {phases}: netlist {ours[0]:+.4%} to {ours[1]:+.4%}, prototype "
           f"{theirs[0]:+.4%} to {theirs[1]:+.4%}")
     assert ours == pytest.approx(theirs, abs=2e-5)
+
+
+# The z input's factor that the block bears
+
+def test_fitted_rg_against_hand_values():
+    # R g 0.04 || omega0 L g 0.005: at twice the centre omega L g is 0.01, and
+    # Re(Z g) = 0.04 * 0.01^2 / (0.04^2 + 0.01^2) = 2.3529e-3, four times the 6.1538e-4 at
+    # the centre less the R's share
+    corner = margins.Corner("tt", 1.0, 0.0, 0.04, 0.005)
+    assert margins.fitted_rg(corner, 400e3, 400e3) == pytest.approx(6.1538e-4, rel=1e-4)
+    assert margins.fitted_rg(corner, 800e3, 400e3) == pytest.approx(2.3529e-3, rel=1e-4)
+    assert margins.fitted_rg(corner, 1.6e6, 800e3) == pytest.approx(2.3529e-3, rel=1e-4)
+
+
+def test_z_scale_scales_both_elements_of_the_z_input(tmp_path):
+    block = candidates(tmp_path).evaluator(TOLERANT).block
+    corner = CELL.corners[1]
+    plain = {label: value for kind, label, _, value in block.netlist(margins.Condition(corner))
+             if kind in "rl" and label.startswith(("rz.", "lz."))}
+    scaled = {label: value for kind, label, _, value
+              in block.netlist(margins.Condition(corner, z_scale=2.5))
+              if kind in "rl" and label.startswith(("rz.", "lz."))}
+    assert plain and set(plain) == set(scaled)
+    for label, value in plain.items():
+        assert scaled[label] == pytest.approx(2.5 * value, rel=1e-12)
+
+
+@pytest.fixture(scope="module")
+def z_limit(tmp_path_factory):
+    evaluator = candidates(tmp_path_factory.mktemp("zlimit")).evaluator(TOLERANT)
+    corner = CELL.corners[1]
+    scale, row = margins.z_scale_limit(evaluator, corner)
+    print(f"the block bears {scale:.4f} times the ss_85c z input, then the {row} row misses")
+    return evaluator, corner, scale, row
+
+
+def test_z_scale_limit_just_past(z_limit):
+    evaluator, corner, scale, row = z_limit
+    limits = evaluator.limits
+    assert 1.0 < scale < 16.0 and row in ("ripple", "stopband")
+    ripple, stop = evaluator.figures(margins.Condition(corner, z_scale=scale))
+    assert ripple <= limits.ripple_max_db and stop >= limits.attenuation_min_db
+    ripple, stop = evaluator.figures(margins.Condition(corner, z_scale=scale * 1.001))
+    assert ripple > limits.ripple_max_db or stop < limits.attenuation_min_db
+
+
+def test_z_scale_limit_at_its_ends(z_limit):
+    evaluator, corner, scale, _ = z_limit
+    # A corner whose z input is already far past the limit bears nothing from 1/16 up
+    heavy = replace(corner, z_rg=corner.z_rg * scale * 20, z_xg=corner.z_xg * scale * 20)
+    assert margins.z_scale_limit(evaluator, heavy)[0] == 0.0
+    # One far below it bears the top of the scan
+    light = replace(corner, z_rg=corner.z_rg * scale / 20, z_xg=corner.z_xg * scale / 20)
+    assert margins.z_scale_limit(evaluator, light) == (16.0, None)

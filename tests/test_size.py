@@ -2,6 +2,7 @@
 
 import json
 import math
+import os
 import re
 from pathlib import Path
 from types import SimpleNamespace
@@ -14,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TABLES = ROOT / "build/gmid"
 SPEC = ROOT / "specs/bpf400k.toml"
 SYNTH = ROOT / "build/synth/bpf400k.json"
+CENTRE_HZ = spec.read(SPEC).centre_hz
+SPAN = spec.read(SPEC).tuning.span_hz
 BENCH = ROOT / "benches/gm.sp"
 BRANCHES = {"tail": 0.5, "cascode": 1.6, "regulator": 0.05, "cmfb": 0.15}
 CORNERS = ("tt", "ss_85c", "ff_m40c")
@@ -169,9 +172,9 @@ def stubbed(monkeypatch):
     monkeypatch.setattr(size, "design", design)
     monkeypatch.setattr(size, "tail_mirror", lambda *args, **kwargs: (size.TAIL_STEPS[0], {}))
 
-    def search(rows):
+    def search(rows, edges=None):
         return size.search(SimpleNamespace(tables={"tt": None}), None, rows, 0.5, WINDOW,
-                           (-0.01, 0.01), 38.0, print)
+                           (-0.01, 0.01), 38.0, print, edges)
     return SimpleNamespace(search=search, calls=calls, quality=quality)
 
 
@@ -187,6 +190,22 @@ def test_search_takes_the_largest_cu_that_fits(stubbed, order):
     # 12 (0.7 + 2.1 + 0.2) + 1.5 = 37.5 uA, and the next step of 2.2 uA gives 38.7
     assert stubbed.calls[-1][1] == pytest.approx(2.1)
     assert chosen["filter_ua_ss_85c"] == pytest.approx(37.5)
+
+
+def test_search_steps_down_past_a_z_input_that_misses_its_edge(stubbed):
+    stubbed.quality.update({3.0: 0.6, 2.5: 0.6, 2.0: 0.6, 1.5: 0.6})
+    misses = {2.5: ["z input R g at the upper stopband edge: 0.01 is above its limit of 0.009"]}
+    chosen = stubbed.search(search_rows(), lambda candidate: misses.get(candidate["cu_pf"], []))
+    assert chosen["cu_pf"] == 2.0
+
+
+def test_search_names_what_the_last_cu_misses(stubbed):
+    stubbed.quality.update({3.0: 0.6, 2.5: 0.6, 2.0: 0.6, 1.5: 0.6})
+    text = "z input R g at the upper stopband edge: 0.01 is above its limit of 0.009"
+    with pytest.raises(size.SizeError) as caught:
+        stubbed.search(search_rows(), lambda candidate: [f"{text} at {candidate['cu_pf']:g}"])
+    print(caught.value)
+    assert str(caught.value).endswith(f"the last, Cu 1.5 pF misses {text} at 1.5")
 
 
 def test_search_with_nothing_inside_is_an_error(stubbed):
@@ -205,23 +224,23 @@ def test_tail_for_inverts_g(pair):
         pair.tail_for("tt", 1e-3)
 
 
-def test_span_just_short_of_530_khz(pair):
-    # Find the Cu at which the top of the ss_85c span sits at 530 kHz, then step past it
-    tail_tt = pair.tail_for("tt", 2 * math.pi * 400e3 * 2e-12)
-    _, top = size.check_span(pair, "ss_85c", tail_tt, 2.0)
-    edge = 2.0 * top / 530e3
-    size.check_span(pair, "ss_85c", tail_tt, edge * 0.999)
+def test_span_just_short_of_its_top(pair):
+    # Find the Cu at which the top of the ss_85c span sits at the span's top, then step past it
+    tail_tt = pair.tail_for("tt", 2 * math.pi * CENTRE_HZ * 2e-12)
+    _, top = size.check_span(pair, "ss_85c", tail_tt, 2.0, SPAN)
+    edge = 2.0 * top / SPAN[1]
+    size.check_span(pair, "ss_85c", tail_tt, edge * 0.999, SPAN)
     with pytest.raises(size.SizeError, match="tuning span at ss_85c.*high end"):
-        size.check_span(pair, "ss_85c", tail_tt, edge * 1.001)
+        size.check_span(pair, "ss_85c", tail_tt, edge * 1.001, SPAN)
 
 
-def test_span_just_short_of_300_khz(pair):
-    tail_tt = pair.tail_for("tt", 2 * math.pi * 400e3 * 2e-12)
-    bottom, _ = size.check_span(pair, "ff_m40c", tail_tt, 2.0)
-    edge = 2.0 * bottom / 300e3
-    size.check_span(pair, "ff_m40c", tail_tt, edge * 1.001)
+def test_span_just_short_of_its_bottom(pair):
+    tail_tt = pair.tail_for("tt", 2 * math.pi * CENTRE_HZ * 2e-12)
+    bottom, _ = size.check_span(pair, "ff_m40c", tail_tt, 2.0, SPAN)
+    edge = 2.0 * bottom / SPAN[0]
+    size.check_span(pair, "ff_m40c", tail_tt, edge * 1.001, SPAN)
     with pytest.raises(size.SizeError, match="tuning span at ff_m40c.*low end"):
-        size.check_span(pair, "ff_m40c", tail_tt, edge * 0.999)
+        size.check_span(pair, "ff_m40c", tail_tt, edge * 0.999, SPAN)
 
 
 # Bad inputs stop drylad size before it writes anything
@@ -460,8 +479,127 @@ def test_yield_below_its_limit_stops_the_sizing(tmp_path, monkeypatch, shares, s
     figures = margins.load_figures(ROOT / margins.FIGURES)
     synth_data = size.load_synth(SYNTH)
     if stops is None:
-        size.ripple_yield(filter_spec, synth_data, figures, tmp_path, print)
+        size.ripple_yield(filter_spec, synth_data, figures, print)
         return
     with pytest.raises(size.SizeError, match=f"at {stops}:") as caught:
-        size.ripple_yield(filter_spec, synth_data, figures, tmp_path, print)
+        size.ripple_yield(filter_spec, synth_data, figures, print)
     print(caught.value)
+
+
+# The kit's smallest cmim against the smallest coupling capacitor
+
+DECK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc"
+
+
+def test_least_cmim_follows_the_kit_rules():
+    text = DECK.read_text()
+    width = re.search(r'output\("MIM\.a", "[^"]*= ([0-9.]+)"\)', text)
+    area = re.search(r'output\("MIM\.f", "[^"]*= ([0-9.]+)"\)', text)
+    assert width and area, "the kit's deck has no MIM.a or MIM.f"
+    print(f"MIM.a {width.group(1)} um, MIM.f {area.group(1)} um2")
+    assert float(width.group(1)) == passives.MIM_WIDTH_UM
+    assert float(area.group(1)) == passives.MIM_AREA_UM2
+    side = passives.least_cmim_side()
+    assert side == 1.145
+    assert side ** 2 >= passives.MIM_AREA_UM2 > (side - passives.GRID_UM) ** 2
+
+
+@pytest.fixture(scope="module")
+def passive_tt():
+    return passives.load("tt", TABLES)
+
+
+def test_least_cmim_against_the_kit_model_by_hand(passive_tt):
+    # cmim_core of the kit's capacitors_mod.lib: 1.5 fF/um2 and CJSW 40e-18 F/um at tt
+    hand = 1.145 ** 2 * 1.5 + 4 * 1.145 * 0.040
+    table = passive_tt.cmim(1.145, 1.145) * 1e15
+    print(f"least cmim {table:.4f} fF from the tables, {hand:.4f} fF by hand")
+    assert table == pytest.approx(hand, rel=0.01)
+
+
+def coupled(*terms):
+    return [{"node": node, "capacitive": {source: k}} for node, source, k in terms]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_check_coupling_takes_the_smallest_in_either_order(passive_tt, order):
+    least = passive_tt.cmim(1.145, 1.145) * 1e15
+    k = least / 2e3 * 1.001
+    sections = coupled(("X1", "V2", -3 * k), ("X2", "in", k), ("X3", "V1", 0.0))[::order]
+    result = size.check_coupling(sections, 1.0, passive_tt)
+    print(result)
+    assert (result["node"], result["source"]) == ("X2", "in")
+    assert result["coupling_ff"] == pytest.approx(least * 1.001)
+
+
+def test_check_coupling_just_short_stops(passive_tt):
+    least = passive_tt.cmim(1.145, 1.145) * 1e15
+    sections = coupled(("X1", "V2", least / 2e3 * 3), ("X2", "in", -least / 2e3 * 0.999))
+    with pytest.raises(size.SizeError, match="smallest coupling capacitor, from in into X2") as caught:
+        size.check_coupling(sections, 1.0, passive_tt)
+    print(caught.value)
+    assert "below its limit" in str(caught.value)
+
+
+def test_check_coupling_without_a_coupling_stops(passive_tt):
+    with pytest.raises(size.SizeError, match="no coupling"):
+        size.check_coupling(coupled(("X1", "V2", 0.0)), 1.0, passive_tt)
+
+
+# The z input's R g at the stopband edges against what the block bears
+
+@pytest.fixture(scope="module")
+def edges(tmp_path_factory):
+    filter_spec = spec.read(SPEC)
+    figures = margins.load_figures(ROOT / margins.FIGURES)
+    evaluator = size.prototype_evaluator(filter_spec, size.load_synth(SYNTH), figures,
+                                         tmp_path_factory.mktemp("edges"))
+    limits = {}
+    for corner in figures.corners:
+        scale, _ = margins.z_scale_limit(evaluator, corner)
+        limits[corner.name] = [scale * margins.fitted_rg(corner, edge, filter_spec.centre_hz)
+                               for edge in filter_spec.stopband_hz]
+    print(limits)
+    return SimpleNamespace(evaluator=evaluator, figures=figures, limits=limits,
+                           stopband_hz=filter_spec.stopband_hz)
+
+
+def edge_prediction(edges, factor, corner=None, side=None):
+    """z_edge_rg of every corner at its limits times 0.999, one of them times factor."""
+    out = {}
+    for name, values in edges.limits.items():
+        values = [value * 0.999 for value in values]
+        if name == corner:
+            values[side] = edges.limits[name][side] * factor
+        out[name] = {"z_edge_rg": values}
+    return out
+
+
+def test_z_edges_just_inside_pass(edges):
+    result = size.check_z_edges(edges.evaluator, edges.figures, edge_prediction(edges, 1.0),
+                                edges.stopband_hz, print)
+    assert len(result) == 6
+    for key, value in result.items():
+        assert value["rz_g"] < value["limit"], key
+
+
+@pytest.mark.parametrize("corner, side, label", [
+    ("ss_85c", 1, "upper"), ("ff_m40c", 0, "lower"), ("tt", 1, "upper")])
+def test_z_edge_just_past_stops_naming_the_edge(edges, corner, side, label):
+    prediction = edge_prediction(edges, 1.001, corner, side)
+    with pytest.raises(size.SizeError) as caught:
+        size.check_z_edges(edges.evaluator, edges.figures, prediction, edges.stopband_hz, print)
+    message = str(caught.value)
+    print(message)
+    assert message.startswith(f"z input R g at the {label} stopband edge")
+    assert f"at {corner}," in message and "above its limit" in message
+
+
+def test_z_edge_limit_of_the_fit_by_hand(edges):
+    # The fit of ss_85c at the upper edge, R g || j (f / f0) omega0 L g, worked by hand
+    corner = {c.name: c for c in edges.figures.corners}["ss_85c"]
+    x = edges.stopband_hz[1] / CENTRE_HZ * corner.z_xg
+    hand = corner.z_rg * x * x / (corner.z_rg ** 2 + x * x)
+    assert margins.fitted_rg(corner, edges.stopband_hz[1], CENTRE_HZ) == pytest.approx(
+        hand, rel=1e-9)

@@ -439,7 +439,8 @@ def test_phase_span(tmp_path, span, good):
 
 # Tolerances of the prototype search
 
-TOLERANCE = DEFAULT.read_text()[DEFAULT.read_text().index("[tolerance]"):]
+TEXT = DEFAULT.read_text()
+TOLERANCE = TEXT[TEXT.index("[tolerance]"):TEXT.index("[tuning]")]
 
 
 def test_tolerance_section_missing(tmp_path):
@@ -471,3 +472,32 @@ def test_malformed_tolerance_stops_with_one_message(tmp_path, old, new, field):
     ("coupling_rel = 0.01", "coupling_rel = 0.999"), ("yield_seed = 1", "yield_seed = 0")])
 def test_tolerance_edges_are_accepted(tmp_path, old, new):
     accepted(edited(tmp_path, (old, new)))
+
+
+# Tuning span
+
+TUNING = TEXT[TEXT.index("[tuning]"):]
+SPAN = "span_hz = [300e3, 530e3]"
+
+
+def test_default_tuning_span():
+    assert accepted(DEFAULT).tuning == spec.Tuning(span_hz=(300e3, 530e3))
+
+
+def test_tuning_section_missing(tmp_path):
+    assert "missing" in refused(edited(tmp_path, (TUNING, "")), "tuning")
+
+
+@pytest.mark.parametrize("new", [
+    "span_hz = [400e3, 530e3]", "span_hz = [300e3, 400e3]", "span_hz = [530e3, 300e3]",
+    "span_hz = [300e3]", "span_hz = [-300e3, 530e3]", "span_hz = \"300 to 530 kHz\"",
+    "spans_hz = [300e3, 530e3]"],
+    ids=["low_at_centre", "high_at_centre", "reversed", "one_edge", "negative", "text", "typo"])
+def test_malformed_tuning_span_stops_with_one_message(tmp_path, new):
+    field = "tuning.spans_hz" if new.startswith("spans") else "tuning.span_hz"
+    refused(edited(tmp_path, (SPAN, new)), field)
+
+
+@pytest.mark.parametrize("new", ["span_hz = [399.999e3, 530e3]", "span_hz = [300e3, 400.001e3]"])
+def test_tuning_span_just_round_the_centre_is_accepted(tmp_path, new):
+    accepted(edited(tmp_path, (SPAN, new)))

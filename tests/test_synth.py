@@ -18,7 +18,7 @@ FIGURES = ROOT / "cells/gm_fc.figures.toml"
 
 @pytest.fixture
 def quick_search(monkeypatch):
-    monkeypatch.setattr(synth, "choose", lambda limits, phases, candidates, say: (QUICK, 1))
+    monkeypatch.setattr(synth, "choose", lambda limits, phases, candidates, bandwidth_hz, say: (QUICK, 1))
 
 
 def test_bandpass_frequencies_of_the_worked_example():

@@ -142,7 +142,7 @@ def test_search_picks_the_wider_window_in_either_order():
     narrow = (0.1, 50.0, 40e3)
     wide = (0.25, 47.5, 50e3)
     for grid in ([narrow, wide], [wide, narrow]):
-        best, tried = window.search(LIMITS, PHASES, grid=grid, refine=False)
+        best, tried = window.search(LIMITS, PHASES, 40e3, grid=grid, refine=False)
         print(f"grid {grid}: picked {best}")
         assert (best.ripple_db, best.stopband_db, best.bandwidth_hz) == wide
         assert tried == 2
@@ -150,12 +150,12 @@ def test_search_picks_the_wider_window_in_either_order():
 
 def test_search_with_nothing_inside_the_limits_is_an_error():
     with pytest.raises(window.WindowError, match="meets the limits"):
-        window.search(limits(attenuation_min_db=80.0), PHASES, grid=[(0.1, 50.0, 40e3)],
+        window.search(limits(attenuation_min_db=80.0), PHASES, 40e3, grid=[(0.1, 50.0, 40e3)],
                       refine=False)
 
 
 def test_search_widens_the_window():
-    best, tried = window.search(LIMITS, PHASES, progress=print)
+    best, tried = window.search(LIMITS, PHASES, 40e3, progress=print)
     edges = window.window(best, LIMITS, phases=PHASES)
     example = window.window(EXAMPLE, LIMITS, phases=PHASES)
     print(f"{tried} prototypes, {best}: {edges}, worked example {example}")

@@ -126,7 +126,7 @@ specification and from the cell figures in `cells/gm_fc.figures.toml`:
 | Output load | plus and minus 10% |
 | Every other capacitor (cmim), with the tuning following it | plus and minus 10% |
 | Integrator phase of every cell | -0.10 and +0.05 degree |
-| Each z input | the cell's own impedance at tt, ss_85c and ff_m40c, as R in parallel with L fitted at 400 kHz, padded to the largest z-node capacitance with a cmim to vss |
+| Each z input | the cell's own impedance at tt, ss_85c and ff_m40c, as R in parallel with L fitted at the centre, padded to the largest z-node capacitance with a cmim to vss |
 
 The integrator phase is put in as a conductance g phi across each cell's output, which
 gives the same ladder as the common-phase model of the window within 0.002 dB. For each z
@@ -145,7 +145,11 @@ hold under tolerance the search takes the best worst-corner yield. Between equal
 it takes the wider centre window under the two worst cases, then the larger worst-case
 margin. A tie broken by the margin alone chose a prototype whose centre window under
 tolerance was -0.11% to +0.47%. The coarse grid is followed by a pattern search that
-halves its steps, and at most 400 prototypes are scored.
+halves its steps, and at most 400 prototypes are scored. Both are relative to the
+specification's bandwidth: the coarse grid takes ripples of 0.05 to 0.45 dB, stopbands
+of 45 to 55 dB and bandwidths of 1 to 1.5 times the specification's in steps of 1/16,
+the pattern search starts from steps of 0.025 dB, 1.25 dB and 1/32 of that bandwidth,
+and a bandwidth is kept to six significant figures.
 
 The run of `make synth` at the committed cell figures (Cu 1 pF, g spread 0.212% between
 cells, laid-out integrator phase -0.018, -0.079 and +0.027 degree) prints this margin
@@ -270,7 +274,8 @@ layout script reads the generated sizes.
 
 The sizing works as follows:
 
-1. Cu and g. For each Cu, g = 2 pi 400 kHz Cu, and the tail current per side that gives
+1. Cu and g. For each Cu, g = 2 pi f0 Cu at the specification's centre f0 (400 kHz for
+   bpf400k), and the tail current per side that gives
    that g is found at each corner with the corner's rppd and cmim. Six cells and 1.5 uA of
    bias are added up. The noise is the survey's resonator figure sqrt((kT/C)(1 + F Q)), with
    F = 4 (Voorman, section 4 and Figure 25) and Q = 8.98 of the block prototype.
@@ -280,8 +285,8 @@ The sizing works as follows:
    small-signal nodal model from the tables. The model includes the intrinsic charge rows and
    the overlap and junction capacitances (the tables carry cgsol, cgdol, cjs and cjd,
    because the intrinsic cgd and cdd leave them out). From it the sizing reads the excess
-   phase of g and the real output admittance at 400 kHz, the loaded z-node Q, |Z| g, the
-   output conductance and the cell's own output and input capacitance.
+   phase of g and the real output admittance at the centre, the loaded z-node Q, |Z| g over
+   the tuning span, the output conductance and the cell's own output and input capacitance.
 4. Loop Q. The regulating amplifier runs at one unit of the vbp mirror (0.05 uA). The cascode
    gate capacitor is sized for a loaded Q of 0.55 at the padded load, because the loops
    bench read 55.5 to 62.3 degrees of regulating-loop margin at a Q of 0.61 to 0.65. At a
@@ -307,15 +312,26 @@ The sizing works as follows:
    centre-frequency window at three sigma.
 8. Other groups. The other groups follow their gm/ID at tt, and the mirror groups are whole
    units of the vbp (0.5/10 um, 0.05 uA) and vcn (1/10 um, 0.1 uA) lines.
-9. Cell figures and yield. The laid-out cell's integrator phase and z input at each
+9. z input at the stopband edges. Each Cu that holds the phase is also held on the laid-out
+   cell's z input: its R g at each stopband edge and corner against the most that the
+   prototype bears there, which is the factor on the corner's fitted R || L with which
+   both rows still hold at nominal capacitors, times the fit's own R g at that edge. The
+   search steps down to the next Cu when it misses.
+10. Smallest coupling. The smallest coupling capacitor of the block, 2 |k| Cu per side,
+   must be at least the kit's smallest cmim, 1.145 um square (MIM.a, 1.14 um, and MIM.f,
+   1.30 um2), 2.15 fF at tt.
+11. Cell figures and yield. The laid-out cell's integrator phase and z input at each
    corner, the cmim ratio and the g spread between cells go to
    `build/size/gm_fc.figures.toml`, and the draw of the synthesis runs on the chosen
    prototype with them.
 
 The sizing stops with a message that names the figure if any of these fail:
 
-- the ss_85c total is above 38 uA;
-- the tuning span misses 300 or 530 kHz at any corner with 10% of current to spare;
+- no Cu holds the phase window, the loop Q and the z input at the stopband edges within
+  the ss_85c budget (38 uA for bpf400k); the message names what the smallest Cu misses;
+- the tuning span misses either end of the specification's `tuning.span_hz` (300 and
+  530 kHz for bpf400k) at any corner with 10% of current to spare;
+- the smallest coupling capacitor is below the kit's smallest cmim;
 - the cascode branch is below the peak signal plus z-input current at ff_m40c;
 - a saturation margin is below 0.1 V;
 - a predicted laid-out phase falls outside the window less its guard;
@@ -342,6 +358,49 @@ Every Cu from 1.25 to 3 pF misses the laid-out phase spread that the window leav
 degree at 1.25 pF and 0.153 at 1.5 pF, against 0.110). The output admittance's lag grows
 with the z-node padding, which is 0.530 Cu, and its spread over the corners is what limits
 Cu.
+
+### Sizing another band-pass
+
+Every frequency that the synthesis and the sizing use comes from the specification: the
+centre, the bandwidth and the stopband edges of `[filter]`, the ripple band of `[window]`
+and the centre frequencies that itune must reach, `[tuning] span_hz`. To size another
+band-pass, copy `specs/bpf400k.toml`, change those, and run both steps into a build
+folder of its own. Give `--sizes`, or the sizing overwrites `cells/gm_fc.sizes.toml`.
+
+```sh
+.venv/bin/python -m drylad synth specs/mine.toml --build build/mine
+.venv/bin/python -m drylad size specs/mine.toml --build build/mine --sizes build/mine/gm_fc.sizes.toml
+```
+
+The synthesis holds the prototype against the committed cell figures of bpf400k's cell
+(`cells/gm_fc.figures.toml`, normalised to g). The sizing writes the new cell's figures to
+`build/mine/size/gm_fc.figures.toml`; give them to `drylad synth --figures` and size again
+until the prototype and the figures stop moving.
+
+tests/test_rerun.py runs bpf400k with every frequency scaled to 100 kHz, 200 kHz, 700 kHz
+and 1 MHz (`tests/cases/scaled/`). The prototype is the same in relative terms at every
+centre: the whole synthesis at 100 kHz chose 0.1063 dB, 47.031 dB and a band of 0.111328
+of the centre (11.1328 kHz), as bpf400k does at 400 kHz. Its run printed this table, with
+the 400 kHz row from `make size`:
+
+| Centre | Cu | g | Cu f0 | Tail at tt | Filter at tt, ss_85c | Laid-out phase spread |
+|---|---|---|---|---|---|---|
+| 100 kHz | 7 pF | 4.398 uS | 0.7 pF MHz | 0.426 uA | 35.41, 37.57 uA | 0.093 degree |
+| 200 kHz | 3 pF | 3.770 uS | 0.6 pF MHz | 0.348 uA | 35.68, 37.38 uA | 0.096 degree |
+| 400 kHz | 1 pF | 2.513 uS | 0.4 pF MHz | 0.212 uA | 36.44, 37.41 uA | 0.106 degree |
+
+Cu is not simply 1 / f0: the search takes the largest Cu whose laid-out phase spread fits
+the window within the 38 uA budget, and the cell's lag grows with the centre, so a lower
+centre carries a larger g. The same run refused the two higher centres, each with one
+line and nothing written:
+
+```
+drylad size: smallest coupling capacitor, from in into X2 per side, in fF against the kit's smallest cmim of 1.145 um square (MIM.a and MIM.f): 0.5314 is below its limit of 2.15
+drylad size: filter current at ss_85c: no Cu from 0.2 to 8 pF holds the phase window, the loop Q and the z input within 38 uA; the last, Cu 0.2 pF misses phase spread 0.190 above 0.110 degree
+```
+
+The first is the 700 kHz specification, whose phase spread leaves only Cu 0.2 pF; the
+second is 1 MHz.
 
 ### Spread between cells
 
