@@ -15,3 +15,4 @@ def load(name):
 
 post = load("gm_post")
 loops = load("loops")
+ac_post = load("ac_post")
