@@ -2,6 +2,11 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+
+# One thread for NumPy's linear algebra, so that a rerun gives the same bytes on any machine
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+export MKL_NUM_THREADS := 1
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON3 ?= python3
 VENV := .venv
@@ -12,7 +17,7 @@ HDL21_VENV := .venv-hdl21
 HDL21_PYTHON := $(HDL21_VENV)/bin/python
 HDL21_BASE ?= $(firstword $(foreach p,python3.12 python3.11 python3,$(if $(shell command -v $(p) >/dev/null 2>&1 && $(p) -c 'import sys; sys.exit(not (3, 11) <= sys.version_info[:2] <= (3, 12))' && echo ok),$(p))))
 
-CELLS := cells/gm_fc.spice
+CELLS := cells/gm_fc.spice cells/bpf400k.spice cells/bpf400k_bias.spice
 LAYOUTS := build/gds/gm_fc.gds
 
 SPEC := specs/bpf400k.toml
@@ -64,7 +69,7 @@ build/size/bpf400k.json: $(SYNTH) $(TABLES) cells/gm_fc.wiring.toml drylad/size.
 	$(PYTHON) -m drylad size $(SPEC) --build build
 	$(PYTHON) -m drylad.ratios --tables build/gmid --sizes cells/gm_fc.sizes.toml
 
-cells/gm_fc.sizes.toml build/size/gm_bench.inc build/size/gm_fc.figures.toml: build/size/bpf400k.json
+cells/gm_fc.sizes.toml cells/bpf400k_bias.sizes.toml build/size/gm_bench.inc build/size/gm_fc.figures.toml: build/size/bpf400k.json
 
 # Spread of g over 80 cells on one bias, mismatch on, each in its own ngspice run
 spread: build/size/bpf400k.json cells/gm_fc.spice | $(PYTHON)
@@ -80,6 +85,10 @@ netlist: $(CELLS)
 
 cells/gm_fc.spice: cells/gm_fc.sizes.toml drylad/gmfc.py | $(PYTHON)
 	$(PYTHON) -m drylad netlist --sizes $< --out $@
+
+# The filter and its bias cell from the sections, the sizing and the tables' cmim fit
+cells/bpf400k.spice cells/bpf400k_bias.spice &: $(SYNTH) build/size/bpf400k.json cells/bpf400k_bias.sizes.toml drylad/filter.py drylad/netlist.py | $(PYTHON)
+	$(PYTHON) -m drylad filter $(SPEC) --synth $(SYNTH) --size build/size/bpf400k.json --bias cells/bpf400k_bias.sizes.toml --out cells/bpf400k.spice --bias-out cells/bpf400k_bias.spice
 
 layout: $(LAYOUTS)
 

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -17,6 +18,13 @@ SPEC = ROOT / "specs" / "bpf400k.toml"
 
 # Depth of the band edges below the passband peak
 EDGE_DB = 3.0
+
+# Figures that the deck prints and the post script reads back from its log
+DECK = ("fres_hz", "op_count", "itune_ua")
+
+# ngspice's fallbacks when Newton's method alone finds no operating point
+STEPPING = re.compile(r"stepping|Transient op", re.I)
+ANALYSIS = re.compile(r"^Doing analysis at TEMP", re.M)
 
 
 class BenchError(RuntimeError):
@@ -156,6 +164,33 @@ def figures(frequency, gain_db, limits):
     }
 
 
+def deck_figures(text):
+    """The resonator's frequency and the operating-point count that the deck printed, and
+    the number of analyses whose operating point needed gmin or source stepping."""
+    try:
+        found = ngspice.read_figures(text, DECK)
+    except ngspice.RunError as error:
+        raise BenchError(f"run.log: {error}") from None
+    chunks = ANALYSIS.split(text)[1:]
+    if len(chunks) != int(found["op_count"]):
+        raise BenchError(f"run.log: {len(chunks)} analyses against op_count {found['op_count']:g}")
+    stepped = 0
+    for number, chunk in enumerate(chunks, 1):
+        messages = [line for line in chunk.splitlines() if STEPPING.search(line)]
+        if messages and "fail" in messages[-1].lower():
+            raise BenchError(f"analysis {number} found no operating point: {messages[-1].strip()}")
+        stepped += bool(messages)
+    if not found["fres_hz"] > 0:
+        raise BenchError(f"run.log: fres_hz {found['fres_hz']:g} is not a frequency")
+    return found, stepped
+
+
+def tracking(results, found, stepped):
+    """f0 against the resonator's own frequency, and the stepping count."""
+    return {"f0_fres_pct": 100 * (results["f0_hz"] / found["fres_hz"] - 1),
+            "op_stepped": stepped}
+
+
 def main():
     try:
         run_dir = os.environ.get("SIGNOFF_DIR")
@@ -163,6 +198,10 @@ def main():
             raise BenchError("SIGNOFF_DIR is not set")
         limits = read_limits(SPEC)
         results = figures(*read_sweep(Path(run_dir) / "ac.txt"), limits)
+        log = Path(run_dir) / "run.log"
+        if not log.is_file():
+            raise BenchError(f"{log}: no ngspice log")
+        results.update(tracking(results, *deck_figures(log.read_text(errors="replace"))))
     except BenchError as error:
         print(f"ac post: {error}", file=sys.stderr)
         return 1

@@ -3,8 +3,8 @@
 import argparse
 import sys
 
-from . import (cellmodel, corners, decompose, gmfc, gmid, ideal, ladder, margins, ngspice,
-               passives, proof, ratios, size, spec, synth, window, wiring)
+from . import (cellmodel, corners, decompose, filter, gmfc, gmid, ideal, ladder, margins,
+               netlist, ngspice, passives, proof, ratios, size, spec, synth, window, wiring)
 
 
 def netlist(args):
@@ -14,6 +14,21 @@ def netlist(args):
         print(f"drylad netlist: {error}", file=sys.stderr)
         return 1
     print(f"drylad netlist: wrote {path}")
+    return 0
+
+
+def block(args):
+    try:
+        capacitors = filter.write(args.synth, args.size, args.bias, args.spec, args.tables,
+                                  args.out, args.bias_out)
+    except (filter.FilterError, netlist.NetlistError, spec.SpecError, gmfc.SizesError,
+            passives.PassiveError) as error:
+        print(f"drylad filter: {error}", file=sys.stderr)
+        return 1
+    worst = max(capacitors, key=lambda item: abs(item.drawn_ff / item.design_ff - 1))
+    print(f"drylad filter: {len(capacitors)} capacitors, the farthest {worst.name} drawn at "
+          f"{worst.drawn_ff:.3f} fF against {worst.design_ff:.3f} fF; wrote {args.out} and "
+          f"{args.bias_out}")
     return 0
 
 
@@ -44,7 +59,7 @@ def tables(args):
 def sizing(args):
     try:
         size.run(args.spec, args.synth, args.tables, args.sizes, args.build,
-                 wiring_path=args.wiring)
+                 wiring_path=args.wiring, bias_path=args.bias)
     except (spec.SpecError, size.SizeError, margins.MarginError, ratios.RatioError,
             gmid.TableError, passives.PassiveError, corners.KitError, cellmodel.ModelError,
             gmfc.SizesError) as error:
@@ -71,6 +86,15 @@ def main(argv=None):
     step.add_argument("--sizes", default="cells/gm_fc.sizes.toml")
     step.add_argument("--out", default="cells/gm_fc.spice")
     step.set_defaults(run=netlist)
+    step = commands.add_parser("filter", help="write the filter block and its bias cell")
+    step.add_argument("spec", nargs="?", default="specs/bpf400k.toml")
+    step.add_argument("--synth", default="build/synth/bpf400k.json")
+    step.add_argument("--size", default="build/size/bpf400k.json")
+    step.add_argument("--bias", default="cells/bpf400k_bias.sizes.toml")
+    step.add_argument("--tables", default="build/gmid")
+    step.add_argument("--out", default="cells/bpf400k.spice")
+    step.add_argument("--bias-out", default="cells/bpf400k_bias.spice")
+    step.set_defaults(run=block)
     step = commands.add_parser("synth", help="derive the ladder, its matrices and sections")
     step.add_argument("spec", nargs="?", default="specs/bpf400k.toml")
     step.add_argument("--build", default="build")
@@ -91,6 +115,8 @@ def main(argv=None):
     step.add_argument("--sizes", default="cells/gm_fc.sizes.toml")
     step.add_argument("--build", default="build")
     step.add_argument("--wiring", default=size.WIRING)
+    step.add_argument("--bias", help="the bias cell's sizes file, by default NAME_bias.sizes.toml "
+                      "beside --sizes")
     step.set_defaults(run=sizing)
     step = commands.add_parser("wiring", help="keep the routing capacitance of an extraction")
     step.add_argument("extracted", nargs="?", default="build/extracted/gm_fc.spice")

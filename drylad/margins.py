@@ -263,7 +263,8 @@ class Block:
         """v(outp, outn) for 1 V across the inputs.
 
         Ideal z inputs are 0 V sources, whose capacitors make the sweep's matrix defective,
-        so that case is solved directly at every frequency."""
+        so that case is solved directly at every frequency. So is a checked sweep whose
+        eigen decomposition misses a direct solve at the check points."""
         static, dynamic, drive, out = _stamp(self.netlist(condition), self.cells)
         frequencies = np.asarray(frequencies_hz, dtype=float)
         if condition.corner is None:
@@ -276,8 +277,12 @@ class Block:
             fast = _sweep(static, dynamic, drive, out, picks, 2 * math.pi * self.centre_hz)
             error = np.max(np.abs(fast - direct) / np.abs(direct))
             if not error <= CHECK_TOLERANCE:
-                raise MarginError(f"the fast sweep is {error:.2g} off a direct solve")
+                self.direct_solves += 1
+                return _direct(static, dynamic, drive, out, frequencies)
         return values
+
+    # Sweeps that the check sent to a direct solve at every frequency
+    direct_solves = 0
 
     # Stopband edges, which the evaluator sets
     check_hz = ()

@@ -19,7 +19,7 @@ BOLTZMANN = 1.380649e-23
 # (section 4), with v^2 = (kT / C) (1 + F Q)
 NOISE_FACTOR = 4.0
 
-# Bias cell and the two bias inputs, as in the plan's current budget
+# Current held for the bias cell and the two bias inputs, as in the plan's current budget
 BIAS_UA = 1.5
 CELLS = 6
 SPAN_SPARE = 0.10
@@ -37,6 +37,21 @@ PEAK_INPUT_V = 0.2
 # one 1/10 um NMOS finger of vcn carries 0.1 uA
 VBP_UNIT = {"w": 0.5, "l": 10.0, "ua": 0.05}
 VCN_UNIT = {"w": 1.0, "l": 10.0, "ua": 0.1}
+
+# Bias cell replicas, the gm bench's gmbias with mirrors in place of its current sources:
+# ibias sinks from the vbp diode of four vbp units, four more units feed the vcn diode of
+# two vcn units, and one vcn unit sinks the vcp stack, drawn as two gmbias stacks in
+# parallel so that every finger keeps the bench's current density
+BIAS_UNITS = 4
+BIAS_DEVICES = {
+    "vbp": {"kind": "pmos", "w": BIAS_UNITS * VBP_UNIT["w"], "l": VBP_UNIT["l"], "ng": BIAS_UNITS},
+    "vcn_source": {"kind": "pmos", "w": BIAS_UNITS * VBP_UNIT["w"], "l": VBP_UNIT["l"],
+                   "ng": BIAS_UNITS},
+    "vcn": {"kind": "nmos", "w": 2 * VCN_UNIT["w"], "l": VCN_UNIT["l"], "ng": 2},
+    "vcp_upper": {"kind": "pmos", "w": 2 * VBP_UNIT["w"], "l": VBP_UNIT["l"], "ng": 2},
+    "vcp_lower": {"kind": "pmos", "w": 2.0, "l": 1.0, "ng": 2},
+    "vcp_sink": {"kind": "nmos", "w": VCN_UNIT["w"], "l": VCN_UNIT["l"], "ng": 1},
+}
 
 # Cascode branch steps, and what the fixed sinks leave to the CMFB sinks at the lowest tail
 CASCODE_UA = np.round(np.arange(1.2, 3.001, 0.1), 3)
@@ -309,6 +324,89 @@ def replicas(tables, sink_ua):
     upper = cellmodel.VDD - unit["vgs"]
     lower = pmos.at_current(0.05e-6, 1.0, 1.0, 0.8, cellmodel.VDD - upper, 1.0)
     return {"vcp": upper - lower["vgs"], "sink_ua": sink_ua}
+
+
+def current_at_vgs(table, vgs, width, length, vds, finger_width):
+    """Drain current (A) of a device at a gate-source voltage, bisected in log current.
+
+    A mirror output above the tables' largest vds is read there, because the long devices'
+    output conductance adds well under 1% over the rest."""
+    vds = min(vds, float(table.vds[-1]))
+    low, high = math.log(1e-11), math.log(1e-4)
+    for _ in range(60):
+        middle = (low + high) / 2
+        if table.at_current(math.exp(middle), width, length, vds, 0.0, finger_width)["vgs"] < vgs:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
+
+
+def bias_cell(tables, itune_ua, devices=BIAS_DEVICES):
+    """Voltages and branch currents of the bias cell at one corner.
+
+    The mirrors' outputs sit at other drain voltages than their diodes, so each output
+    current is solved at its own vds, with vcn and vcp found from those currents."""
+    pmos, nmos = tables["sg13_hv_pmos"], tables["sg13_hv_nmos"]
+
+    def at(device, current, vds, vsb=0.0):
+        table = pmos if device["kind"] == "pmos" else nmos
+        return table.at_current(current, device["w"], device["l"], vds, vsb,
+                                device["w"] / device["ng"])
+
+    vbp_device, source = devices["vbp"], devices["vcn_source"]
+    ibias = BIAS_UNITS * VBP_UNIT["ua"] * 1e-6
+    vsg = at(vbp_device, ibias, 1.0)["vgs"]
+    vsg = at(vbp_device, ibias, vsg)["vgs"]
+
+    # vcn from the mirrored current at the vcn diode's own voltage
+    vcn = at(devices["vcn"], ibias, 0.6)["vgs"]
+    for _ in range(4):
+        vcn_current = current_at_vgs(pmos, vsg, source["w"], source["l"], cellmodel.VDD - vcn,
+                                     source["w"] / source["ng"])
+        vcn = at(devices["vcn"], vcn_current, vcn)["vgs"]
+
+    # vcp from the sink's current through the two diodes of the stack
+    sink, upper, lower = devices["vcp_sink"], devices["vcp_upper"], devices["vcp_lower"]
+    vcp = 1.5
+    for _ in range(4):
+        vcp_current = current_at_vgs(nmos, vcn, sink["w"], sink["l"], vcp,
+                                     sink["w"] / sink["ng"])
+        middle = cellmodel.VDD - at(upper, vcp_current, 0.8)["vgs"]
+        vcp = middle - at(lower, vcp_current, 0.8, cellmodel.VDD - middle)["vgs"]
+    currents = {"itune": itune_ua, "ibias": ibias * 1e6, "vcn": vcn_current * 1e6,
+                "vcp": vcp_current * 1e6}
+    return {"vbp": cellmodel.VDD - vsg, "vcn": vcn, "vcp": vcp, "currents_ua": currents,
+            "total_ua": sum(currents.values())}
+
+
+def bench_bias(tables):
+    """Voltages of the gm bench's gmbias, whose replicas take ideal currents."""
+    nmos = tables["sg13_hv_nmos"]
+    vcn_device = BIAS_DEVICES["vcn"]
+    vcn = 0.6
+    for _ in range(4):
+        vcn = nmos.at_current(BIAS_UNITS * VBP_UNIT["ua"] * 1e-6, vcn_device["w"],
+                              vcn_device["l"], vcn, 0.0, vcn_device["w"] / vcn_device["ng"])["vgs"]
+    replica = replicas(tables, 0.0)
+    pmos = tables["sg13_hv_pmos"]
+    unit = pmos.at_current(VBP_UNIT["ua"] * 1e-6, VBP_UNIT["w"], VBP_UNIT["l"], 0.8, 0.0,
+                           VBP_UNIT["w"])
+    return {"vbp": cellmodel.VDD - unit["vgs"], "vcn": vcn, "vcp": replica["vcp"]}
+
+
+def bias_sizes_text(tail, source):
+    """The bias cell's sizes: the itune diode is one tail device, the rest the replicas."""
+    lines = ["# bpf400k_bias sizes",
+             f"# Generated by drylad size (drylad/size.py) from {source} and the gm/ID tables.",
+             "# Do not edit. The filter's netlist writer reads this file.",
+             "# Widths and lengths in um, w is the total width over ng fingers.", "",
+             "# Current sunk at the ibias input, uA", "[budget]",
+             f"ibias = {BIAS_UNITS * VBP_UNIT['ua']:g}", ""]
+    for group, device in {"diode": dict(tail), **BIAS_DEVICES}.items():
+        lines += [f"[device.{group}]", f'kind = "{device["kind"]}"', f"w = {float(device['w']):g}",
+                  f"l = {float(device['l']):g}", f"ng = {int(device['ng'])}", ""]
+    return "\n".join(lines).rstrip() + "\n"
 
 
 class Study:
@@ -672,6 +770,7 @@ def bench_text(chosen, prediction, passive):
         "* gm bench parameters and bias replicas",
         "* Generated by drylad size (drylad/size.py). Do not edit.",
         f".param itail_nom={chosen['budget']['tail']:g}u",
+        f".param ibias_nom={BIAS_UNITS * VBP_UNIT['ua']:g}u",
         f"* z inputs padded to {chosen['z_pf']:.4g} pF at tt by a cap_cmim of this side",
         f".param cz_side={chosen['pad_um']:g}u",
         "* Start of the tuning search at each corner's temperature, predicted tuned tail and",
@@ -699,7 +798,8 @@ def bench_text(chosen, prediction, passive):
 
 
 def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
-        sizes_path="cells/gm_fc.sizes.toml", build="build", say=print, wiring_path=WIRING):
+        sizes_path="cells/gm_fc.sizes.toml", build="build", say=print, wiring_path=WIRING,
+        bias_path=None):
     filter_spec = spec.read(spec_path)
     synth_path = Path(synth_path or Path(build) / "synth" / f"{filter_spec.name}.json")
     synth = load_synth(synth_path)
@@ -791,6 +891,27 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
             f"the window at {', '.join(outside)}")
     check_limit("loop Q", max(value["loop_q"] for value in prediction.values()), LOOP_Q_LIMIT)
     check_limit("filter current at ss_85c", chosen["filter_ua_ss_85c"], limit)
+
+    # Size the bias cell and hold its current inside what the budget keeps for it
+    bias = {corner: bias_cell(study.tables[corner], chosen["tails"][corner])
+            for corner in SIGNOFF_CORNERS}
+    say(f"{'corner':<9} {'vbp V':>7} {'vcn V':>7} {'vcp V':>7} {'against gmbias mV':>20} "
+        f"{'itune':>7} {'ibias':>7} {'vcn':>7} {'vcp':>7} {'bias uA':>8} {'filter uA':>10}")
+    for corner, value in bias.items():
+        bench = bench_bias(study.tables[corner])
+        value["bench"] = bench
+        value["filter_ua"] = CELLS * cell_current_ua(chosen["tails"][corner], chosen["budget"]) \
+            + value["total_ua"]
+        currents = value["currents_ua"]
+        say(f"{corner:<9} {value['vbp']:7.3f} {value['vcn']:7.3f} {value['vcp']:7.3f} "
+            + " ".join(f"{(value[key] - bench[key]) * 1e3:+6.1f}" for key in ("vbp", "vcn", "vcp"))
+            + f" {currents['itune']:7.3f} {currents['ibias']:7.3f} {currents['vcn']:7.3f} "
+            f"{currents['vcp']:7.3f} {value['total_ua']:8.3f} {value['filter_ua']:10.2f}")
+    worst = max(bias, key=lambda corner: bias[corner]["total_ua"])
+    check_limit(f"bias cell current at {worst}", bias[worst]["total_ua"], BIAS_UA)
+    say(f"the search holds {BIAS_UA:g} uA for the bias cell, which draws "
+        f"{bias['ss_85c']['total_ua']:.3f} uA at ss_85c, so the filter draws "
+        f"{bias['ss_85c']['filter_ua']:.2f} uA there against the {limit:g} uA limit")
     say(f"cascode branch {chosen['budget']['cascode']:.2f} uA against {signal:.3f} uA of peak "
         f"signal and {z_current:.3f} uA into the z inputs at ff_m40c")
     say(f"{'corner':<9} {'g uS':>7} {'idd uA':>7} {'tuned uA':>9} {'phase g':>8} "
@@ -849,6 +970,7 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
 
     # Write the sizes, the bench parameters and the study
     sizes_path = Path(sizes_path)
+    bias_path = Path(bias_path or sizes_path.parent / f"{filter_spec.name}_bias.sizes.toml")
     text = sizes_text(chosen["sizes"], chosen["budget"], spec_path)
     gmfc.check(tomllib.loads(text), sizes_path)
     out = Path(build) / "size" / f"{filter_spec.name}.json"
@@ -858,12 +980,13 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
               "chosen": chosen, "spans_hz": spans, "z_coupling_cu": coupling,
               "z_coupling_pf": chosen["z_pf"], "predictions": prediction,
               "phase_window_deg": window, "window": synth["window"], "ripple_yield": draw,
-              "least_coupling": least, "z_edges": z_edges,
+              "least_coupling": least, "z_edges": z_edges, "bias": bias,
               "noise_uvrms": noise_uvrms(chosen["cu_pf"], quality)}
     out.write_text(json.dumps(result, indent=1) + "\n")
 
     # Write the files that make reads as products of the study after it
     (out.parent / "gm_bench.inc").write_text(bench_text(chosen, prediction, study.passive["tt"]))
     sizes_path.write_text(text)
-    say(f"drylad size: wrote {sizes_path}, {out} and {out.parent / 'gm_bench.inc'}")
+    bias_path.write_text(bias_sizes_text(chosen["sizes"]["tail"], spec_path))
+    say(f"drylad size: wrote {sizes_path}, {bias_path}, {out} and {out.parent / 'gm_bench.inc'}")
     return result

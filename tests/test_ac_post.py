@@ -251,16 +251,22 @@ def test_unreadable_specification_fails(tmp_path, text, message):
 
 
 # Post script on a run folder
+# Log of `signoff sim signoff/bpf400k.toml ac --schematic --corner tt`, whole
+RUN_LOG = ROOT / "tests/cases/ac_tt_run.log"
+
+
 def test_main_prints_figures(monkeypatch, capsys, tmp_path):
     frequency = sweep()
     write_sweep(tmp_path / "ac.txt", frequency, second_order(frequency))
+    (tmp_path / "run.log").write_text(RUN_LOG.read_text())
     code, out, err = run_main(monkeypatch, capsys, tmp_path)
     assert code == 0, err
     assert err == ""
     lines = out.splitlines()
     assert all(re.fullmatch(r"\w+ = \S+", line) for line in lines)
     results = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
-    assert list(results) == ["f0_hz", "ripple_db", "ripple_pass", "stopband_db", "gain_db"]
+    assert list(results) == ["f0_hz", "ripple_db", "ripple_pass", "stopband_db", "gain_db",
+                             "f0_fres_pct", "op_stepped"]
     assert all(math.isfinite(value) for value in results.values())
     assert results["f0_hz"] == pytest.approx(400e3, rel=1e-4)
     assert results["ripple_db"] == pytest.approx(3.124575, abs=1e-4)
@@ -271,6 +277,7 @@ def test_main_prints_figures(monkeypatch, capsys, tmp_path):
 def test_script_run_as_signoff_does(tmp_path):
     frequency = sweep()
     write_sweep(tmp_path / "ac.txt", frequency, second_order(frequency))
+    (tmp_path / "run.log").write_text(RUN_LOG.read_text())
     print("running ac_post.py", flush=True)
     result = subprocess.run([sys.executable, "benches/ac_post.py"], cwd=ROOT,
                             env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
@@ -362,3 +369,56 @@ def test_main_refuses_bad_sweep(monkeypatch, capsys, tmp_path, content, message)
     code, out, err = run_main(monkeypatch, capsys, tmp_path)
     assert_fails(code, out, err)
     assert message in err
+
+
+# The deck's own figures and the operating points of its log
+
+def test_deck_figures_of_the_tt_run():
+    found, stepped = ac_post.deck_figures(RUN_LOG.read_text())
+    print(found, stepped)
+    assert found["fres_hz"] == 400004.0 and found["op_count"] == 4 and stepped == 0
+
+
+def test_tracking_by_hand():
+    # 399330 Hz against 400004 Hz is 100 (399330 / 400004 - 1) = -0.16850% by hand
+    result = ac_post.tracking({"f0_hz": 399330.0}, {"fres_hz": 400004.0}, 1)
+    assert result["f0_fres_pct"] == pytest.approx(-0.168498, abs=1e-5)
+    assert result["op_stepped"] == 1
+
+
+def step_third_analysis(text, message):
+    """The log with a stepping message in its third analysis, the operating point."""
+    parts = text.split("Doing analysis at TEMP")
+    assert len(parts) == 5
+    parts[3] = parts[3].replace("\n", f"\n{message}\n", 1)
+    return "Doing analysis at TEMP".join(parts)
+
+
+def test_stepped_analyses_are_counted():
+    assert ac_post.deck_figures(step_third_analysis(RUN_LOG.read_text(),
+                                                    "Starting gmin stepping"))[1] == 1
+
+
+def without_lines(text, name):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(name))
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: without_lines(text, "fres_hz"),
+    lambda text: text.replace("op_count = 4.0000000000e+00", "op_count = 3"),
+    lambda text: without_lines(text, "fres_hz") + "\nfres_hz = nan\n",
+    lambda text: without_lines(text, "fres_hz") + "\nfres_hz = 0\n",
+    lambda text: step_third_analysis(text, "gmin stepping failed")],
+    ids=["no_fres", "count_short", "fres_nan", "fres_zero", "stepping_failed"])
+def test_bad_deck_log_fails(edit):
+    text = edit(RUN_LOG.read_text())
+    assert text != RUN_LOG.read_text()
+    with pytest.raises(ac_post.BenchError) as caught:
+        ac_post.deck_figures(text)
+    print(caught.value)
+
+
+def test_main_without_log_fails(monkeypatch, capsys, tmp_path):
+    frequency = sweep()
+    write_sweep(tmp_path / "ac.txt", frequency, second_order(frequency))
+    assert_fails(*run_main(monkeypatch, capsys, tmp_path))

@@ -134,6 +134,21 @@ def test_fast_sweep_against_direct_solve(tmp_path):
     assert error < 1e-8
 
 
+@pytest.mark.parametrize("offset, direct", [(2e-6, True), (0.5e-6, False)])
+def test_a_fast_sweep_off_its_check_falls_back_to_direct_solves(tmp_path, monkeypatch, offset,
+                                                                 direct):
+    block = candidates(tmp_path).evaluator(FIRST).block
+    condition = margins.Condition(CELL.corners[0])
+    frequencies = np.geomspace(300e3, 530e3, 51)
+    exact = block.response(condition, frequencies)
+    sweep = margins._sweep
+    monkeypatch.setattr(margins, "_sweep", lambda *args: sweep(*args) * (1 + offset))
+    got = block.response(condition, frequencies)
+    print(f"offset {offset:g}: {block.direct_solves} direct sweeps")
+    assert block.direct_solves == int(direct)
+    assert got == pytest.approx(exact * (1 if direct else 1 + offset), rel=1e-9)
+
+
 def test_padding_fills_every_z_input_to_the_largest(tmp_path):
     block = candidates(tmp_path).evaluator(FIRST).block
     coupling = {}

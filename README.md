@@ -525,9 +525,68 @@ layout change.
 
 ## Filter block bpf400k
 
-The block's transistor netlist, bias cell and benches are not built yet. Its interface is
-fixed by the specification, and the synthesis and the ideal netlists already hold its
-output load.
+`drylad filter` (`make netlist`) writes `cells/bpf400k.spice` and `cells/bpf400k_bias.spice`
+(generated, do not edit) from the Left Inverse type 2 sections of `build/synth/bpf400k.json`,
+the sizing in `build/size/bpf400k.json` and `cells/bpf400k_bias.sizes.toml`, and the tables'
+cmim fit at tt. Each instance is kept as a record of its ports and nets (`drylad/netlist.py`),
+checked against its cell's ports, and gm_fc is written from the same records. The block holds:
+
+- six gm_fc, one per section, each cell's inputs on its source node, swapped for a negative
+  coefficient;
+- on every node a floating capacitor of Cu (1 - sum abs(k)) on V nodes and Cu on X nodes,
+  less half the output load on the output node and less the driving cell's output and the
+  reading cell's input capacitance at tt (0.451 and 0.027 pF), drawn as two antiparallel
+  cmim halves;
+- the coupling capacitors, 2 abs(k) Cu per side with the bottom plate (MINUS) on the z side;
+- a cmim from every z input to vss that pads it to the largest z-node capacitance, 0.530 pF;
+- the bias cell, whose itune diode is one tail device and the reference half of every tail
+  mirror, and whose ibias input is the vbp diode of four vbp units. Four more vbp units feed
+  the vcn diode, and one vcn unit sinks the vcp stack, so that every replica carries the gm
+  bench's current density. No ideal element, no resistor and no m= is used.
+
+Every capacitor is drawn within 0.2% of its design value at tt (the farthest, the 2.66 fF
+input coupling into X2, reads 2.662 fF). `drylad size` sizes the bias cell and prints its
+voltages against the gm bench's gmbias (within 3.2 mV, and within 1 mV of an ngspice
+operating point of the bias cell at tt) and its current at each corner
+(0.713, 0.794 and 0.644 uA at tt, ss_85c and ff_m40c). The Cu and cascode search keeps the
+plan's 1.5 uA for the bias, so the filter is predicted at 36.70 uA at ss_85c.
+
+The ac bench (`benches/ac.sp`, post script `benches/ac_post.py`) tunes itune until a
+resonator of two gm_fc on a bias cell of its own, with the filter's padding and the gm
+bench's Cu, resonates within 0.1% of 400 kHz, moving the filter's itune with it. The
+secant search starts from the sizing's predicted tail of the corner. The resonator's DC
+path is the gm bench's (100 Mohm in series with 1 MH across each Cu), and the filter has
+none and converges from nodesets. After tuning it runs .op and .ac from 10 kHz to 20 MHz
+with 0.2 pF on each output and prints the figures below.
+
+| Figure | Meaning |
+|---|---|
+| f0_hz | geometric mean of the two 3 dB points |
+| ripple_db, ripple_pass | peak-to-peak gain over 380 to 420 kHz, and 1 when at most 0.5 dB |
+| stopband_db | passband peak less the largest gain at or below 310.7 kHz and at or above 515.0 kHz |
+| gain_db | passband peak |
+| idd_ua | supply current with itune and ibias |
+| itune_ua, fres_hz | tuned itune and the resonator's own frequency there |
+| f0_fres_pct | f0 against fres, held within 0.1% by the project row bpf400k_tracking |
+| vout_cm_mv | output common mode against vcm, held within 20 mV by the project row bpf400k_output_cm |
+| op_count, op_stepped | operating points solved, and how many needed gmin or source stepping |
+
+`signoff sim signoff/bpf400k.toml ac --schematic --samples 0` gave these figures on the
+schematic (the tuning took two operating points at every corner, and none stepped gmin).
+
+| Corner | f0 | fres | Ripple | Stopband | Current | Output common mode | itune |
+|---|---|---|---|---|---|---|---|
+| tt | 399.33 kHz | 400.00 kHz | 0.714 dB | 47.44 dB | 36.05 uA | +0.31 mV | 0.2107 uA |
+| ss_85c | 399.73 kHz | 400.11 kHz | 0.860 dB | 47.53 dB | 37.14 uA | +0.46 mV | 0.2891 uA |
+| ff_m40c | 398.93 kHz | 400.01 kHz | 0.601 dB | 47.40 dB | 35.09 uA | +0.20 mV | 0.1422 uA |
+
+The ripple and the tracking miss their rows, and both stand in `signoff/pending`. With every
+gm_fc replaced by an ideal cell of the sized g, the cell's own capacitance and its excess
+phase, the same netlist reads 0.26 dB at tt, and the written netlist with ideal cells
+reproduces the prototype within 0.002 dB over 380 to 420 kHz and 0.1 dB at the stopband
+edges (tests/test_filter.py). Runs with one transistor
+cell at a time put the excess on the three X cells, whose z inputs take the coupling
+capacitors, in proportion to their coupling (0.36, 0.49 and 0.35 dB with X1, X2 or X3 alone).
 
 | Port | Direction | Description |
 |---|---|---|
