@@ -165,10 +165,12 @@ class Cell:
         lead = self.passive.cmim(self.devices["lead"]["w"], self.devices["lead"]["l"])
         gate = self.passive.cmim(self.devices["gate_cap"]["w"], self.devices["gate_cap"]["l"])
         comp = self.passive.cmim(self.devices["cmfb_comp"]["w"], self.devices["cmfb_comp"]["l"])
+        neutral = self.passive.cmim(self.devices["neutral"]["w"], self.devices["neutral"]["l"])
         return [
             ("sp", "sn", 1 / resistance, 0.0),
             ("zp", "inp", 0.0, lead), ("zn", "inn", 0.0, lead),
             ("gp", "vss", 0.0, gate), ("gn", "vss", 0.0, gate),
+            ("gp", "outn", 0.0, neutral), ("gn", "outp", 0.0, neutral),
             ("outp", "cmc", 0.0, comp), ("outn", "cmc", 0.0, comp),
             ("zp", "vss", 0.0, self.z), ("zn", "vss", 0.0, self.z),
             *((a, b, 0.0, farads) for a, b, farads in self.wiring),
@@ -317,6 +319,14 @@ class Cell:
     def output_conductance(self):
         """Output conductance per side at 1 kHz, twice the real admittance across the outputs."""
         return 2 * self.output_admittance(1e3).real
+
+    def z_follow(self, frequency):
+        """Voltage of zp per volt of differential output, inputs held.
+
+        The output reaches the regulating gate through the cascode's gate-drain capacitance,
+        so zp follows outp, and in a filter that drives the coupling capacitors on zp."""
+        voltages, _, _ = self.solve(frequency, {"inp": 0.0, "inn": 0.0, "outp": 0.5, "outn": -0.5})
+        return complex(voltages["zp"])
 
     def output_admittance(self, frequency):
         """Admittance across outp and outn, the current into outp and out of outn per volt."""

@@ -14,7 +14,7 @@ KINDS = {
     "tail": "pmos", "pair": "pmos", "degeneration": "rppd",
     "sink": "nmos", "sink_cmfb": "nmos",
     "cascode_n": "nmos", "regulator": "nmos", "regulator_load": "pmos",
-    "gate_cap": "cmim", "lead": "cmim",
+    "gate_cap": "cmim", "lead": "cmim", "neutral": "cmim",
     "source_p": "pmos", "cascode_p": "pmos",
     "cmfb_tail": "pmos", "cmfb_pair": "pmos", "cmfb_load": "nmos", "cmfb_comp": "cmim",
 }
@@ -44,6 +44,9 @@ TOPOLOGY = [
     ("xloadn", "regulator_load", "gn vbp vdd vdd"),
     ("xgatep", "gate_cap", "gp vss"),
     ("xgaten", "gate_cap", "gn vss"),
+    ("* neutralising capacitors, each from a cascode gate to the other output", None, None),
+    ("xneutp", "neutral", "gp outn"),
+    ("xneutn", "neutral", "gn outp"),
     ("* pmos cascode sources", None, None),
     ("xsrcp", "source_p", "dp vbp vdd vdd"),
     ("xsrcn", "source_p", "dn vbp vdd vdd"),

@@ -1,5 +1,6 @@
 """Transconductor sizing"""
 
+import cmath
 import copy
 import json
 import math
@@ -99,6 +100,9 @@ FIXED = {
 GATE_CAP_START_UM = 3.4
 CMIM_LEAST_UM = 2.0
 LEAD_GRID_UM = 0.005
+
+# Largest neutralising cmim that the search tries, um
+NEUTRAL_TOP_UM = 4.0
 
 
 class SizeError(ValueError):
@@ -226,7 +230,8 @@ def _free_group(plan, current_ua, table, vds, vsb):
             "ng": fingers}
 
 
-def devices(budget, tables, passive, lead_ff, gate_cap_um, tail_step=TAIL_STEPS[0]):
+def devices(budget, tables, passive, lead_ff, gate_cap_um, tail_step=TAIL_STEPS[0],
+            neutral_um=None):
     """Device groups for the branch currents of the budget, from the tt tables."""
     nmos, pmos = tables["sg13_hv_nmos"], tables["sg13_hv_pmos"]
     out = {}
@@ -273,6 +278,8 @@ def devices(budget, tables, passive, lead_ff, gate_cap_um, tail_step=TAIL_STEPS[
     side = cmim_side(lead_ff * 1e-15, passive, LEAD_GRID_UM)
     out["lead"] = {"kind": "cmim", "w": side, "l": side}
     out["gate_cap"] = {"kind": "cmim", "w": gate_cap_um, "l": gate_cap_um}
+    neutral_um = neutral_um or passives.least_cmim_side()
+    out["neutral"] = {"kind": "cmim", "w": neutral_um, "l": neutral_um}
     out.update(copy.deepcopy(FIXED))
     return {group: out[group] for group in gmfc.KINDS}, sink_ua
 
@@ -437,6 +444,34 @@ class Study:
             raise SizeError(f"{corner}: {error}") from None
 
 
+def neutral_side(study, sizes, budget, tail_ua, pad_um, sink_ua):
+    """Side of the neutralising cmim at which zp stops following the output at the centre.
+
+    The output reaches each regulating gate through its cascode's gate-drain capacitance,
+    and the regulating amplifier holds that gate only weakly, so without this capacitor zp
+    follows the output as j omega 9 ns. A cmim from each gate to the other output cancels it.
+    The side is bisected on the laid-out cell at tt and taken on the 5 nm grid."""
+    def follow(side):
+        trial = dict(sizes, neutral={"kind": "cmim", "w": side, "l": side})
+        cell = study.cell("tt", trial, budget, tail_ua, pad_um, sink_ua, layout=True)
+        return cell.z_follow(study.centre_hz).imag
+
+    low, high = passives.least_cmim_side(), NEUTRAL_TOP_UM
+    if follow(low) <= 0:
+        return low
+    if follow(high) > 0:
+        raise SizeError(f"a neutralising cmim of {high:g} um still leaves zp following the output")
+    for _ in range(30):
+        middle = (low + high) / 2
+        if follow(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    grid = [round(math.floor(low / LEAD_GRID_UM) * LEAD_GRID_UM, 3),
+            round(math.ceil(high / LEAD_GRID_UM) * LEAD_GRID_UM, 3)]
+    return min(grid, key=lambda side: abs(follow(side)))
+
+
 def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
     """Size one cell for Cu and a cascode branch; the integrator phase is centred by Cf."""
     g = 2 * math.pi * study.centre_hz * cu_pf * 1e-12
@@ -446,10 +481,14 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
     gate = GATE_CAP_START_UM
     pad_um = cmim_side(z_pf * 1e-12, study.passive["tt"])
 
+    # Neutralise the cascodes' gate-drain capacitance at the starting gate cmim
+    sizes, sink_ua = devices(budget, tt, study.passive["tt"], 0.0, gate, tail_step)
+    neutral = neutral_side(study, sizes, budget, tails["tt"], pad_um, sink_ua)
+
     # Set the loop Q at the padded load, then Cf from the lag without it
     start_quality = None
     for _ in range(4):
-        sizes, sink_ua = devices(budget, tt, study.passive["tt"], 0.0, gate, tail_step)
+        sizes, sink_ua = devices(budget, tt, study.passive["tt"], 0.0, gate, tail_step, neutral)
         sizes["lead"] = {"kind": "cmim", "w": 1e-9, "l": 1e-9}
         cells = {corner: study.cell(corner, sizes, budget, tails[corner], pad_um, sink_ua)
                  for corner in study.corners}
@@ -479,7 +518,8 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
         if lead_ff <= 0:
             raise SizeError(f"the cell leads by {-lead_ff / (2 * cu_pf * 1e3):.4f} rad without Cf")
         drawn = sizes["lead"]["w"]
-        sizes, sink_ua = devices(budget, tt, study.passive["tt"], lead_ff, gate, tail_step)
+        sizes, sink_ua = devices(budget, tt, study.passive["tt"], lead_ff, gate, tail_step,
+                                 neutral)
         phase, phase_layout = phases(sizes)
         if sizes["lead"]["w"] == drawn:
             break
@@ -502,11 +542,13 @@ def design(study, tails, cu_pf, z_pf, cascode_ua, window, tail_step, say=None):
             + " ".join(f"{quality[c]:.3f}" for c in study.corners)
             + ", integrator phase laid out " + " ".join(f"{phase_layout[c]:+.3f}" for c in study.corners)
             + ", schematic " + " ".join(f"{phase[c]:+.3f}" for c in study.corners)
-            + f" degree, laid-out spread {spread:.3f}, Cf {sizes['lead']['w']:g} um")
+            + f" degree, laid-out spread {spread:.3f}, Cf {sizes['lead']['w']:g} um, "
+            f"neutralising cmim {neutral:g} um")
     return {"cu_pf": cu_pf, "g_us": g * 1e6, "z_pf": z_pf, "pad_um": pad_um, "budget": budget,
             "tails": tails, "sizes": sizes, "sink_ua": sink_ua, "quality": quality,
             "phase_deg": phase, "phase_layout_deg": phase_layout, "lead_ff": lead_ff,
-            "spread_deg": spread, "gate_um": gate, "start_quality": start_quality}
+            "spread_deg": spread, "gate_um": gate, "start_quality": start_quality,
+            "neutral_um": neutral}
 
 
 def fits(candidate, window, limit_ua):
@@ -626,6 +668,8 @@ def predict(study, pair, chosen, stopband_hz):
             # gout400_ns is the gm bench's name for the real output admittance at the centre
             "gout400_ns": tuned.output_admittance(centre).real * 1e9,
             **laid_out[corner],
+            "z_follow": [abs(tuned.z_follow(centre)),
+                         math.degrees(cmath.phase(tuned.z_follow(centre)))],
             "loop_q": tuned.loop_q(),
             "rz_g": tuned.zg(g_tuned, *study.span_hz),
             "gout_ns": tuned.output_conductance() * 1e9,
@@ -865,7 +909,8 @@ def run(spec_path="specs/bpf400k.toml", synth_path=None, tables="build/gmid",
                                            synth["window"], say)
     say(f"chosen: Cu {chosen['cu_pf']:g} pF, g {chosen['g_us']:.3f} uS, cascode "
         f"{chosen['budget']['cascode']:.1f} uA, tail {chosen['budget']['tail']:.3f} uA at tt, Cf "
-        f"{chosen['lead_ff']:.2f} fF, gate cap {chosen['gate_um']:g} um, z inputs padded to "
+        f"{chosen['lead_ff']:.2f} fF, gate cap {chosen['gate_um']:g} um, neutralising cmim "
+        f"{chosen['neutral_um']:g} um, z inputs padded to "
         f"{chosen['z_pf']:.3f} pF, ss_85c total {chosen['filter_ua_ss_85c']:.2f} uA")
 
     # Check the span, the cascode branch, the saturation margins and the phase
