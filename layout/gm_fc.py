@@ -66,6 +66,9 @@ for name, group, nets in gmfc.TOPOLOGY:
     device.update(zip(pins, nets.split()))
     DEVICES[name] = device
 
+# Record each device of the schematic as it is drawn
+placed = set()
+
 
 class Unit:
     """One PCell of a split device, or a dummy."""
@@ -121,6 +124,7 @@ class Block:
     def __init__(self, layout, name):
         self.cell = layout.create_cell(f"gm_fc_{name}")
         self.pins = []     # (net, Metal2 box where a Via2 may sit)
+        self.units = []
         self.ring = None
         self.trans = db.DCplxTrans()
 
@@ -154,6 +158,7 @@ def column(layout, name, order, supply, compact=False):
     the ends have their gates outward.
     """
     block = Block(layout, name)
+    block.units = order
     cell = block.cell
     kind = order[0].kind
     y = 0.0
@@ -223,6 +228,7 @@ def row(layout, name, order, compact=False):
     sides never run alongside each other.
     """
     block = Block(layout, name)
+    block.units = order
     cell = block.cell
     kind = order[0].kind
     x = 0.0
@@ -327,6 +333,7 @@ def put(top, block, x, y, rotation=0):
     shape = turn * block.ring.box
     block.trans = db.DCplxTrans(1.0, rotation, False, sg13.snap(x - shape.left), sg13.snap(y - shape.bottom))
     top.insert(db.DCellInstArray(block.cell.cell_index(), block.trans))
+    placed.update(unit.name for unit in block.units if not unit.dummy)
     return block.outline
 
 
@@ -756,6 +763,7 @@ nmos_top = max(block.outline.top for block in nmos_tier)
 # Place the degeneration resistor above it
 degeneration = DEVICES["xrdeg"]
 resistor = sg13.resistor(top, degeneration["w"], degeneration["l"], rotation=270)
+placed.add("xrdeg")
 shift = db.DVector(sg13.snap(sinks.outline.left + 2.0 - resistor.box.left), sg13.snap(nmos_top + BLOCK_GAP - resistor.box.bottom))
 resistor.instance.transform(db.DTrans(shift))
 resistor.box = resistor.box.moved(shift)
@@ -788,8 +796,10 @@ sg13.draw(top, "NWell", sg13.bounds(*[block.outline for block in pmos_tier]))
 # The lead capacitors sit side by side at the end nearer the pair, so that inp and inn run alike.
 CAP_ROW = ("xcmcp", "xcmcn", "xleadp", "xleadn")
 GATE_CAPS = ("xgatep", "xgaten")
-GATE_CAP_GAP = 6.0    # keeps the top plates of gp and gn apart
+NEUTRAL_CAPS = ("xneutp", "xneutn")
+NEUTRAL_GAP = 2.0     # Metal5 plate to plate between the neutralising capacitors, keeps gp and gn apart
 PLATE = 0.6           # Metal5 plate beyond the MIM
+BRIDGE = 1.8          # TopMetal1 from a gate capacitor's top plate over its neutralising capacitor, over TM1.a
 ROW_DROP = 8.0        # ring top to the row's plates, room for the plate taps
 rows_width = sum(DEVICES[name]["w"] + 2 * PLATE + CAP_GAP for name in CAP_ROW) - CAP_GAP
 rows_height = max(DEVICES[name]["l"] for name in CAP_ROW) + 2 * PLATE + ROW_DROP + 1.0
@@ -898,6 +908,7 @@ x = sg13.snap(substrate_hole.center().x - (sum(widths) + CAP_GAP * (len(CAP_ROW)
 for name, width in zip(CAP_ROW, widths):
     device = DEVICES[name]
     cap = sg13.capacitor(top, device["w"], device["l"], x=x + PLATE, y=plate_top - PLATE - device["l"])
+    placed.add(name)
     plate = cap.pin("MINUS")
 
     # Tap both plates at the upper edge, clear of the vss straps below
@@ -913,22 +924,70 @@ for name, width in zip(CAP_ROW, widths):
     x += width + CAP_GAP
 
 # Hang the gate capacitors from the bottom of the vss ring, under the NMOS cascodes
-# Each top plate is tapped above the plate, as near under its cascode gate pin as the plate allows.
-x = sg13.snap(cascodes_n.outline.center().x - (sum(DEVICES[name]["w"] + 2 * PLATE + GATE_CAP_GAP for name in GATE_CAPS) - GATE_CAP_GAP) / 2)
-gate_taps = []
-for name in GATE_CAPS:
+# The neutralising capacitors sit between them, each beside the gate capacitor of its own gate,
+# so that one TopMetal1 bridge joins the two top plates and gp and gn need no Metal4 of their own there.
+for gate_cap, neutral_cap in zip(GATE_CAPS, NEUTRAL_CAPS):
+    if DEVICES[gate_cap]["minus"] != "vss":
+        fail(f"{gate_cap} hangs from the vss ring but its bottom plate is {DEVICES[gate_cap]['minus']}")
+    if DEVICES[neutral_cap]["plus"] != DEVICES[gate_cap]["plus"]:
+        fail(f"{neutral_cap} shares no top plate net with {gate_cap}")
+
+# Mirror the right half about the middle of the NMOS cascodes
+centre = sg13.snap(cascodes_n.outline.center().x)
+
+
+def half_capacitor(name, x, y, side):
+    """A cmim with its MIM corner at x, y in the left half, or its mirror image in the right half."""
     device = DEVICES[name]
-    if device["minus"] != "vss":
-        fail(f"{name} hangs from the vss ring but its bottom plate is {device['minus']}")
-    cap = sg13.capacitor(top, device["w"], device["l"], x=x + PLATE, y=substrate_outer.bottom + PLATE)
+    placed.add(name)
+    if side < 0:
+        return sg13.capacitor(top, device["w"], device["l"], x=x, y=y)
+    return sg13.capacitor(top, device["w"], device["l"], x=2 * centre - x, y=y, rotation=180, mirror=True)
+
+
+gate_taps = []
+for side, gate_cap, neutral_cap in zip((-1, 1), GATE_CAPS, NEUTRAL_CAPS):
+    neutral_x = sg13.snap(centre - NEUTRAL_GAP / 2 - DEVICES[neutral_cap]["w"] - PLATE)
+    gate_x = sg13.snap(neutral_x - 2 * PLATE - CAP_GAP - DEVICES[gate_cap]["w"])
+
+    # Gate capacitor, its bottom plate on the vss strap
+    cap = half_capacitor(gate_cap, gate_x, substrate_outer.bottom + PLATE, side)
     plate = cap.pin("MINUS")
-    for number in range(max(1, int(plate.width() // 2))):
-        sg13.via(top, 4, sg13.snap(plate.left + 1.0 + 2 * number), sg13.snap(plate.bottom + 0.3))
-    gate = next(shape for net, shape in cascodes_n.placed_pins() if net == device["plus"])
+    count = max(1, int(plate.width() // 2))
+    for number in range(count):
+        sg13.via(top, 4, sg13.snap(plate.center().x + 2 * (number - (count - 1) / 2)), sg13.snap(plate.bottom + 0.3))
+
+    # Tap its top plate above the plate, as near under the cascode gate pin as the plate allows
+    net = DEVICES[gate_cap]["plus"]
+    gate = next(shape for each, shape in cascodes_n.placed_pins() if each == net)
     tap, tap_y = tap_x(gate.center().x, plate, gate_taps), sg13.snap(plate.top + 1.15)
-    tap_top_plate(name, cap, tap, tap_y)
+    tap_top_plate(gate_cap, cap, tap, tap_y)
     gate_taps.append(tap)
-    x += device["w"] + 2 * PLATE + GATE_CAP_GAP
+
+    # Neutralising capacitor, centred on the bridge
+    gate_plate = cap.pin("PLUS")
+    band = (gate_plate.bottom, sg13.snap(gate_plate.bottom + BRIDGE))
+    cap = half_capacitor(neutral_cap, neutral_x, sg13.snap((band[0] + band[1] - DEVICES[neutral_cap]["l"]) / 2), side)
+    top_plate, plate = cap.pin("PLUS"), cap.pin("MINUS")
+
+    # Bridge the top plates on TopMetal1, which also widens the small top plate to TM1.a
+    reach = gate_plate.right - 1.0 if side < 0 else gate_plate.left + 1.0
+    sg13.draw(top, "TopMetal1", sg13.box(min(reach, top_plate.left), band[0], max(reach, top_plate.right), band[1]))
+
+    # Tap the bottom plate at its upper corner nearer the middle
+    net = DEVICES[neutral_cap]["minus"]
+    lower_x = sg13.snap(plate.right - 0.5 if side < 0 else plate.left + 0.5)
+    lower_y = sg13.snap(plate.top - 0.3)
+    pad = sg13.via(top, 4, lower_x, lower_y)[0]
+    if not router.clean(4, pad, net):
+        fail(f"the bottom plate tap of {neutral_cap} lands on Metal4 of another net")
+    router.block(4, pad, net)
+    pins.append((net, 4, sg13.box(lower_x, lower_y, lower_x, lower_y)))
+
+# Stop on any device of the schematic that is not drawn
+missing = [name for name, group, _ in gmfc.TOPOLOGY if group is not None and name not in placed]
+if missing:
+    fail(f"{', '.join(missing)} in the schematic but not placed")
 
 # Gather the pins of every net
 for block in blocks:
