@@ -39,13 +39,24 @@ lua dca an 1meg
 rub bp dcb 100meg
 lub dcb bn 1meg
 
-.option gmin=1e-15 rshunt=1e15
+* itl1 gives Newton 1000 steps before gmin stepping, which one extracted Monte Carlo sample needed
+.option gmin=1e-15 rshunt=1e15 itl1=1000
 .nodeset v(outp)=1.4 v(outn)=1.4 v(xdut.v1p)=1.4 v(xdut.v1n)=1.4 v(xdut.i12p)=1.4 v(xdut.i12n)=1.4
 .nodeset v(xdut.x1p)=1.4 v(xdut.x1n)=1.4 v(xdut.x2p)=1.4 v(xdut.x2n)=1.4 v(xdut.x3p)=1.4 v(xdut.x3n)=1.4
 .nodeset v(xdut.v1_zp)=0.7 v(xdut.v1_zn)=0.7 v(xdut.v2_zp)=0.7 v(xdut.v2_zn)=0.7
 .nodeset v(xdut.i12_zp)=0.7 v(xdut.i12_zn)=0.7 v(xdut.x1_zp)=0.7 v(xdut.x1_zn)=0.7
 .nodeset v(xdut.x2_zp)=0.7 v(xdut.x2_zn)=0.7 v(xdut.x3_zp)=0.7 v(xdut.x3_zn)=0.7
 .nodeset v(ap)=1.4 v(an)=1.4 v(bp)=1.4 v(bn)=1.4 v(zap)=0.7 v(zan)=0.7 v(zbp)=0.7 v(zbn)=0.7
+* Each cell's regulating gates and CMFB nodes too, without which the ss_85c operating
+* point of the Cu 1.75 pF filter fell through gmin and source stepping to a transient op
+.nodeset v(xdut.xv1.gp)=1.45 v(xdut.xv1.gn)=1.45 v(xdut.xv1.cmc)=0.77 v(xdut.xv1.x)=0.77
+.nodeset v(xdut.xv2.gp)=1.45 v(xdut.xv2.gn)=1.45 v(xdut.xv2.cmc)=0.77 v(xdut.xv2.x)=0.77
+.nodeset v(xdut.xi12.gp)=1.45 v(xdut.xi12.gn)=1.45 v(xdut.xi12.cmc)=0.77 v(xdut.xi12.x)=0.77
+.nodeset v(xdut.xx1.gp)=1.45 v(xdut.xx1.gn)=1.45 v(xdut.xx1.cmc)=0.77 v(xdut.xx1.x)=0.77
+.nodeset v(xdut.xx2.gp)=1.45 v(xdut.xx2.gn)=1.45 v(xdut.xx2.cmc)=0.77 v(xdut.xx2.x)=0.77
+.nodeset v(xdut.xx3.gp)=1.45 v(xdut.xx3.gn)=1.45 v(xdut.xx3.cmc)=0.77 v(xdut.xx3.x)=0.77
+.nodeset v(xra.gp)=1.45 v(xra.gn)=1.45 v(xra.cmc)=0.77 v(xra.x)=0.77
+.nodeset v(xrb.gp)=1.45 v(xrb.gn)=1.45 v(xrb.cmc)=0.77 v(xrb.x)=0.77
 
 .control
 set num_threads=1

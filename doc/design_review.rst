@@ -458,9 +458,10 @@ generates (Cu 1.5 pF) where they say so.
      - Open. A 28 um cmim gave 63.7 to 67.8 degrees after extraction, with every gm bench
        row but gm_fc_rz_g met, but it raised the cell's own differential capacitance to
        0.63 pF of the 1 pF Cu, which leaves the resonator 0.37 pF of cmim and the filter's
-       V nodes, Cu (1 - sum abs(k)), too little. The compensation must be revisited with
-       the filter's node capacitances.
-     - loops bench row gm_fc_pm_cmfb, listed in signoff/pending.
+       V nodes, Cu (1 - sum abs(k)), too little. The neutralised Cu 2 pF cell of S12
+       keeps the 24 um cmim and reads 67.3 to 71.8 degrees after extraction in the signoff
+       run of 2026-12-24, so the row is met.
+     - loops bench row gm_fc_pm_cmfb.
    * - S9
      - high
      - A copy of specs/bpf400k.toml with every frequency scaled to another centre stopped
@@ -498,3 +499,21 @@ generates (Cu 1.5 pF) where they say so.
      - tests/test_size.py and tests/test_margins.py (the limit just past, its two ends,
        the search stepping down past a miss). No scaled specification tried reached this
        refusal first: the phase spread or the smallest coupling stopped it before.
+   * - S12
+     - high
+     - The first bpf400k schematic read 0.60 to 0.86 dB of ripple at the three corners,
+       against 0.26 dB with ideal cells. Each regulating gate is held only by its 0.05 uA
+       amplifier, so the output reaches it through the cascode's gate-drain capacitance and
+       zp follows the output as j omega tau with tau = 9.45 ns at tt. In a V cell that is
+       part of the integrator phase, but in an X cell the z voltage also drives the coupling
+       capacitors back into the nodes they come from, a path of omega^2 tau Ck that no ideal
+       model held (0.5% of g per 211 fF).
+     - A cmim from each regulating gate to the other output (xneutp gp to outn, xneutn gn
+       to outp), bisected by ``drylad size`` until the cell model's zp stops following the
+       output at the centre, and Cf centred again with it. A six-port admittance of the cell
+       measured in ngspice and put into a nodal model of the block reproduced the transistor
+       ripple within 0.001 dB, and zeroing the output-to-z term alone took it to 0.21 dB.
+       The neutralised cell's phase spread over the corners is smaller, so the sizing now
+       takes Cu 2 pF.
+     - ``signoff sim signoff/bpf400k.toml ac`` and the ac rows of the signoff run;
+       tests/test_cellmodel.py holds the model's z following against ngspice.

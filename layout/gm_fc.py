@@ -801,7 +801,15 @@ NEUTRAL_GAP = 2.0     # Metal5 plate to plate between the neutralising capacitor
 PLATE = 0.6           # Metal5 plate beyond the MIM
 BRIDGE = 1.8          # TopMetal1 from a gate capacitor's top plate over its neutralising capacitor, over TM1.a
 ROW_DROP = 8.0        # ring top to the row's plates, room for the plate taps
-rows_width = sum(DEVICES[name]["w"] + 2 * PLATE + CAP_GAP for name in CAP_ROW) - CAP_GAP
+SLOT = 1.0            # capacitor slots are whole steps of this, so that a grid step of a sized side moves no tap
+
+
+def slot(name):
+    """Width of a capacitor's slot, its plates with their margins rounded up to SLOT."""
+    return sg13.snap_up(DEVICES[name]["w"] + 2 * PLATE, SLOT)
+
+
+rows_width = sum(slot(name) + CAP_GAP for name in CAP_ROW) - CAP_GAP
 rows_height = max(DEVICES[name]["l"] for name in CAP_ROW) + 2 * PLATE + ROW_DROP + 1.0
 substrate_hole = sg13.ring_hole([block.outline for block in blocks] + [resistor.box], BLOCK_GAP)
 grow_x = max(0.0, sg13.snap_up((rows_width - substrate_hole.width()) / 2))
@@ -903,17 +911,23 @@ def tap_top_plate(name, cap, tap, tap_y):
 pins = []
 taps = []
 plate_top = substrate_outer.top - ROW_DROP
-widths = [DEVICES[name]["w"] + 2 * PLATE for name in CAP_ROW]
+widths = [slot(name) for name in CAP_ROW]
 x = sg13.snap(substrate_hole.center().x - (sum(widths) + CAP_GAP * (len(CAP_ROW) - 1)) / 2)
 for name, width in zip(CAP_ROW, widths):
     device = DEVICES[name]
-    cap = sg13.capacitor(top, device["w"], device["l"], x=x + PLATE, y=plate_top - PLATE - device["l"])
+    middle = sg13.snap(x + width / 2)
+    cap = sg13.capacitor(top, device["w"], device["l"], x=sg13.snap(middle - device["w"] / 2),
+                         y=plate_top - PLATE - device["l"])
     placed.add(name)
     plate = cap.pin("MINUS")
 
-    # Tap both plates at the upper edge, clear of the vss straps below
-    tap, tap_y = tap_x(plate.center().x + 3.0, plate, taps), sg13.snap(plate.top + 1.15)
-    lower_x, lower_y = tap_x(plate.left + 1.5, plate, [tap], margin=0.5, spacing=1.2), sg13.snap(plate.top - 0.3)
+    # Tap both plates at the upper edge, clear of the vss straps below, at places that the
+    # least side of the slot allows, so that they stay put while the sized side moves in it
+    least = width - 2 * PLATE - SLOT
+    top_x = sg13.snap(middle + min(3.0, max(0.0, least / 2 - 0.9)))
+    tap, tap_y = tap_x(top_x, plate, taps), sg13.snap(plate.top + 1.15)
+    lower_x = tap_x(sg13.snap(middle - least / 2 + 0.9), plate, [tap], margin=0.5, spacing=1.2)
+    lower_y = sg13.snap(plate.top - 0.3)
     pad = sg13.via(top, 4, lower_x, lower_y)[0]
     if not router.clean(4, pad, device["minus"]):
         fail(f"the bottom plate tap of {name} lands on Metal4 of another net")
@@ -948,7 +962,7 @@ def half_capacitor(name, x, y, side):
 gate_taps = []
 for side, gate_cap, neutral_cap in zip((-1, 1), GATE_CAPS, NEUTRAL_CAPS):
     neutral_x = sg13.snap(centre - NEUTRAL_GAP / 2 - DEVICES[neutral_cap]["w"] - PLATE)
-    gate_x = sg13.snap(neutral_x - 2 * PLATE - CAP_GAP - DEVICES[gate_cap]["w"])
+    gate_x = sg13.snap(centre - NEUTRAL_GAP / 2 - slot(neutral_cap) - CAP_GAP - PLATE - DEVICES[gate_cap]["w"])
 
     # Gate capacitor, its bottom plate on the vss strap
     cap = half_capacitor(gate_cap, gate_x, substrate_outer.bottom + PLATE, side)

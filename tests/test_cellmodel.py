@@ -109,6 +109,9 @@ def deck(cell, sizes, schematic, passive):
         "let g400_us = mag(i(vop1))*1e6",
         "let gout400_ns = real(0.5/(v(outp2)-v(outn2)))*1e9",
         "print phase_deg g400_us gout400_ns",
+        "let zfollow_re = real(v(zp2)/(v(outp2)-v(outn2)))",
+        "let zfollow_im = imag(v(zp2)/(v(outp2)-v(outn2)))",
+        "print zfollow_re zfollow_im",
         *[line for name, edge in zip(("zlow", "zhigh"), STOPBAND_HZ) for line in (
             f"ac lin 1 {edge:g} {edge:g}", f"let {name}_re_ohm = real(v(zp3))",
             f"print {name}_re_ohm")],
@@ -118,7 +121,7 @@ def deck(cell, sizes, schematic, passive):
         ".endc",
         ".end",
         ""]), names + ["g_us", "gout_ns", "phase_deg", "g400_us", "gout400_ns", "zlow_re_ohm",
-                       "zhigh_re_ohm"]
+                       "zhigh_re_ohm", "zfollow_re", "zfollow_im"]
 
 
 def simulate(sizes_path, folder, tables, passive, layout=False):
@@ -230,6 +233,16 @@ def test_z_input_real_part_at_the_stopband_edges(committed, side, name):
     assert model == pytest.approx(spice, rel=0.1)
 
 
+def test_z_follows_the_output_as_in_ngspice(committed):
+    # Without its neutralising cmim the cell's zp follows the output by about 0.024 per volt
+    # at 400 kHz, so 0.003 is an eighth of the effect the cmim cancels
+    model = committed["cell"].z_follow(CENTRE_HZ)
+    spice = complex(committed["figures"]["zfollow_re"], committed["figures"]["zfollow_im"])
+    report("zp per volt of differential output", abs(model), abs(spice), "")
+    print(f"model {model:.5f}, ngspice {spice:.5f}")
+    assert abs(model - spice) < 0.003
+
+
 def test_loop_q(committed):
     model, spice = committed["cell"].loop_q(), committed["loop_q"]
     report("loop Q", model, spice, "")
@@ -287,11 +300,8 @@ def test_overlap_and_junction_charges_match_ngspice(committed):
             assert model == pytest.approx(spice, rel=0.05, abs=0)
 
 
-@pytest.mark.xfail(strict=True, reason="the cascode's five 3 um fingers read 2.07 and 3.09 fF "
-                   "of drain and source junction in the model against 2.42 and 2.68 fF in "
-                   "ngspice; the finger count ratios were taken at another finger width")
 @pytest.mark.parametrize("charge", ["cjd", "cjs"])
-def test_cascode_junctions_of_odd_fingers(committed, charge):
+def test_cascode_junctions(committed, charge):
     model, spice = charge_ff(committed, "cascode_n", charge)
     assert model == pytest.approx(spice, rel=0.05, abs=0)
 

@@ -146,13 +146,14 @@ def test_drawn_capacitors_within_one_percent(written):
 
 
 def test_floating_capacitor_by_hand(written):
-    # V1 drives |k| of 0.10561 (X1), 0.00485 (X2) and 0.09757 (X3): Cu (1 - 0.20803) less
+    # V1 drives |k| of 0.10150 (X1), 0.00453 (X2) and 0.09587 (X3): Cu (1 - 0.20190) less
     # the cells' own output and input capacitance, in two halves
     tt = written["size"]["predictions"]["tt"]
+    cu_ff = written["size"]["chosen"]["cu_pf"] * 1e3
     sections = written["synth"]["block"]["decompositions"]["left_inverse_2"]["sections"]
     loading = sum(abs(row["capacitive"].get("V1", 0.0)) for row in sections)
-    assert loading == pytest.approx(0.20803, abs=1e-5)
-    hand = (1.0 * (1 - 0.20803) * 1e3 - tt["c_out_ff"] - tt["c_in_ff"]) / 2
+    assert loading == pytest.approx(0.10150 + 0.00453 + 0.09587, abs=2e-5)
+    hand = (cu_ff * (1 - 0.20190) - tt["c_out_ff"] - tt["c_in_ff"]) / 2
     item = next(item for item in written["capacitors"] if item.name == "xcv1a")
     assert item.design_ff == pytest.approx(hand, rel=1e-4)
 
@@ -220,8 +221,10 @@ def test_bad_sections_stop_the_writer(written, change, message):
 
 def test_z_target_below_the_largest_coupling_stops(written):
     passive = passives.load("tt", TABLES)
+    largest = written["size"]["chosen"]["z_pf"] / written["size"]["chosen"]["cu_pf"]
+    filter.block(written["synth"], 1.0, largest + 0.01, 0.478, 0.2, passive, "bpf400k")
     with pytest.raises(filter.FilterError, match="padding target"):
-        filter.block(written["synth"], 1.0, 0.52, 0.478, 0.2, passive, "bpf400k")
+        filter.block(written["synth"], 1.0, largest * 0.999, 0.478, 0.2, passive, "bpf400k")
 
 
 def test_floating_capacitor_at_or_below_zero_stops(written):

@@ -174,15 +174,18 @@ def test_full_synthesis_gives_the_bpf400k_prototype_in_relative_terms(full_100k)
 
 @pytest.fixture(scope="module")
 def scaled_sizes(full_100k, tmp_path_factory):
-    """Sizing at 100 kHz (whole synthesis), 200 kHz (bpf400k's prototype) and 400 kHz (make)."""
+    """Sizing at 100 kHz (whole synthesis), 200 and 700 kHz (bpf400k's prototype) and 400 kHz
+    (make)."""
     monkeypatch = pytest.MonkeyPatch()
-    folder = tmp_path_factory.mktemp("bp200k")
+    out = {100e3: full_100k[1], 400e3: json.loads(BASE_SIZE.read_text())}
     try:
-        path = quick_synth("bp200k", folder, monkeypatch)
+        for name, centre in (("bp200k", 200e3), ("bp700k", 700e3)):
+            folder = tmp_path_factory.mktemp(name)
+            path = quick_synth(name, folder, monkeypatch)
+            out[centre] = sizing(name, path, folder / "sized")
     finally:
         monkeypatch.undo()
-    return {100e3: full_100k[1], 200e3: sizing("bp200k", path, folder / "sized"),
-            400e3: json.loads(BASE_SIZE.read_text())}
+    return out
 
 
 def test_sizing_follows_the_centre(scaled_sizes):
@@ -225,14 +228,8 @@ def refused(name, synth_path, folder, capsys):
     return error
 
 
-def test_700k_refused_by_its_smallest_coupling(tmp_path, monkeypatch, capsys):
-    path = quick_synth("bp700k", tmp_path / "synth", monkeypatch)
-    error = refused("bp700k", path, tmp_path, capsys)
-    assert "smallest coupling capacitor, from in into X2" in error
-    assert "is below its limit of 2.15" in error
-
-
-def test_1m_refused_by_the_phase_spread(tmp_path, monkeypatch, capsys):
+def test_1m_refused_by_its_smallest_coupling(tmp_path, monkeypatch, capsys):
     path = quick_synth("bp1m", tmp_path / "synth", monkeypatch)
     error = refused("bp1m", path, tmp_path, capsys)
-    assert "filter current at ss_85c: no Cu from 0.2 to 8 pF holds the phase window" in error
+    assert "smallest coupling capacitor, from in into X2" in error
+    assert "is below its limit of 2.15" in error

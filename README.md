@@ -102,15 +102,15 @@ exact centre.
 
 | Block prototype (from `make synth`) | Value |
 |---|---|
-| Approximation | elliptic, order 3, 0.1063 dB ripple, 47.031 dB stopband |
-| Bandwidth | 44.5312 kHz (passband edges 378.4 and 422.9 kHz) |
-| Shunt capacitors C1, C3 | 1.0220 |
-| Series arm | L2 = 1.1112 with C2 = 0.033180 |
-| Transmission zeros | 300.5 and 532.4 kHz |
-| Ripple and least stopband attenuation at the centre | 0.106 dB, 47.03 dB |
-| Centre-frequency window | -0.99% to +1.00% |
-| Window over -0.10 to +0.05 degree of excess phase | -0.92% to +0.91% |
-| Common excess phase that holds the limits at the centre | -0.216 to +0.303 degree |
+| Approximation | elliptic, order 3, 0.1344 dB ripple, 47.5 dB stopband |
+| Bandwidth | 45.3125 kHz (passband edges 378.0 and 423.3 kHz) |
+| Shunt capacitors C1, C3 | 1.0827 |
+| Series arm | L2 = 1.1155 with C2 = 0.034487 |
+| Transmission zeros | 300.8 and 531.9 kHz |
+| Ripple and least stopband attenuation at the centre | 0.134 dB, 47.50 dB |
+| Centre-frequency window | -1.23% to +1.06% |
+| Window over -0.10 to +0.05 degree of excess phase | -1.14% to +0.90% |
+| Common excess phase that holds the limits at the centre | -0.189 to +0.293 degree |
 
 ### Margins under tolerance
 
@@ -151,17 +151,23 @@ of 45 to 55 dB and bandwidths of 1 to 1.5 times the specification's in steps of 
 the pattern search starts from steps of 0.025 dB, 1.25 dB and 1/32 of that bandwidth,
 and a bandwidth is kept to six significant figures.
 
-The run of `make synth` at the committed cell figures (Cu 1 pF, g spread 0.212% between
-cells, laid-out integrator phase -0.018, -0.079 and +0.027 degree) prints this margin
-report for the chosen prototype.
+The run of `make synth` at the committed cell figures (the neutralised Cu 2 pF cell, g
+spread 0.217% between cells, laid-out integrator phase -0.005, -0.077 and +0.027 degree)
+prints this margin report for the chosen prototype.
 
 | Figure | Value |
 |---|---|
-| Nominal ripple and stopband | 0.106 dB, 47.03 dB |
-| Worst ripple | 0.484 dB at the ss_85c z input, -0.10 degree, cmim +10%, load -10%, set most by the I12 pair into X2 (307 fF per side) |
-| Least stopband | 45.08 dB at the ss_85c z input, +0.05 degree, cmim +10%, load -10%, set most by the input pair into X2 (2.66 fF per side) |
-| Centre-frequency window under those two worst cases | -0.77% to +0.76% |
-| Share of the draw holding both rows at tt, ss_85c, ff_m40c | 100%, 100%, 100% (worst ripple 0.248, 0.449 and 0.285 dB) |
+| Nominal ripple and stopband | 0.134 dB, 47.50 dB |
+| Worst ripple | 0.445 dB at the ss_85c z input, -0.10 degree, cmim +10%, load -10%, set most by the I12 pair into X2 |
+| Least stopband | 45.03 dB at the ss_85c z input, +0.05 degree, cmim +10%, load -10%, set most by the input pair into X2 (5.01 fF per side) |
+| Centre-frequency window under those two worst cases | -0.82% to +0.82% |
+| Share of the draw holding both rows at tt, ss_85c, ff_m40c | 100%, 100%, 100% (worst ripple 0.301, 0.494 and 0.281 dB) |
+
+The synthesis and the sizing do not settle on one prototype. These figures give a 20/10
+um tail mirror, whose sizing gives figures that choose 0.1438 dB and 45.7812 kHz with a
+12/10 um mirror, whose figures choose this prototype again. The two laid-out phases
+differ by 0.0024 degree at ss_85c, and the test that holds them within 0.002 degree is
+listed as drylad:miss:committed_figures.
 
 The first block prototype (0.2437 dB, 45.312 dB, 51.875 kHz) is refused by this search.
 Under the same tolerances it reads 0.544 dB of ripple and 43.46 dB of stopband
@@ -279,7 +285,7 @@ The sizing works as follows:
    that g is found at each corner with the corner's rppd and cmim. Six cells and 1.5 uA of
    bias are added up. The noise is the survey's resonator figure sqrt((kT/C)(1 + F Q)), with
    F = 4 (Voorman, section 4 and Figure 25) and Q = 8.98 of the block prototype.
-2. Padding. Every z input is padded to the largest coupling capacitance of the block, 0.530
+2. Padding. Every z input is padded to the largest coupling capacitance of the block, 0.516
    Cu per side on the X2 cell.
 3. Cell model. `drylad/cellmodel.py` builds the cell's operating point and its
    small-signal nodal model from the tables. The model includes the intrinsic charge rows and
@@ -345,19 +351,21 @@ drawn layout and fails when it no longer matches the committed file.
 
 | Chosen by `make size` | Value |
 |---|---|
-| Cu | 1.0 pF (g 2.513 uS), noise 391 uV |
-| z inputs padded to | 0.530 pF per side, an 18.75 um cmim |
-| Tail at tt, ss_85c, ff_m40c | 0.212, 0.292, 0.142 uA per side |
-| Cascode, amplifier, CMFB branches | 2.5, 0.05, 0.15 uA per side |
-| Cf, cascode gate cmim | 3.46 and 2.6 um square (18.5 fF for Cf) |
-| Tail mirror | 4/20 um in 2 fingers at gm/ID 6.7, g sigma 0.212% per cell, centre sigma 0.150% against 0.152% |
+| Cu | 2.0 pF (g 5.027 uS) |
+| z inputs padded to | 1.032 pF per side |
+| Tail at tt, ss_85c, ff_m40c | 0.511, 0.735, 0.332 uA per side |
+| Cascode, amplifier, CMFB branches | 2.1, 0.05, 0.15 uA per side |
+| Cf, cascode gate cmim, neutralising cmim | 3.22, 3.65 and 1.59 um square (16.05 fF for Cf) |
+| Tail mirror | 20/10 um in 10 fingers at gm/ID 11.8, g sigma 0.204% per cell, centre sigma 0.144% against 0.150% |
 | Share of the draw holding both rows | 100% at tt, ss_85c and ff_m40c |
-| Filter current | 36.44 uA at tt, 37.41 uA at ss_85c |
+| Filter current | 35.23 uA at tt, 37.92 uA at ss_85c, with 1.5 uA held for the bias cell |
 
-Every Cu from 1.25 to 3 pF misses the laid-out phase spread that the window leaves (0.128
-degree at 1.25 pF and 0.153 at 1.5 pF, against 0.110). The output admittance's lag grows
-with the z-node padding, which is 0.530 Cu, and its spread over the corners is what limits
-Cu.
+Every Cu above 2 pF that fits the budget misses the laid-out phase spread that the window
+leaves. Before the neutralising cmim (design review table, S12) the cell's output
+admittance gave a lag that grew with the z-node padding, and its spread over the corners
+limited Cu to 1 pF. The neutralising cmim from each regulating gate to the other output
+is bisected on the cell model until zp stops following the output at the centre, and Cf
+is centred after it.
 
 ### Sizing another band-pass
 
@@ -385,22 +393,22 @@ the 400 kHz row from `make size`:
 
 | Centre | Cu | g | Cu f0 | Tail at tt | Filter at tt, ss_85c | Laid-out phase spread |
 |---|---|---|---|---|---|---|
-| 100 kHz | 7 pF | 4.398 uS | 0.7 pF MHz | 0.426 uA | 35.41, 37.57 uA | 0.093 degree |
-| 200 kHz | 3 pF | 3.770 uS | 0.6 pF MHz | 0.348 uA | 35.68, 37.38 uA | 0.096 degree |
-| 400 kHz | 1 pF | 2.513 uS | 0.4 pF MHz | 0.212 uA | 36.44, 37.41 uA | 0.106 degree |
+| 100 kHz | 8 pF | 5.027 uS | 0.8 pF MHz | 0.511 uA | 35.23, 37.92 uA | 0.088 degree |
+| 200 kHz | 4 pF | 5.027 uS | 0.8 pF MHz | 0.511 uA | 35.23, 37.92 uA | 0.091 degree |
+| 400 kHz | 2 pF | 5.027 uS | 0.8 pF MHz | 0.511 uA | 35.23, 37.92 uA | 0.100 degree |
+| 700 kHz | 1 pF | 4.398 uS | 0.7 pF MHz | 0.426 uA | 35.41, 37.57 uA | 0.062 degree |
 
-Cu is not simply 1 / f0: the search takes the largest Cu whose laid-out phase spread fits
-the window within the 38 uA budget, and the cell's lag grows with the centre, so a lower
-centre carries a larger g. The same run refused the two higher centres, each with one
-line and nothing written:
+From 100 to 400 kHz the budget sets g (5.03 uS), so Cu follows 1 / f0; at 100 kHz Cu
+reaches the top of the sizing's grid, 8 pF. At 700 kHz the cell's lag, which grows with
+the centre, leaves only Cu 1 pF and a smaller g. The same run refused 1 MHz with one line
+and wrote nothing:
 
 ```
-drylad size: smallest coupling capacitor, from in into X2 per side, in fF against the kit's smallest cmim of 1.145 um square (MIM.a and MIM.f): 0.5314 is below its limit of 2.15
-drylad size: filter current at ss_85c: no Cu from 0.2 to 8 pF holds the phase window, the loop Q and the z input within 38 uA; the last, Cu 0.2 pF misses phase spread 0.190 above 0.110 degree
+drylad size: smallest coupling capacitor, from in into X2 per side, in fF against the kit's smallest cmim of 1.145 um square (MIM.a and MIM.f): 1.629 is below its limit of 2.15
 ```
 
-The first is the 700 kHz specification, whose phase spread leaves only Cu 0.2 pF; the
-second is 1 MHz.
+Before the neutralising cmim, 700 kHz was refused by the same check at 0.53 fF and 1 MHz
+by the phase spread at every Cu.
 
 ### Spread between cells
 
@@ -419,26 +427,14 @@ took more than 10 minutes, against 6 s this way on 8 cores.
 | 8/10 um, gm/ID 11.7 | 0.357% | 0.375% | 0.360% |
 | 4/20 um, gm/ID 6.7 | 0.212% | 0.228% | 0.218% |
 
-The predictions were compared with `signoff sim signoff/bpf400k.toml gm` on the extracted
-cell at the chosen sizes. Each cell gives the prediction first and the measure second,
-and the phases are in degrees.
-
-| Corner | g (uS) | Tuned tail (uA) | Re(Yout) at 400 kHz (nS) | Integrator phase, laid out | Resonator | Phase of g | Agreement |
-|---|---|---|---|---|---|---|---|
-| tt | 2.517 / 2.520 | 0.212 / 0.216 | -17.08 / -17.31 | -0.018 / -0.024 | -0.027 | +0.370 / +0.362 | 0.002 |
-| ss_85c | 2.113 / 2.115 | 0.292 / 0.296 | -20.60 / -20.65 | -0.079 / -0.078 | -0.079 | +0.346 / +0.343 | 0.001 |
-| ff_m40c | 3.172 / 3.176 | 0.142 / 0.146 | -14.06 / -14.42 | +0.027 / +0.014 | +0.010 | +0.383 / +0.369 | 0.004 |
-
-The integrator phase of the schematic, with the kit's pre-layout overlaps, is predicted
-at -0.097, -0.145 and -0.065 degree at the three corners, and `signoff sim
-signoff/bpf400k.toml gm --schematic` read -0.096, -0.139 and -0.069 from the resonator, so
-it misses the window at ss_85c. It is listed as
-drylad:miss:schematic_phase. After extraction the loaded Q is 0.46 to 0.48 and |Z| g is
-0.0046 to 0.0112, which keeps gm_fc_rz_g on the pending list. The loops bench (`signoff
-sim signoff/bpf400k.toml loops`) gives 64.1 to 66.5 degrees of regulating-loop margin
-and 58.3 to 63.2 degrees of CMFB margin, which misses 60 at ff_m40c and is listed. A 28
-um compensation cmim gave 63.7 degrees there, but it brought the cell's own differential
-capacitance to 0.63 pF of the 1 pF Cu (design review table, S8).
+The signoff run of 2026-12-24 on the extracted neutralised Cu 2 pF cell read g within
+0.19% and the supply current within 0.02% of the predictions, an integrator phase of
+-0.058 to +0.027 degree from the resonator with 0.013 to 0.018 degree of agreement with
+phi_g + Re(Yout) / g, a loop Q of 0.49 to 0.52, a least saturation margin of 0.466 V, 70.4
+to 71.0 degrees of regulating-loop margin and 67.3 to 71.8 degrees of CMFB margin. |Z| g
+reads 0.014 to 0.036 over 300 to 530 kHz, which keeps gm_fc_rz_g on the pending list: g
+is now five times larger against a 2.1 uA cascode branch. The per-corner comparison of
+the Cu 1 pF cell that stood here before is in the history of this file.
 
 ## gm_fc
 
@@ -448,7 +444,7 @@ capacitance to 0.63 pF of the 1 pF Cu (design review table, S8).
 | zp, zn | input | low impedance current summing inputs at the folding nodes |
 | outp, outn | output | differential current output |
 | vcm | input | common-mode reference, 1.4 V |
-| itail | input | gate line of the PMOS tail mirror, 0.212 uA per tail at tt |
+| itail | input | gate line of the PMOS tail mirror, 0.511 uA per tail at tt |
 | vbp, vcp, vcn | input | source, cascode and sink bias voltages |
 | vdd, vss | supply | 3.3 V and ground |
 
@@ -535,21 +531,21 @@ checked against its cell's ports, and gm_fc is written from the same records. Th
   coefficient;
 - on every node a floating capacitor of Cu (1 - sum abs(k)) on V nodes and Cu on X nodes,
   less half the output load on the output node and less the driving cell's output and the
-  reading cell's input capacitance at tt (0.451 and 0.027 pF), drawn as two antiparallel
+  reading cell's input capacitance at tt (0.451 and 0.028 pF), drawn as two antiparallel
   cmim halves;
 - the coupling capacitors, 2 abs(k) Cu per side with the bottom plate (MINUS) on the z side;
-- a cmim from every z input to vss that pads it to the largest z-node capacitance, 0.530 pF;
+- a cmim from every z input to vss that pads it to the largest z-node capacitance, 1.032 pF;
 - the bias cell, whose itune diode is one tail device and the reference half of every tail
   mirror, and whose ibias input is the vbp diode of four vbp units. Four more vbp units feed
   the vcn diode, and one vcn unit sinks the vcp stack, so that every replica carries the gm
   bench's current density. No ideal element, no resistor and no m= is used.
 
-Every capacitor is drawn within 0.2% of its design value at tt (the farthest, the 2.66 fF
-input coupling into X2, reads 2.662 fF). `drylad size` sizes the bias cell and prints its
+Every capacitor is drawn within 0.2% of its design value at tt (the farthest, the 5.01 fF
+input coupling into X2, reads 5.010 fF against 5.013 fF). `drylad size` sizes the bias cell and prints its
 voltages against the gm bench's gmbias (within 3.2 mV, and within 1 mV of an ngspice
 operating point of the bias cell at tt) and its current at each corner
-(0.713, 0.794 and 0.644 uA at tt, ss_85c and ff_m40c). The Cu and cascode search keeps the
-plan's 1.5 uA for the bias, so the filter is predicted at 36.70 uA at ss_85c.
+(1.013, 1.237 and 0.834 uA at tt, ss_85c and ff_m40c). The Cu and cascode search keeps the
+plan's 1.5 uA for the bias, so the filter is predicted at 37.66 uA at ss_85c.
 
 The ac bench (`benches/ac.sp`, post script `benches/ac_post.py`) tunes itune until a
 resonator of two gm_fc on a bias cell of its own, with the filter's padding and the gm
@@ -572,30 +568,28 @@ with 0.2 pF on each output and prints the figures below.
 | op_count, op_stepped | operating points solved, and how many needed gmin or source stepping |
 
 `signoff sim signoff/bpf400k.toml ac --schematic --samples 0` gave these figures on the
-schematic (the tuning took two operating points at every corner, and none stepped gmin).
+schematic of the neutralised Cu 2 pF cell (the tuning took two steps at every corner, and
+one operating point at ff_m40c stepped gmin).
 
 | Corner | f0 | fres | Ripple | Stopband | Current | Output common mode | itune |
 |---|---|---|---|---|---|---|---|
-| tt | 399.33 kHz | 400.00 kHz | 0.714 dB | 47.44 dB | 36.05 uA | +0.31 mV | 0.2107 uA |
-| ss_85c | 399.73 kHz | 400.11 kHz | 0.860 dB | 47.53 dB | 37.14 uA | +0.46 mV | 0.2891 uA |
-| ff_m40c | 398.93 kHz | 400.01 kHz | 0.601 dB | 47.40 dB | 35.09 uA | +0.20 mV | 0.1422 uA |
+| tt | 399.72 kHz | 399.93 kHz | 0.178 dB | 46.43 dB | 35.35 uA | +0.30 mV | 0.504 uA |
+| ss_85c | 400.13 kHz | 400.24 kHz | 0.227 dB | 45.92 dB | 38.34 uA | +0.52 mV | 0.718 uA |
+| ff_m40c | 399.53 kHz | 399.91 kHz | 0.220 dB | 46.94 dB | 32.93 uA | +0.13 mV | 0.331 uA |
 
-The ripple and the tracking miss their rows, and both stand in `signoff/pending`. With every
-gm_fc replaced by an ideal cell of the sized g, the cell's own capacitance and its excess
-phase, the same netlist reads 0.26 dB at tt, and the written netlist with ideal cells
-reproduces the prototype within 0.002 dB over 380 to 420 kHz and 0.1 dB at the stopband
-edges (tests/test_filter.py). Runs with one transistor
-cell at a time put the excess on the three X cells, whose z inputs take the coupling
-capacitors, in proportion to their coupling (0.36, 0.49 and 0.35 dB with X1, X2 or X3 alone).
+The signoff run of 2026-12-24, with the extracted gm_fc in the filter and its resonator,
+read 399.78 to 399.99 kHz, 0.137 to 0.177 dB of ripple, 45.55 to 46.48 dB of stopband,
+33.00 to 38.46 uA and +0.14 to +0.53 mV, all met on the schematic of the block, and f0
+against fres of -0.100% at ff_m40c, which misses the 0.1% of bpf400k_tracking by 0.0002%.
+One tuned run of it took 40 s on one core and solved four operating points. `itl1=1000`
+in the deck lets Newton's method take up to 1000 steps, because one Monte Carlo sample's
+operating point otherwise fell through gmin and source stepping to a transient op.
 
-| Port | Direction | Description |
-|---|---|---|
-| inp, inn | input | differential input, common mode at vcm, driven from a low impedance source |
-| outp, outn | output | differential output (V2 of the ladder), for a load of 0.2 pF on each side to vss, which every filter bench applies |
-| itune | input | tuning current, sets every tail |
-| ibias | input | fixed bias current for the cascodes, regulating amplifiers and CMFB |
-| vcm | input | common-mode reference, 1.4 V |
-| vdd, vss | supply | 3.3 V and ground |
+The first schematic of the block, before the neutralising cmim, read 0.60 to 0.86 dB of
+ripple, against 0.26 dB with every gm_fc replaced by an ideal cell of the sized g, its own
+capacitance and its excess phase. The written netlist with ideal cells reproduces the
+prototype within 0.002 dB over 380 to 420 kHz and 0.1 dB at the stopband edges
+(tests/test_filter.py). Design review row S12 gives the cause and the fix.
 
 ## Open items
 
