@@ -497,7 +497,9 @@ capacitors sit beside the cascodes, so that the cascode gates (gp, gn) carry abo
 of wiring each (the sum of gp's and gn's capacitors in the netlist of
 `signoff extract signoff/bpf400k.toml gm_fc`). Signals are routed on Metal3 and Metal4 by
 a maze router, and Metal5 and TopMetal1 are the cmim plates. At the sizes of `make size`
-the cell is 192.83 by 45.94 um, as the layout script prints it. The router keeps inp and
+the cell is 168.19 by 45.94 um, as the layout script prints it, with the neutralising
+cmims between the gate capacitors and each capacitor of the top row centred in a slot of
+whole microns, so that a grid step of a sized side moves none of its taps. The router keeps inp and
 inn off both z nets, because a few fF from an input to a z node moves the integrator phase
 by a few hundredths of a degree.
 
