@@ -583,7 +583,8 @@ The signoff run of 2026-12-24, with the extracted gm_fc in the filter and its re
 read 399.78 to 399.99 kHz, 0.137 to 0.177 dB of ripple, 45.55 to 46.48 dB of stopband,
 33.00 to 38.46 uA and +0.14 to +0.53 mV, all met on the schematic of the block, and f0
 against fres of -0.100% at ff_m40c, which misses the 0.1% of bpf400k_tracking by 0.0002%.
-One tuned run of it took 40 s on one core and solved four operating points. `itl1=1000`
+One tuned run of it took 40 s on one core and solved four operating points. In the clean-clone CI run of 2026-12-24 the 40-sample Monte Carlo of passband_ripple_yield read
+0.80 at ff_m40c and 0.95 to 0.975 at the other two corners, so the yield row is missed. `itl1=1000`
 in the deck lets Newton's method take up to 1000 steps, because one Monte Carlo sample's
 operating point otherwise fell through gmin and source stepping to a transient op.
 
