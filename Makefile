@@ -25,7 +25,7 @@ SYNTH := build/synth/bpf400k.json
 
 TABLES := build/gmid/tables.done
 
-.PHONY: all venv synth tables size netlist layout wiring figures spread test pytest signoff guard-ring lock pending clean
+.PHONY: all venv synth tables size netlist layout wiring figures spread test build pytest signoff guard-ring cost lock pending clean
 
 all: synth size netlist
 
@@ -110,7 +110,20 @@ pytest: | $(PYTHON)
 signoff: all layout
 	signoff run signoff/bpf400k.toml
 
-test: all layout guard-ring tables size pytest signoff
+# Cost of one Monte Carlo ac sample at each corner, as signoff run runs it
+cost: all layout | $(PYTHON)
+	$(PYTHON) benches/cost.py
+
+build: all layout guard-ring tables size
+
+# Run one stage and print its wall time as it ends, failed or not
+stage = @start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
+	echo "test: $(2) took $$(( $$(date +%s) - start )) s"; exit $$status
+
+test:
+	$(call stage,build,make)
+	$(call stage,pytest,pytest)
+	$(call stage,signoff,signoff run)
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

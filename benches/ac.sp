@@ -39,24 +39,57 @@ lua dca an 1meg
 rub bp dcb 100meg
 lub dcb bn 1meg
 
-* itl1 gives Newton 1000 steps before gmin stepping, which one extracted Monte Carlo sample needed
-.option gmin=1e-15 rshunt=1e15 itl1=1000
-.nodeset v(outp)=1.4 v(outn)=1.4 v(xdut.v1p)=1.4 v(xdut.v1n)=1.4 v(xdut.i12p)=1.4 v(xdut.i12n)=1.4
-.nodeset v(xdut.x1p)=1.4 v(xdut.x1n)=1.4 v(xdut.x2p)=1.4 v(xdut.x2n)=1.4 v(xdut.x3p)=1.4 v(xdut.x3n)=1.4
-.nodeset v(xdut.v1_zp)=0.7 v(xdut.v1_zn)=0.7 v(xdut.v2_zp)=0.7 v(xdut.v2_zn)=0.7
-.nodeset v(xdut.i12_zp)=0.7 v(xdut.i12_zn)=0.7 v(xdut.x1_zp)=0.7 v(xdut.x1_zn)=0.7
-.nodeset v(xdut.x2_zp)=0.7 v(xdut.x2_zn)=0.7 v(xdut.x3_zp)=0.7 v(xdut.x3_zn)=0.7
-.nodeset v(ap)=1.4 v(an)=1.4 v(bp)=1.4 v(bn)=1.4 v(zap)=0.7 v(zan)=0.7 v(zbp)=0.7 v(zbn)=0.7
-* Each cell's regulating gates and CMFB nodes too, without which the ss_85c operating
-* point of the Cu 1.75 pF filter fell through gmin and source stepping to a transient op
-.nodeset v(xdut.xv1.gp)=1.45 v(xdut.xv1.gn)=1.45 v(xdut.xv1.cmc)=0.77 v(xdut.xv1.x)=0.77
-.nodeset v(xdut.xv2.gp)=1.45 v(xdut.xv2.gn)=1.45 v(xdut.xv2.cmc)=0.77 v(xdut.xv2.x)=0.77
-.nodeset v(xdut.xi12.gp)=1.45 v(xdut.xi12.gn)=1.45 v(xdut.xi12.cmc)=0.77 v(xdut.xi12.x)=0.77
-.nodeset v(xdut.xx1.gp)=1.45 v(xdut.xx1.gn)=1.45 v(xdut.xx1.cmc)=0.77 v(xdut.xx1.x)=0.77
-.nodeset v(xdut.xx2.gp)=1.45 v(xdut.xx2.gn)=1.45 v(xdut.xx2.cmc)=0.77 v(xdut.xx2.x)=0.77
-.nodeset v(xdut.xx3.gp)=1.45 v(xdut.xx3.gn)=1.45 v(xdut.xx3.cmc)=0.77 v(xdut.xx3.x)=0.77
-.nodeset v(xra.gp)=1.45 v(xra.gn)=1.45 v(xra.cmc)=0.77 v(xra.x)=0.77
-.nodeset v(xrb.gp)=1.45 v(xrb.gn)=1.45 v(xrb.cmc)=0.77 v(xrb.x)=0.77
+* itl1 gives Newton 1000 steps before gmin stepping, which one extracted Monte Carlo sample
+* needed. keepopinfo keeps the operating point of each AC analysis, from which the supply
+* current is read, so that no analysis is run for it alone.
+.option gmin=1e-15 rshunt=1e15 itl1=1000 keepopinfo
+* Nodesets at the operating point of the tt schematic (signoff sim ac --schematic, tuned
+* itune 0.504 uA), which every cell shares. Every analysis solves its own operating point,
+* and from these the extracted filter took 13 to 33 Newton steps at the three corners
+* against 70 to 164 from rounder values.
+.param ns_out=1.40 ns_z=0.724 ns_s=2.385 ns_d=2.528 ns_t=2.583 ns_g=1.446 ns_cmc=0.717
+.param ns_x=0.673 ns_itune=2.536 ns_ibias=2.405 ns_vcp=1.394 ns_vcn=0.717 ns_vc1=2.403
+.nodeset v(outp)={ns_out} v(outn)={ns_out} v(xdut.v1p)={ns_out} v(xdut.v1n)={ns_out}
+.nodeset v(xdut.i12p)={ns_out} v(xdut.i12n)={ns_out}
+.nodeset v(xdut.x1p)={ns_out} v(xdut.x1n)={ns_out} v(xdut.x2p)={ns_out} v(xdut.x2n)={ns_out}
+.nodeset v(xdut.x3p)={ns_out} v(xdut.x3n)={ns_out}
+.nodeset v(ap)={ns_out} v(an)={ns_out} v(bp)={ns_out} v(bn)={ns_out}
+.nodeset v(xdut.v1_zp)={ns_z} v(xdut.v1_zn)={ns_z} v(xdut.v2_zp)={ns_z} v(xdut.v2_zn)={ns_z}
+.nodeset v(xdut.i12_zp)={ns_z} v(xdut.i12_zn)={ns_z}
+.nodeset v(xdut.x1_zp)={ns_z} v(xdut.x1_zn)={ns_z} v(xdut.x2_zp)={ns_z} v(xdut.x2_zn)={ns_z}
+.nodeset v(xdut.x3_zp)={ns_z} v(xdut.x3_zn)={ns_z}
+.nodeset v(zap)={ns_z} v(zan)={ns_z} v(zbp)={ns_z} v(zbn)={ns_z}
+.nodeset v(itune)={ns_itune} v(itr)={ns_itune} v(ibias)={ns_ibias} v(ibr)={ns_ibias}
+.nodeset v(xdut.vcp)={ns_vcp} v(vcpr)={ns_vcp} v(xdut.vcn)={ns_vcn} v(vcnr)={ns_vcn}
+.nodeset v(xdut.xbias.vc1)={ns_vc1} v(xrbias.vc1)={ns_vc1}
+.nodeset v(xdut.xv1.s1)={ns_s} v(xdut.xv1.s2)={ns_s} v(xdut.xv1.dp)={ns_d} v(xdut.xv1.dn)={ns_d}
+.nodeset v(xdut.xv1.ta)={ns_t}
+.nodeset v(xdut.xv1.tb)={ns_t} v(xdut.xv1.gp)={ns_g} v(xdut.xv1.gn)={ns_g} v(xdut.xv1.cmc)={ns_cmc}
+.nodeset v(xdut.xv1.x)={ns_x}
+.nodeset v(xdut.xv2.s1)={ns_s} v(xdut.xv2.s2)={ns_s} v(xdut.xv2.dp)={ns_d} v(xdut.xv2.dn)={ns_d}
+.nodeset v(xdut.xv2.ta)={ns_t}
+.nodeset v(xdut.xv2.tb)={ns_t} v(xdut.xv2.gp)={ns_g} v(xdut.xv2.gn)={ns_g} v(xdut.xv2.cmc)={ns_cmc}
+.nodeset v(xdut.xv2.x)={ns_x}
+.nodeset v(xdut.xi12.s1)={ns_s} v(xdut.xi12.s2)={ns_s} v(xdut.xi12.dp)={ns_d} v(xdut.xi12.dn)={ns_d}
+.nodeset v(xdut.xi12.ta)={ns_t}
+.nodeset v(xdut.xi12.tb)={ns_t} v(xdut.xi12.gp)={ns_g} v(xdut.xi12.gn)={ns_g} v(xdut.xi12.cmc)={ns_cmc}
+.nodeset v(xdut.xi12.x)={ns_x}
+.nodeset v(xdut.xx1.s1)={ns_s} v(xdut.xx1.s2)={ns_s} v(xdut.xx1.dp)={ns_d} v(xdut.xx1.dn)={ns_d}
+.nodeset v(xdut.xx1.ta)={ns_t}
+.nodeset v(xdut.xx1.tb)={ns_t} v(xdut.xx1.gp)={ns_g} v(xdut.xx1.gn)={ns_g} v(xdut.xx1.cmc)={ns_cmc}
+.nodeset v(xdut.xx1.x)={ns_x}
+.nodeset v(xdut.xx2.s1)={ns_s} v(xdut.xx2.s2)={ns_s} v(xdut.xx2.dp)={ns_d} v(xdut.xx2.dn)={ns_d}
+.nodeset v(xdut.xx2.ta)={ns_t}
+.nodeset v(xdut.xx2.tb)={ns_t} v(xdut.xx2.gp)={ns_g} v(xdut.xx2.gn)={ns_g} v(xdut.xx2.cmc)={ns_cmc}
+.nodeset v(xdut.xx2.x)={ns_x}
+.nodeset v(xdut.xx3.s1)={ns_s} v(xdut.xx3.s2)={ns_s} v(xdut.xx3.dp)={ns_d} v(xdut.xx3.dn)={ns_d}
+.nodeset v(xdut.xx3.ta)={ns_t}
+.nodeset v(xdut.xx3.tb)={ns_t} v(xdut.xx3.gp)={ns_g} v(xdut.xx3.gn)={ns_g} v(xdut.xx3.cmc)={ns_cmc}
+.nodeset v(xdut.xx3.x)={ns_x}
+.nodeset v(xra.s1)={ns_s} v(xra.s2)={ns_s} v(xra.dp)={ns_d} v(xra.dn)={ns_d} v(xra.ta)={ns_t}
+.nodeset v(xra.tb)={ns_t} v(xra.gp)={ns_g} v(xra.gn)={ns_g} v(xra.cmc)={ns_cmc} v(xra.x)={ns_x}
+.nodeset v(xrb.s1)={ns_s} v(xrb.s2)={ns_s} v(xrb.dp)={ns_d} v(xrb.dn)={ns_d} v(xrb.ta)={ns_t}
+.nodeset v(xrb.tb)={ns_t} v(xrb.gp)={ns_g} v(xrb.gn)={ns_g} v(xrb.cmc)={ns_cmc} v(xrb.x)={ns_x}
 
 .control
 set num_threads=1
@@ -84,9 +117,13 @@ set currentv = "$&start"
 set slopev = "$&tune_slope"
 print tune_predicted_start
 
-* Secant steps on log f against log itune until the resonator is within 0.1% of 400 kHz,
-* as in the gm bench; the filter's itune follows each step so that its operating point
-* moves with the resonator's
+* Read the resonator alone, because on a shared itune line its 1 A drive reaches the filter
+alter vip acmag = 0
+alter vin acmag = 0
+
+* Secant steps on log f against log itune until the resonator is within 0.1% of 400 kHz.
+* Each step reads the resonator's susceptance at 398 and 402 kHz and takes its frequency
+* from B = a f - b / f, which the tuned resonator follows within 1 Hz from 390 to 420 kHz.
 set stepsv = 0
 set tunedokv = 0
 set lowv = 0
@@ -94,13 +131,24 @@ set highv = 0
 while $stepsv < 10
   alter itr dc = $currentv
   alter itune dc = $currentv
-  ac dec 400 200k 800k
+  ac lin 3 398k 402k
   let ops = $opsv + 1
   set opsv = "$&ops"
   let steps = $stepsv + 1
   set stepsv = "$&steps"
   let yim = imag(1/(v(ap)-v(an)))
-  meas ac fstep when yim=0 cross=1
+  let fr = real(frequency)
+  let slope_b = (yim[2]*fr[2] - yim[0]*fr[0])/(fr[2]*fr[2] - fr[0]*fr[0])
+  let offset_b = slope_b*fr[0]*fr[0] - yim[0]*fr[0]
+  if slope_b <= 0
+    echo "ac bench: the resonator's susceptance does not rise with frequency at step $&steps"
+    quit
+  end
+  if offset_b <= 0
+    echo "ac bench: the resonator shows no resonance near 400 kHz at step $&steps"
+    quit
+  end
+  let fstep = sqrt(offset_b/slope_b)
   set fstepv = "$&fstep"
   print steps fstep
   if abs(fstep/400e3 - 1) < 1e-3
@@ -143,27 +191,38 @@ if $tunedokv = 0
   quit
 end
 let tune_steps = $stepsv
-print tune_steps
+let fres_hz = fstep
+print tune_steps fres_hz
 
-* Operating point: supply current with both bias inputs, and the output common mode
-op
+* Filter alone at the tuned itune, with the resonator's drive off
+alter ires acmag = 0
+alter vip acmag = 0.5
+alter vin acmag = -0.5
+
+* Response from 10 kHz to 20 MHz at 50 points a decade, so that the stopband is judged
+* well beyond its edges, then at 1000 a decade over one octave either side of 400 kHz,
+* which holds the ripple band, the 3 dB points, both stopband edges and the stopband's
+* lobes. Both sweeps keep to the points of 1000 a decade from 10 kHz.
+ac dec 50 10k 20meg
 let ops = $opsv + 1
 set opsv = "$&ops"
+let gain_db = db(v(outp) - v(outn))
+wrdata ac_coarse.txt gain_db
+
+* Supply current with both bias inputs, and the output common mode, from the operating
+* point of that analysis
+setplot previous
 let itune_ua = $currentv*1e6
 let idd_ua = (-i(vdd) + @itune[dc] + @ibias[dc])*1e6
 let vout_cm_mv = ((v(outp) + v(outn))/2 - v(vcm))*1e3
 print itune_ua idd_ua vout_cm_mv
 
-* Response of the filter from 10 kHz to 20 MHz, so that the stopband is judged well
-* beyond its edges, and the resonator's own frequency
-ac dec 1000 10k 20meg
+ac dec 1000 199986.187 801678.064
 let ops = $opsv + 1
 set opsv = "$&ops"
 let gain_db = db(v(outp) - v(outn))
-wrdata ac.txt gain_db
-let yres = imag(1/(v(ap)-v(an)))
-meas ac fres_hz when yres=0 cross=1
+wrdata ac_fine.txt gain_db
 let op_count = $opsv + 0
-print fres_hz op_count
+print op_count
 .endc
 .end

@@ -22,6 +22,9 @@ EDGE_DB = 3.0
 # Figures that the deck prints and the post script reads back from its log
 DECK = ("fres_hz", "op_count", "itune_ua")
 
+# The deck's coarse sweep from 10 kHz to 20 MHz and its fine sweep around the band
+SWEEPS = ("ac_coarse.txt", "ac_fine.txt")
+
 # ngspice's fallbacks when Newton's method alone finds no operating point
 STEPPING = re.compile(r"stepping|Transient op", re.I)
 ANALYSIS = re.compile(r"^Doing analysis at TEMP", re.M)
@@ -71,32 +74,57 @@ def read_sweep(path):
     return columns["frequency"], columns["gain_db"]
 
 
-def check_sweep(frequency, gain_db, limits):
-    """Refuse a sweep that is not finite, not rising or too short for the limits."""
+def check_points(frequency, gain_db, name="sweep"):
+    """Refuse a sweep that is not finite or not rising."""
     frequency = np.asarray(frequency, dtype=float)
     gain_db = np.asarray(gain_db, dtype=float)
     if frequency.ndim != 1 or frequency.shape != gain_db.shape or len(frequency) < 2:
-        raise BenchError("the sweep needs two points or more, each with a frequency and a gain")
+        raise BenchError(f"the {name} needs two points or more, each with a frequency and a gain")
 
     # Name the first bad row, counted from 1 below the header
     bad = np.flatnonzero(~(np.isfinite(frequency) & np.isfinite(gain_db)))
     if len(bad):
         row = bad[0]
-        raise BenchError(f"row {row + 1} of the sweep is not finite "
+        raise BenchError(f"row {row + 1} of the {name} is not finite "
                          f"({frequency[row]} Hz, {gain_db[row]} dB)")
     if frequency[0] <= 0:
-        raise BenchError(f"the sweep starts at {frequency[0]} Hz, not above zero")
+        raise BenchError(f"the {name} starts at {frequency[0]} Hz, not above zero")
     falls = np.flatnonzero(np.diff(frequency) <= 0)
     if len(falls):
         row = falls[0] + 1
-        raise BenchError(f"the frequency does not rise at row {row + 1} "
+        raise BenchError(f"the frequency of the {name} does not rise at row {row + 1} "
                          f"({frequency[row - 1]} Hz, then {frequency[row]} Hz)")
+    return frequency, gain_db
 
-    # Both stopband edges and the ripple band must lie in the sweep
+
+def check_cover(frequency, limits, name="sweep"):
+    """Refuse a sweep that misses the ripple band or a stopband edge."""
     needed = (*limits["stopband_hz"], *limits["ripple_band_hz"])
     if frequency[0] > min(needed) or frequency[-1] < max(needed):
-        raise BenchError(f"the sweep runs from {frequency[0]:.6g} Hz to {frequency[-1]:.6g} Hz "
+        raise BenchError(f"the {name} runs from {frequency[0]:.6g} Hz to {frequency[-1]:.6g} Hz "
                          f"and does not cover {min(needed):.6g} Hz to {max(needed):.6g} Hz")
+
+
+def check_sweep(frequency, gain_db, limits):
+    """Refuse a sweep that is not finite, not rising or too short for the limits."""
+    frequency, gain_db = check_points(frequency, gain_db)
+    check_cover(frequency, limits)
+    return frequency, gain_db
+
+
+def joined(coarse, fine, limits):
+    """The fine sweep with the coarse points outside its range.
+
+    The fine sweep must hold the ripple band and both stopband edges, so that every
+    figure but a stopband peak far from the band is read between fine points."""
+    coarse_frequency, coarse_gain = check_points(*coarse, name="coarse sweep")
+    fine_frequency, fine_gain = check_points(*fine, name="fine sweep")
+    check_cover(fine_frequency, limits, name="fine sweep")
+    below = coarse_frequency < fine_frequency[0]
+    above = coarse_frequency > fine_frequency[-1]
+    frequency = np.concatenate([coarse_frequency[below], fine_frequency,
+                                coarse_frequency[above]])
+    gain_db = np.concatenate([coarse_gain[below], fine_gain, coarse_gain[above]])
     return frequency, gain_db
 
 
@@ -197,7 +225,8 @@ def main():
         if not run_dir:
             raise BenchError("SIGNOFF_DIR is not set")
         limits = read_limits(SPEC)
-        results = figures(*read_sweep(Path(run_dir) / "ac.txt"), limits)
+        sweeps = [read_sweep(Path(run_dir) / name) for name in SWEEPS]
+        results = figures(*joined(*sweeps, limits), limits)
         log = Path(run_dir) / "run.log"
         if not log.is_file():
             raise BenchError(f"{log}: no ngspice log")

@@ -72,11 +72,11 @@ class Verdict:
     status: str
 
 
-def copy_project(root, destination):
+def copy_project(root, destination, built=BUILT):
     """Copy what the benches need into a fresh project folder."""
     root, destination = Path(root), Path(destination)
     destination.mkdir(parents=True)
-    for folder in FOLDERS + BUILT:
+    for folder in FOLDERS + tuple(built):
         source = root / folder
         if not source.is_dir():
             raise BenchOutputError(f"{source} is missing, so the benches cannot run")
@@ -100,8 +100,10 @@ def changed_lines(before, after):
     return [(first, second) for first, second in zip(old, new) if first != second]
 
 
-def run_benches(project, out, benches, corners, cores, config="signoff/bpf400k.toml"):
-    """Run signoff sim on the schematic at the nominal sample of each corner."""
+def run_benches(project, out, benches, corners, cores, config="signoff/bpf400k.toml",
+                schematic=True):
+    """Run signoff sim at the nominal sample of each corner, on the schematic or, as signoff
+    run does, on the extracted cells where they are laid out."""
     environment = dict(os.environ)
 
     # Put this Python first, because the post scripts start python3 and need numpy
@@ -110,8 +112,8 @@ def run_benches(project, out, benches, corners, cores, config="signoff/bpf400k.t
     for name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
         environment[name] = "1"
 
-    command = ["signoff", "sim", config, *benches, "--schematic", "--corner", ",".join(corners),
-               "--samples", "0", "-j", str(cores), "--out", str(out)]
+    command = ["signoff", "sim", config, *benches, *(["--schematic"] if schematic else []),
+               "--corner", ",".join(corners), "--samples", "0", "-j", str(cores), "--out", str(out)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     result = subprocess.run(command, cwd=project, env=environment, capture_output=True, text=True,

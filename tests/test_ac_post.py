@@ -60,6 +60,17 @@ def write_sweep(path, frequency, gain, header="frequency gain_db"):
     return path
 
 
+def coarse_sweep():
+    """50 points a decade from 10 kHz to 20 MHz, as the deck's coarse sweep."""
+    return 10e3 * 10 ** (np.arange(166) / 50)
+
+
+def write_sweeps(folder, response=second_order):
+    """The deck's two files of one response: the coarse sweep and the fine one."""
+    for name, frequency in zip(ac_post.SWEEPS, (coarse_sweep(), sweep())):
+        write_sweep(folder / name, frequency, response(frequency))
+
+
 def run_main(monkeypatch, capsys, folder):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     code = ac_post.main()
@@ -256,8 +267,7 @@ RUN_LOG = ROOT / "tests/cases/ac_tt_run.log"
 
 
 def test_main_prints_figures(monkeypatch, capsys, tmp_path):
-    frequency = sweep()
-    write_sweep(tmp_path / "ac.txt", frequency, second_order(frequency))
+    write_sweeps(tmp_path)
     (tmp_path / "run.log").write_text(RUN_LOG.read_text())
     code, out, err = run_main(monkeypatch, capsys, tmp_path)
     assert code == 0, err
@@ -275,8 +285,7 @@ def test_main_prints_figures(monkeypatch, capsys, tmp_path):
 
 
 def test_script_run_as_signoff_does(tmp_path):
-    frequency = sweep()
-    write_sweep(tmp_path / "ac.txt", frequency, second_order(frequency))
+    write_sweeps(tmp_path)
     (tmp_path / "run.log").write_text(RUN_LOG.read_text())
     print("running ac_post.py", flush=True)
     result = subprocess.run([sys.executable, "benches/ac_post.py"], cwd=ROOT,
@@ -306,8 +315,7 @@ def test_main_without_run_folder_fails(monkeypatch, capsys):
 
 
 def test_main_without_specification_fails(monkeypatch, capsys, tmp_path):
-    frequency = sweep()
-    write_sweep(tmp_path / "ac.txt", frequency, second_order(frequency))
+    write_sweeps(tmp_path)
     monkeypatch.setattr(ac_post, "SPEC", tmp_path / "bpf400k.toml")
     code, out, err = run_main(monkeypatch, capsys, tmp_path)
     assert_fails(code, out, err)
@@ -344,12 +352,6 @@ def short_rows(text):
     return sweep_text(frequency)
 
 
-def flat_top_rows(text):
-    # Falls 40 dB below the passband but less than 3 dB above it
-    frequency, gain = shaped([(330e3, -40.0), (400e3, 0.0), (800e3, -2.0)])
-    return sweep_text(frequency, gain)
-
-
 @pytest.mark.parametrize("content, message", [
     (None, "no data written"),
     ("", "no data rows"),
@@ -359,16 +361,122 @@ def flat_top_rows(text):
     ("frequency gain_db\n" + nan_row(sweep_text()), "not finite"),
     ("frequency gain_db\n" + falling_rows(sweep_text()), "does not rise"),
     ("frequency gain_db\n" + short_rows(sweep_text()), "does not cover"),
-    ("frequency gain_db\n" + flat_top_rows(sweep_text()), "no upper 3 dB point"),
     ("frequency gain_db\n 4.0e+05  0.0  1.0\n", "columns"),
 ], ids=["missing", "empty", "header only", "no gain_db", "text", "nan", "falling",
-        "short", "no upper crossing", "extra column"])
+        "short", "extra column"])
 def test_main_refuses_bad_sweep(monkeypatch, capsys, tmp_path, content, message):
+    # The fine sweep carries the fault, beside a sound coarse one
+    coarse, fine = ac_post.SWEEPS
+    write_sweep(tmp_path / coarse, coarse_sweep(), second_order(coarse_sweep()))
     if content is not None:
-        (tmp_path / "ac.txt").write_text(content)
+        (tmp_path / fine).write_text(content)
     code, out, err = run_main(monkeypatch, capsys, tmp_path)
     assert_fails(code, out, err)
     assert message in err
+
+
+def flat_top(frequency):
+    # Falls 40 dB below the passband but less than 3 dB above it, up to 20 MHz
+    knots = [(10e3, -40.0), (330e3, -40.0), (400e3, 0.0), (800e3, -2.0), (20e6, -2.5)]
+    points, levels = zip(*knots)
+    return np.interp(np.log(frequency), np.log(points), levels)
+
+
+def test_main_without_upper_crossing_fails(monkeypatch, capsys, tmp_path):
+    write_sweeps(tmp_path, flat_top)
+    code, out, err = run_main(monkeypatch, capsys, tmp_path)
+    assert_fails(code, out, err)
+    assert "no upper 3 dB point" in err
+
+
+@pytest.mark.parametrize("name", ac_post.SWEEPS)
+def test_main_without_either_sweep_fails(monkeypatch, capsys, tmp_path, name):
+    write_sweeps(tmp_path)
+    (tmp_path / "run.log").write_text(RUN_LOG.read_text())
+    (tmp_path / name).unlink()
+    code, out, err = run_main(monkeypatch, capsys, tmp_path)
+    assert_fails(code, out, err)
+    assert name in err
+
+
+# The coarse and the fine sweep joined
+def test_joined_keeps_coarse_points_outside_the_fine_sweep():
+    coarse, fine = coarse_sweep(), sweep()
+    frequency, gain = ac_post.joined((coarse, second_order(coarse)), (fine, second_order(fine)),
+                                     LIMITS)
+    outside = coarse[(coarse < fine[0]) | (coarse > fine[-1])]
+    print(f"{len(fine)} fine and {len(outside)} coarse points of {len(coarse)}")
+    assert len(frequency) == len(fine) + len(outside)
+    assert np.all(np.diff(frequency) > 0)
+    assert np.array_equal(frequency[np.isin(frequency, fine)], fine)
+    assert np.array_equal(gain, second_order(frequency))
+
+
+def test_joined_figures_are_those_of_the_fine_sweep():
+    # The coarse sweep lies far below the passband outside the fine sweep's octaves
+    coarse, fine = coarse_sweep(), sweep()
+    joined = show("joined", ac_post.figures(
+        *ac_post.joined((coarse, second_order(coarse)), (fine, second_order(fine)), LIMITS),
+        LIMITS))
+    alone = ac_post.figures(fine, second_order(fine), LIMITS)
+    assert joined == alone
+
+
+def test_stopband_peak_of_the_coarse_sweep_counts():
+    # A bump of -10 dB at 6.3 MHz, beyond the fine sweep, is worse than the -14.33 dB that
+    # the second-order skirt reaches at the 310.7 kHz edge, so it sets the stopband
+    coarse, fine = coarse_sweep(), sweep()
+    bump = coarse[np.argmin(np.abs(coarse - 6.3e6))]
+    coarse_gain = np.where(coarse == bump, -10.0, second_order(coarse))
+    frequency, gain = ac_post.joined((coarse, coarse_gain), (fine, second_order(fine)), LIMITS)
+    results = show("bump", ac_post.figures(frequency, gain, LIMITS))
+    assert results["stopband_db"] == pytest.approx(10.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("start, refused", [(310.6e3, False), (310.7e3, False),
+                                            (310.8e3, True)])
+def test_fine_sweep_must_hold_the_lower_edge(start, refused):
+    coarse = coarse_sweep()
+    fine = np.union1d([start], sweep()[sweep() > start])
+    arguments = ((coarse, second_order(coarse)), (fine, second_order(fine)), LIMITS)
+    if refused:
+        with pytest.raises(ac_post.BenchError, match="fine sweep runs from") as caught:
+            ac_post.joined(*arguments)
+        print(caught.value)
+    else:
+        print(f"fine sweep from {start:g} Hz accepted, {len(ac_post.joined(*arguments)[0])} points")
+
+
+@pytest.mark.parametrize("stop, refused", [(515.1e3, False), (515.0e3, False), (514.9e3, True)])
+def test_fine_sweep_must_hold_the_upper_edge(stop, refused):
+    coarse = coarse_sweep()
+    fine = np.union1d(sweep()[sweep() < stop], [stop])
+    arguments = ((coarse, second_order(coarse)), (fine, second_order(fine)), LIMITS)
+    if refused:
+        with pytest.raises(ac_post.BenchError, match="fine sweep runs from") as caught:
+            ac_post.joined(*arguments)
+        print(caught.value)
+    else:
+        print(f"fine sweep to {stop:g} Hz accepted, {len(ac_post.joined(*arguments)[0])} points")
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda gain: np.where(np.arange(len(gain)) == 7, np.nan, gain), "row 8 of the coarse sweep"),
+    (lambda gain: gain[:1], "coarse sweep needs two points"),
+], ids=["nan", "one point"])
+def test_bad_coarse_sweep_fails(edit, message):
+    coarse, fine = coarse_sweep(), sweep()
+    gain = edit(second_order(coarse))
+    with pytest.raises(ac_post.BenchError, match=message) as caught:
+        ac_post.joined((coarse[:len(gain)], gain), (fine, second_order(fine)), LIMITS)
+    print(caught.value)
+
+
+def test_falling_coarse_sweep_fails():
+    coarse, fine = coarse_sweep(), sweep()
+    coarse[[3, 4]] = coarse[[4, 3]]
+    with pytest.raises(ac_post.BenchError, match="coarse sweep does not rise at row 5"):
+        ac_post.joined((coarse, second_order(coarse)), (fine, second_order(fine)), LIMITS)
 
 
 # The deck's own figures and the operating points of its log
@@ -376,7 +484,7 @@ def test_main_refuses_bad_sweep(monkeypatch, capsys, tmp_path, content, message)
 def test_deck_figures_of_the_tt_run():
     found, stepped = ac_post.deck_figures(RUN_LOG.read_text())
     print(found, stepped)
-    assert found["fres_hz"] == 400004.0 and found["op_count"] == 4 and stepped == 0
+    assert found["fres_hz"] == 399931.83391 and found["op_count"] == 4 and stepped == 0
 
 
 def test_tracking_by_hand():
@@ -387,7 +495,7 @@ def test_tracking_by_hand():
 
 
 def step_third_analysis(text, message):
-    """The log with a stepping message in its third analysis, the operating point."""
+    """The log with a stepping message in its third analysis, the coarse sweep."""
     parts = text.split("Doing analysis at TEMP")
     assert len(parts) == 5
     parts[3] = parts[3].replace("\n", f"\n{message}\n", 1)
@@ -419,6 +527,5 @@ def test_bad_deck_log_fails(edit):
 
 
 def test_main_without_log_fails(monkeypatch, capsys, tmp_path):
-    frequency = sweep()
-    write_sweep(tmp_path / "ac.txt", frequency, second_order(frequency))
+    write_sweeps(tmp_path)
     assert_fails(*run_main(monkeypatch, capsys, tmp_path))

@@ -2,17 +2,28 @@
 
 Drylad sizes continuous-time transconductor-C ladder filters for IHP SG13G2 with the
 thick-oxide devices (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, rppd) at 3.3 V and microwatt
-currents. Its first block is bpf400k, a sixth-order elliptic band-pass filter at 400 kHz.
-The tool writes the transistor schematics from a sizes file, draws the layouts with
-KLayout and hands every cell to `signoff`.
+currents. You give it a filter specification. `drylad synth` derives the passive ladder and
+its Left Inverse type 2 transconductor-C form and chooses the prototype that keeps its
+margins under tolerance, `drylad size` sizes one transconductor and the bias cell from
+gm/ID tables, `drylad filter` writes the schematics of the filter and its bias cell, the
+layout scripts draw the cells with KLayout, and `signoff` judges the result.
 
-The first cell is gm_fc, a fully differential folded-cascode transconductor with a
-degenerated p-type input pair, regulated NMOS cascodes (the low impedance inputs zp and
-zn) and a CMFB of two differential pairs. A phase-lead capacitor from each input to the
-folding node of the same signal sign cancels the lag of the pair and the cascode at
-400 kHz. Its sizes are kept in `cells/gm_fc.sizes.toml`, which both the schematic writer
-and the layout script read. Until the sizing step exists, the sizes come from short
-ngspice runs of the benches.
+The first block is bpf400k, a sixth-order elliptic band-pass filter at 400 kHz (ripple
+band 380 to 420 kHz, stopband edges 310.7 and 515.0 kHz, 40 uA at most from 3.3 V). It
+holds six gm_fc transconductors, their integrating and coupling cmim capacitors and a bias
+cell, and its centre is set by one input current, itune, which the benches tune against a
+matched resonator of two cells. In the signoff run of 2026-12-24 its schematic on the
+extracted gm_fc met the centre, ripple, stopband and supply rows at tt, ss_85c and
+ff_m40c. The filter and its bias cell are not laid out yet, and `signoff/pending` lists
+every row that is missed or not built.
+
+gm_fc is a fully differential folded-cascode transconductor with a degenerated p-type input
+pair, regulated NMOS cascodes (the low impedance inputs zp and zn) and a CMFB of two
+differential pairs. A phase-lead capacitor from each input to the folding node of the same
+signal sign cancels the lag of the pair and the cascode at 400 kHz, and a neutralising
+capacitor from each cascode gate to the other output stops zp and zn following the output.
+`drylad size` writes its sizes to `cells/gm_fc.sizes.toml`, which both the schematic writer
+and the layout script read.
 
 ## Install
 
