@@ -206,23 +206,38 @@ def significant(value, digits=DIGITS):
     return float(f"{value:.{digits}g}")
 
 
-def pattern_search(best, value, evaluate, bandwidth_hz, smallest=0.003):
+def pattern_search(best, value, evaluate, bandwidth_hz, smallest=0.003, ahead=None):
     """Move over the 26 neighbours of (ripple, stopband, bandwidth) while one scores higher,
     halving the steps when none does, until the ripple step is below smallest.
 
     The bandwidth step starts at BANDWIDTH_STEP of the specification's bandwidth_hz.
     evaluate(point) gives (score, prototype), with a score of None for a prototype that
-    does not count."""
+    does not count. ahead(points), when given, is told at the start of each pass and after
+    each move the points that the walk will try, in order, if it makes no further move, so
+    that it may score them ahead; it must not change what evaluate gives."""
     point = np.array([best.ripple_db, best.stopband_db, best.bandwidth_hz])
     steps = np.array([0.025, 1.25, BANDWIDTH_STEP * bandwidth_hz])
     directions = [d for d in product((-1, 0, 1), repeat=3) if any(d)]
+
+    def plan(start, moved):
+        # Finish this pass, then the next one from here, at the same steps after a move
+        points = [point + np.array(direction) * steps for direction in directions[start:]]
+        following = steps if moved else steps / 2
+        if following[0] >= smallest:
+            points += [point + np.array(direction) * following for direction in directions]
+        return points
+
     while steps[0] >= smallest:
         moved = False
-        for direction in directions:
+        if ahead is not None:
+            ahead(plan(0, moved))
+        for index, direction in enumerate(directions):
             trial = point + np.array(direction) * steps
             score, candidate = evaluate(trial)
             if score is not None and score > value:
                 best, value, point, moved = candidate, score, trial, True
+                if ahead is not None:
+                    ahead(plan(index + 1, moved))
         if not moved:
             steps = steps / 2
     return best, value
