@@ -33,8 +33,12 @@ def block(args):
 
 
 def synthesise(args):
+    if args.workers is not None and not 1 <= args.workers <= margins.WORKERS:
+        print(f"drylad synth: --workers {args.workers} is outside 1 to {margins.WORKERS}",
+              file=sys.stderr)
+        return 1
     try:
-        synth.run(args.spec, args.build, figures=args.figures)
+        synth.run(args.spec, args.build, figures=args.figures, workers=args.workers)
     except (spec.SpecError, synth.SynthError, margins.MarginError, ladder.LadderError,
             window.WindowError, ideal.IdealError, proof.ProofError,
             decompose.DecompositionError) as error:
@@ -99,6 +103,8 @@ def main(argv=None):
     step.add_argument("spec", nargs="?", default="specs/bpf400k.toml")
     step.add_argument("--build", default="build")
     step.add_argument("--figures", default=margins.FIGURES)
+    step.add_argument("--workers", type=int, help="processes that score the search's prototypes, "
+                      f"by default {margins.WORKERS} or the machine's cores if fewer")
     step.set_defaults(run=synthesise)
     step = commands.add_parser("tables", help="sweep the gm/ID tables of the hv devices")
     step.add_argument("--dut", default="build/gmid/dut")

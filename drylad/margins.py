@@ -1,7 +1,13 @@
 """Prototype margins under capacitor tolerances, the output load and the cell's corners"""
 
 import math
+import multiprocessing
+import os
+import pickle
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
+from contextlib import contextmanager
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -14,6 +20,10 @@ CORNER_FIELDS = ("cmim_scale", "phase_deg", "z_rg", "z_xg")
 
 # Largest relative difference of the fast sweep from a direct solve at its check points
 CHECK_TOLERANCE = 1e-6
+
+# Processes that score prototypes, each on one BLAS thread
+WORKERS = 4
+THREAD_VARIABLES = ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS")
 
 
 class MarginError(ValueError):
@@ -511,10 +521,13 @@ class Candidates:
     """Tolerant figures and yield of prototypes, each written as an ideal netlist and read back.
 
     sections_of gives the decomposed sections of a prototype, and each netlist is written
-    at the sized Cu with the block's output load into one file of the run folder."""
+    at the sized Cu with the block's output load into one file of the run folder. Inside
+    workers(), plan queues prototypes on other processes, each with a run folder of its
+    own, and score waits for one of them only when it is asked for it."""
 
     def __init__(self, sections_of, name, centre_hz, load_pf, cell, tolerance, limits, phases,
                  folder):
+        self.settings = (sections_of, name, centre_hz, load_pf, cell, tolerance, limits, phases)
         self.sections_of = sections_of
         self.name = name
         self.centre_hz = centre_hz
@@ -523,10 +536,13 @@ class Candidates:
         self.tolerance = tolerance
         self.limits = limits
         self.phases = phases
-        self.path = Path(folder) / f"{name}_candidate.spice"
+        self.folder = Path(folder)
+        self.path = self.folder / f"{name}_candidate.spice"
         self.path.parent.mkdir(parents=True, exist_ok=True)
         self.seen = {}
         self.evaluations = 0
+        self.pending = {}
+        self.pool = None
 
     def evaluator(self, prototype):
         g_us = 2 * math.pi * self.centre_hz * self.cell.cu_pf * 1e-12 * 1e6
@@ -534,12 +550,8 @@ class Candidates:
                     self.load_pf)
         return Evaluator(Block(self.path, self.name, self.centre_hz, self.cell.cu_pf), self.limits)
 
-    def score(self, prototype):
-        """(holds under tolerance, worst-corner yield, narrower side of the centre window
-        under tolerance, smaller worst-case margin in dB)."""
-        key = prototype
-        if key in self.seen:
-            return self.seen[key]["score"]
+    def measure(self, prototype):
+        """Result of one prototype under tolerance and the evaluations it took, not kept."""
         evaluator = self.evaluator(prototype)
         result = worst_case(evaluator, self.cell, self.tolerance, self.phases)
         margin = min(self.limits.ripple_max_db - result["ripple_db"],
@@ -552,10 +564,63 @@ class Candidates:
             result["centre_window"] = centre_window(evaluator, self.cell, result)
             side = -1.0 if result["centre_window"] is None else min(-result["centre_window"][0],
                                                                     result["centre_window"][1])
-        self.evaluations += evaluator.count
         result["score"] = (bool(result["holds"]), least, side, margin)
-        self.seen[key] = result
-        return result["score"]
+        return result, evaluator.count
+
+    def score(self, prototype):
+        """(holds under tolerance, worst-corner yield, narrower side of the centre window
+        under tolerance, smaller worst-case margin in dB)."""
+        if prototype not in self.seen:
+            future = self.pending.pop(prototype, None)
+            if future is None:
+                result, count = self.measure(prototype)
+            else:
+                result, count = _outcome(prototype, future)
+            self.seen[prototype] = result
+            self.evaluations += count
+        return self.seen[prototype]["score"]
+
+    @contextmanager
+    def workers(self, count):
+        """Worker processes for plan inside the with block; none for a count of one."""
+        if count <= 1:
+            yield
+            return
+        try:
+            pickle.dumps((type(self), self.settings))
+        except (pickle.PicklingError, AttributeError, TypeError) as error:
+            raise MarginError(f"the search cannot send its candidates to worker processes "
+                              f"({error}); give sections_of as a module-level function") from None
+        context = multiprocessing.get_context("spawn")
+        number = context.Value("i", 0)
+        with _one_thread(), ProcessPoolExecutor(count, context, _start_worker,
+                                                (type(self), self.settings, self.folder,
+                                                 number)) as pool:
+            self.pool = pool
+            try:
+                yield
+            finally:
+                self.pool = None
+                self.pending.clear()
+                pool.shutdown(cancel_futures=True)
+
+    def plan(self, prototypes):
+        """Queue the prototypes that are not kept yet on the workers, in this order, in place
+        of those queued before that have not started.
+
+        A result or an error stays with its prototype until score asks for it, because a
+        search that never asks for it must neither count it nor fail on it."""
+        if self.pool is None:
+            return
+        for prototype, future in list(self.pending.items()):
+            if future.cancel():
+                del self.pending[prototype]
+        try:
+            for prototype in dict.fromkeys(prototypes):
+                if prototype not in self.seen and prototype not in self.pending:
+                    self.pending[prototype] = self.pool.submit(_score_in_worker, prototype)
+        except BrokenProcessPool as error:
+            raise MarginError(f"a scoring worker stopped ({error})") from None
 
     def report(self, prototype):
         """Every figure of one prototype, with the centre window under tolerance."""
@@ -566,6 +631,68 @@ class Candidates:
             result["yield"] = draw(evaluator, self.cell, self.tolerance)
             result["centre_window"] = centre_window(evaluator, self.cell, result)
         return result
+
+
+def _outcome(prototype, future):
+    try:
+        return future.result()
+    except BrokenProcessPool as error:
+        raise MarginError(f"a scoring worker stopped while scoring {_name(prototype)} "
+                          f"({error})") from None
+    except Exception as error:
+        raise MarginError(f"scoring {_name(prototype)} on a worker failed: "
+                          f"{type(error).__name__}: {error}") from error
+
+
+@contextmanager
+def _one_thread():
+    """Hold the BLAS thread variables at 1 while worker processes start.
+
+    A spawned worker reads them when it loads NumPy, so they are set in this process's
+    environment for the pool's life and put back after."""
+    held = {name: os.environ.get(name) for name in THREAD_VARIABLES}
+    os.environ.update({name: "1" for name in THREAD_VARIABLES})
+    try:
+        yield
+    finally:
+        for name, value in held.items():
+            if value is None:
+                os.environ.pop(name, None)
+            else:
+                os.environ[name] = value
+
+
+# One Candidates per worker process, writing into its own run folder
+_worker = None
+
+
+def _start_worker(kind, settings, folder, number):
+    global _worker
+    with number.get_lock():
+        index = number.value
+        number.value += 1
+    _worker = kind(*settings, Path(folder) / f"worker{index}")
+
+
+def _score_in_worker(prototype):
+    return _worker.measure(prototype)
+
+
+def _name(prototype):
+    return (f"{prototype.ripple_db:g} dB, {prototype.stopband_db:g} dB, "
+            f"{prototype.bandwidth_hz / 1e3:g} kHz")
+
+
+def _key(prototype):
+    return (prototype.ripple_db, prototype.stopband_db, prototype.bandwidth_hz)
+
+
+def better(score, prototype, best_score, best):
+    """Whether a prototype beats the best so far, a tie going to the smaller ripple, then
+    stopband, then bandwidth."""
+    if best_score is None or score > best_score:
+        return True
+    return score == best_score and _key(prototype) < _key(best)
 
 
 def describe(result, limits):
@@ -591,22 +718,34 @@ def describe(result, limits):
 
 
 def search(limits, phases, candidates, bandwidth_hz, kind="elliptic", order=3, progress=None,
-           grid=None, refine=True, most=400):
+           grid=None, refine=True, most=400, workers=1):
     """Prototype that holds both rows under tolerance with the best worst-corner yield,
     searched around the specification's bandwidth_hz.
 
     A coarse grid is screened at zero error and phase with the prototype's own response,
     every survivor is scored under tolerance, and a pattern search that halves its steps
     follows from the best. Ties in yield go to the wider centre window under tolerance,
-    then to the larger worst-case margin. At most `most` prototypes are scored
-    under tolerance."""
+    then to the larger worst-case margin, and equal scores on the grid to the smaller
+    ripple, stopband and bandwidth. At most `most` prototypes are scored under tolerance.
+
+    With more than one worker, the grid's survivors and the neighbours that the pattern
+    search will try next are queued on that many processes, and both passes take the
+    results in the order of one process, so the choice and the count are the same."""
+    if isinstance(workers, bool) or not isinstance(workers, int) or not 1 <= workers <= WORKERS:
+        raise MarginError(f"the search runs on 1 to {WORKERS} worker processes, not {workers!r}")
+    made = {}
 
     def make(point):
+        point = tuple(float(value) for value in point)
+        if point not in made:
+            made[point] = screen(point)
+        return made[point]
+
+    def screen(point):
         ripple_db, stopband_db, bandwidth = point
         if ripple_db <= 0 or ripple_db >= stopband_db or bandwidth <= 0:
             return None
-        candidate = window.Prototype(kind, order, round(float(ripple_db), 4),
-                                     round(float(stopband_db), 3),
+        candidate = window.Prototype(kind, order, round(ripple_db, 4), round(stopband_db, 3),
                                      window.significant(bandwidth), limits.centre_hz)
         if not window._passes(candidate, limits, [0.0], candidate.zpk, "both", phases)[0]:
             return None
@@ -617,28 +756,50 @@ def search(limits, phases, candidates, bandwidth_hz, kind="elliptic", order=3, p
             raise MarginError(f"the tolerant search scored {most} prototypes without settling")
         return candidates.score(candidate)
 
-    best, best_score = None, None
-    if grid is None:
-        grid = window.coarse_grid(bandwidth_hz)
-    for point in grid:
-        candidate = make(point)
-        if candidate is None:
-            continue
-        value = score(candidate)
-        if best_score is None or value > best_score:
-            best, best_score = candidate, value
-    if best is None:
-        raise MarginError(f"no {kind} prototype of order {order} meets the limits at zero error")
-    if progress:
-        progress(f"coarse grid: {len(candidates.seen)} prototypes under tolerance, best "
-                 + _text(best, best_score))
+    def fresh(points):
+        """The first prototypes of the points that are not kept yet, as many as may be."""
+        out = {}
+        allowance = most - len(candidates.seen)
+        for point in points:
+            if len(out) >= allowance:
+                break
+            candidate = make(point)
+            if candidate is not None and candidate not in candidates.seen:
+                out[candidate] = None
+        return list(out)
 
-    def evaluate(point):
-        candidate = make(point)
-        return (None, None) if candidate is None else (score(candidate), candidate)
+    def ahead(points):
+        candidates.plan(fresh(points))
 
-    if refine:
-        best, best_score = window.pattern_search(best, best_score, evaluate, bandwidth_hz)
+    with candidates.workers(workers):
+        best, best_score = None, None
+        if grid is None:
+            grid = window.coarse_grid(bandwidth_hz)
+        grid = list(grid)
+        if candidates.pool is not None:
+            ahead(grid)
+        for point in grid:
+            candidate = make(point)
+            if candidate is None:
+                continue
+            value = score(candidate)
+            if better(value, candidate, best_score, best):
+                best, best_score = candidate, value
+        if best is None:
+            raise MarginError(f"no {kind} prototype of order {order} meets the limits at zero "
+                              "error")
+        if progress:
+            progress(f"coarse grid: {len(candidates.seen)} prototypes under tolerance, best "
+                     + _text(best, best_score))
+
+        def evaluate(point):
+            candidate = make(point)
+            return (None, None) if candidate is None else (score(candidate), candidate)
+
+        if refine:
+            best, best_score = window.pattern_search(
+                best, best_score, evaluate, bandwidth_hz,
+                ahead=ahead if candidates.pool is not None else None)
     if progress:
         progress(f"pattern search: {len(candidates.seen)} prototypes under tolerance in all, "
                  f"{candidates.evaluations} evaluations, best " + _text(best, best_score))
@@ -650,8 +811,7 @@ def search(limits, phases, candidates, bandwidth_hz, kind="elliptic", order=3, p
 
 def _text(prototype, score):
     holds, least, window, margin = score
-    return (f"{prototype.ripple_db:g} dB, {prototype.stopband_db:g} dB, "
-            f"{prototype.bandwidth_hz / 1e3:g} kHz: " + (
-                f"holds with {margin:.3f} dB to spare, worst-corner yield {least:.1%}, centre "
-                f"window under tolerance +-{window:.2%}" if holds
-                else f"misses by {-margin:.3f} dB"))
+    return _name(prototype) + ": " + (
+        f"holds with {margin:.3f} dB to spare, worst-corner yield {least:.1%}, centre "
+        f"window under tolerance +-{window:.2%}" if holds
+        else f"misses by {-margin:.3f} dB")

@@ -2,6 +2,8 @@
 
 import json
 import math
+import os
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -46,10 +48,12 @@ def sections_of(prototype, level, decomposition):
     return decompose.decompose(matrices.scale(individual, peaks / level), decomposition)
 
 
-def choose(limits, phases, candidates, bandwidth_hz, say):
+def choose(limits, phases, candidates, bandwidth_hz, say, workers=None):
     """Block prototype of the tolerant search around the specification's bandwidth."""
+    if workers is None:
+        workers = min(margins.WORKERS, os.cpu_count() or 1)
     return margins.search(limits, phases, candidates, bandwidth_hz,
-                          progress=lambda text: say(f"search: {text}"))
+                          progress=lambda text: say(f"search: {text}"), workers=workers)
 
 
 def design(kind, order, ripple_db, stopband_db, centre_hz, bandwidth_hz, level, name, say,
@@ -123,7 +127,7 @@ def design(kind, order, ripple_db, stopband_db, centre_hz, bandwidth_hz, level, 
     return out, individual, scaled, sections, zpk
 
 
-def run(spec_path, build="build", say=print, figures=margins.FIGURES):
+def run(spec_path, build="build", say=print, figures=margins.FIGURES, workers=None):
     filter_spec = spec.read(spec_path)
     if filter_spec.response != "bandpass":
         raise SynthError(f"{spec_path}: only band-pass synthesis is built so far")
@@ -160,11 +164,12 @@ def run(spec_path, build="build", say=print, figures=margins.FIGURES):
         "between cells, " + ", ".join(
             f"{corner.name} phase {corner.phase_deg:+.3f} degree, cmim x{corner.cmim_scale:.4f}"
             for corner in cell.corners))
+    # Keep sections_of a plain function, so that the search's workers can be sent it
     candidates = margins.Candidates(
-        lambda prototype: sections_of(prototype, level, filter_spec.decomposition), name, centre,
+        partial(sections_of, level=level, decomposition=filter_spec.decomposition), name, centre,
         filter_spec.ideal.output_load_pf, cell, filter_spec.tolerance, limits,
         filter_spec.window.phase_deg, build / "synth" / "margins")
-    chosen, tried = choose(limits, phases, candidates, filter_spec.bandwidth_hz, say)
+    chosen, tried = choose(limits, phases, candidates, filter_spec.bandwidth_hz, say, workers)
     block, block_matrices, _, block_sections, _ = design(
         chosen.kind, chosen.order, chosen.ripple_db, chosen.stopband_db, centre,
         chosen.bandwidth_hz, level, "block", say, filter_spec.decomposition)

@@ -18,7 +18,8 @@ FIGURES = ROOT / "cells/gm_fc.figures.toml"
 
 @pytest.fixture
 def quick_search(monkeypatch):
-    monkeypatch.setattr(synth, "choose", lambda limits, phases, candidates, bandwidth_hz, say: (QUICK, 1))
+    monkeypatch.setattr(synth, "choose",
+                        lambda limits, phases, candidates, bandwidth_hz, say, workers: (QUICK, 1))
 
 
 def test_bandpass_frequencies_of_the_worked_example():
@@ -111,3 +112,13 @@ def test_command_stops_on_a_bad_spec_and_writes_nothing(tmp_path, capsys, change
 def test_missing_spec_is_an_error(tmp_path, capsys):
     assert cli.main(["synth", str(tmp_path / "none.toml"), "--build", str(tmp_path)]) == 1
     assert "no such spec file" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("workers", ["0", "5"])
+def test_command_refuses_a_worker_count_past_its_limits(tmp_path, capsys, workers):
+    code = cli.main(["synth", str(SPEC), "--build", str(tmp_path), "--figures", str(FIGURES),
+                     "--workers", workers])
+    error = capsys.readouterr().err
+    print(error)
+    assert code == 1 and "outside 1 to 4" in error
+    assert not (tmp_path / "synth").exists()
