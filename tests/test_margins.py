@@ -1,9 +1,11 @@
 """Prototype margin tests"""
 
 import math
+import os
 import shutil
 import subprocess
 from dataclasses import replace
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -28,10 +30,10 @@ CELL = margins.CellFigures(1.0, 0.0036, (
     margins.Corner("ff_m40c", 0.9004, 0.029, 0.0296, 0.00331)))
 
 
-def candidates(tmp_path, cell=CELL, limits=LIMITS, tolerance=SPEC.tolerance):
-    return margins.Candidates(lambda prototype: synth.sections_of(prototype, LEVEL, SPEC.decomposition),
-                              "bpf400k", SPEC.centre_hz, SPEC.ideal.output_load_pf, cell,
-                              tolerance, limits, PHASES, tmp_path)
+def candidates(tmp_path, cell=CELL, limits=LIMITS, tolerance=SPEC.tolerance, kind=margins.Candidates):
+    return kind(partial(synth.sections_of, level=LEVEL, decomposition=SPEC.decomposition),
+                "bpf400k", SPEC.centre_hz, SPEC.ideal.output_load_pf, cell, tolerance, limits,
+                PHASES, tmp_path)
 
 
 @pytest.fixture(scope="module")
@@ -387,3 +389,195 @@ def test_z_scale_limit_at_its_ends(z_limit):
     # One far below it bears the top of the scan
     light = replace(corner, z_rg=corner.z_rg * scale / 20, z_xg=corner.z_xg * scale / 20)
     assert margins.z_scale_limit(evaluator, light) == (16.0, None)
+
+
+# Search on worker processes
+
+# Stand-in scores peak here, off every step of the pattern search
+PEAK = (0.1137, 48.3, 44170.0)
+SEARCH_PHASES = (PHASES[0], 0.0, PHASES[1])
+SMALL_GRID = [(ripple, stopband, bandwidth) for ripple in (0.1, 0.15) for stopband in (47.5, 50.0)
+              for bandwidth in (42500.0, 45000.0)]
+
+
+class Bowl(margins.Candidates):
+    """Scores that rise towards PEAK, without a netlist; every prototype it scores is
+    logged in its run folder, and one listed in trap.txt of that folder or the one above
+    raises, or ends its process for a line that starts with exit."""
+
+    def measure(self, prototype):
+        key = f"{prototype.ripple_db!r} {prototype.stopband_db!r} {prototype.bandwidth_hz!r}"
+        with open(self.folder / f"scored.{os.getpid()}.txt", "a") as log:
+            log.write(key + "\n")
+        for trap in (self.folder / "trap.txt", self.folder.parent / "trap.txt"):
+            if trap.is_file():
+                for line in trap.read_text().splitlines():
+                    if line == f"exit {key}":
+                        os._exit(3)
+                    if line == key:
+                        raise ZeroDivisionError(f"trapped {key}")
+        distance = ((prototype.ripple_db - PEAK[0]) / 0.05) ** 2 \
+            + ((prototype.stopband_db - PEAK[1]) / 2.5) ** 2 \
+            + ((prototype.bandwidth_hz - PEAK[2]) / 2500) ** 2
+        holds = distance < 4
+        threads = {name: os.environ.get(name) for name in margins.THREAD_VARIABLES}
+        return {"score": (holds, 1.0 if holds else 0.0, 0.01 / (1 + distance), 0.1),
+                "threads": threads,
+                "pid": os.getpid()}, 2
+
+
+class Level(Bowl):
+    """Every prototype scores the same, the smaller ones after a delay so that they come
+    back last from the workers."""
+
+    def measure(self, prototype):
+        import time
+        time.sleep(0.5 if prototype.ripple_db < 0.12 else 0.0)
+        result, count = super().measure(prototype)
+        result["score"] = (True, 1.0, 0.005, 0.1)
+        return result, count
+
+
+def bowl_search(folder, workers, grid=SMALL_GRID, kind=Bowl, refine=True, most=400):
+    made = candidates(folder, kind=kind)
+    best, tried = margins.search(LIMITS, SEARCH_PHASES, made, 40e3, grid=grid, refine=refine,
+                                 most=most, workers=workers, progress=print)
+    return made, best, tried
+
+
+def scored_on_workers(folder):
+    return {line for path in folder.glob("worker*/scored.*.txt")
+            for line in path.read_text().splitlines()}
+
+
+def key_of(prototype):
+    return f"{prototype.ripple_db!r} {prototype.stopband_db!r} {prototype.bandwidth_hz!r}"
+
+
+def test_parallel_search_gives_the_walk_of_one_process(tmp_path):
+    alone, best, tried = bowl_search(tmp_path / "one", 1)
+    shared, best_shared, tried_shared = bowl_search(tmp_path / "four", 4)
+    ahead = scored_on_workers(tmp_path / "four") - {key_of(item) for item in shared.seen}
+    print(f"one process: {tried} prototypes, {alone.evaluations} evaluations, best {best}")
+    print(f"four: {tried_shared} prototypes, {len(ahead)} more scored ahead and not counted")
+    assert (best_shared, tried_shared, shared.evaluations) == (best, tried, alone.evaluations)
+    assert list(shared.seen) == list(alone.seen)
+    assert [result["score"] for result in shared.seen.values()] == \
+        [result["score"] for result in alone.seen.values()]
+    assert tried > len(SMALL_GRID) + 26
+    assert not list((tmp_path / "one").glob("worker*"))
+
+    # Every prototype is scored on a worker, each worker in its own run folder
+    assert {result["pid"] for result in shared.seen.values()} - {os.getpid()}
+    assert os.getpid() not in {result["pid"] for result in shared.seen.values()}
+    assert 1 < len(list((tmp_path / "four").glob("worker*"))) <= 4
+
+
+def test_parallel_search_matches_one_process_on_a_small_grid(tmp_path):
+    """Real scores of four grid points, on one process and on four."""
+    grid = [point for point in SMALL_GRID if point[1] == 47.5]
+    runs = []
+    for workers in (1, 4):
+        made = candidates(tmp_path / str(workers))
+        best, tried = margins.search(LIMITS, SEARCH_PHASES, made, 40e3, grid=grid, refine=False,
+                                     workers=workers, progress=print)
+        runs.append((best, tried, made.evaluations, made.seen))
+    print(f"best {runs[0][0]}, {runs[0][1]} prototypes, {runs[0][2]} evaluations")
+    assert runs[0][1] == 4
+    assert runs[1] == runs[0]
+    assert (tmp_path / "4/worker0/bpf400k_candidate.spice").is_file()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("workers", [1, 2])
+def test_a_tie_goes_to_the_smaller_prototype_in_either_order(tmp_path, order, workers):
+    grid = [(0.15, 47.5, 42500.0), (0.1, 47.5, 45000.0)][::order]
+    made, best, tried = bowl_search(tmp_path, workers, grid=grid, kind=Level, refine=False)
+    print(f"order {order}, {workers} workers: {best}")
+    assert (best.ripple_db, best.bandwidth_hz) == (0.1, 45000.0) and tried == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_better_takes_the_higher_score_in_either_order(order):
+    low, high = (True, 0.99, 0.005, 0.1), (True, 1.0, 0.004, 0.05)
+    small, large = TOLERANT, replace(TOLERANT, ripple_db=0.2)
+    (first, first_score), (second, second_score) = [(small, low), (large, high)][::order]
+    best, best_score = None, None
+    for prototype, score in ((first, first_score), (second, second_score)):
+        if margins.better(score, prototype, best_score, best):
+            best, best_score = prototype, score
+    assert best == large
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_a_failing_prototype_stops_the_search(tmp_path, workers):
+    (tmp_path / "trap.txt").write_text("0.15 47.5 42500.0\n")
+    with pytest.raises((margins.MarginError, ZeroDivisionError), match="trapped") as caught:
+        bowl_search(tmp_path, workers, refine=False)
+    print(caught.value)
+    if workers > 1:
+        assert caught.type is margins.MarginError
+        assert "scoring 0.15 dB, 47.5 dB, 42.5 kHz on a worker failed: ZeroDivisionError" \
+            in str(caught.value)
+
+
+def test_a_worker_that_dies_stops_the_search(tmp_path):
+    (tmp_path / "trap.txt").write_text("exit 0.15 47.5 42500.0\n")
+    with pytest.raises(margins.MarginError, match="a scoring worker stopped") as caught:
+        bowl_search(tmp_path, 2, refine=False)
+    print(caught.value)
+
+
+def test_a_failure_the_walk_never_asks_for_leaves_the_search_alone(tmp_path):
+    """One process never scores a prototype that the workers scored ahead and the walk then
+    passed by, so its failure must not stop the search either."""
+    alone, best, tried = bowl_search(tmp_path / "one", 1)
+    bowl_search(tmp_path / "first", 4)
+    passed = sorted(scored_on_workers(tmp_path / "first") - {key_of(item) for item in alone.seen})
+    assert passed
+    print(f"{len(passed)} prototypes scored ahead and passed by, trapping {passed[0]}")
+    (tmp_path / "again").mkdir()
+    (tmp_path / "again/trap.txt").write_text(passed[0] + "\n")
+    again, best_again, tried_again = bowl_search(tmp_path / "again", 4)
+    assert (best_again, tried_again) == (best, tried)
+    assert list(again.seen) == list(alone.seen)
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+@pytest.mark.parametrize("most, fails", [(4, False), (3, True)])
+def test_search_limit_just_past(tmp_path, workers, most, fails):
+    grid = [point for point in SMALL_GRID if point[1] == 47.5]
+    if fails:
+        with pytest.raises(margins.MarginError, match="scored 3 prototypes without settling"):
+            bowl_search(tmp_path, workers, grid=grid, refine=False, most=most)
+        return
+    made, best, tried = bowl_search(tmp_path, workers, grid=grid, refine=False, most=most)
+    assert tried == 4 and made.evaluations == 8
+
+
+def test_workers_run_on_one_thread(tmp_path, monkeypatch):
+    for name in margins.THREAD_VARIABLES:
+        monkeypatch.setenv(name, "3")
+    made, _, _ = bowl_search(tmp_path, 2, grid=SMALL_GRID[:2], refine=False)
+    for result in made.seen.values():
+        print(result["pid"], result["threads"])
+        assert result["threads"] == {name: "1" for name in margins.THREAD_VARIABLES}
+    assert all(os.environ[name] == "3" for name in margins.THREAD_VARIABLES)
+
+
+@pytest.mark.parametrize("workers", [0, 5, 2.0, None])
+def test_search_refuses_a_worker_count_outside_one_to_four(tmp_path, workers):
+    with pytest.raises(margins.MarginError, match="1 to 4 worker processes") as caught:
+        bowl_search(tmp_path, workers, grid=SMALL_GRID[:1], refine=False)
+    print(caught.value)
+
+
+def test_workers_need_a_plain_sections_function(tmp_path):
+    made = margins.Candidates(lambda prototype: synth.sections_of(prototype, LEVEL,
+                                                                  SPEC.decomposition),
+                              "bpf400k", SPEC.centre_hz, SPEC.ideal.output_load_pf, CELL,
+                              SPEC.tolerance, LIMITS, PHASES, tmp_path)
+    with pytest.raises(margins.MarginError, match="cannot send its candidates") as caught:
+        margins.search(LIMITS, SEARCH_PHASES, made, 40e3, grid=SMALL_GRID[:1], refine=False,
+                       workers=2)
+    print(caught.value)
