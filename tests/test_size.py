@@ -435,11 +435,37 @@ def test_spread_between_cells_is_one_tail_device(study):
     assert mirror["centre_sigma"] == pytest.approx(by_hand / math.sqrt(2), rel=1e-9)
 
 
-@pytest.mark.xfail(strict=True, reason="the synthesis and the tail mirror alternate between two "
-                   "prototypes, whose sizings differ by 0.0024 degree of laid-out phase at ss_85c")
+@pytest.mark.xfail(strict=True, reason="the synthesis and the tail mirror have no fixed point: "
+                   "0.1438 dB sizes to a 12/10 um tail and picks 0.1375 dB, which sizes to "
+                   "20/10 um and picks 0.1438 dB; the committed g spread 0.2166% is 6.4% off "
+                   "the fresh 0.2036%")
 def test_committed_figures_match_the_sizing(study):
     """The synthesis reads the committed figures, so they must be the sizing's within the
-    resolution that moves its search; run make figures when this fails."""
+    resolution that moves its search; run make figures when this fails.
+
+    The figures below come from drylad size and the tolerant search run at each figure set
+    on the synth-parallel branch (commit cc6c6db) with the tables in build/gmid. Every
+    prototype named has 47.5 dB of stopband. The search climbs a ridge on which the centre
+    window under tolerance widens with ripple and bandwidth (0.8176%, 0.8254% and 0.8387%
+    for 0.1344 dB at 45.3125 kHz, 0.1375 dB at 45.4688 kHz and 0.1438 dB at 45.7812 kHz).
+    Because the yield ranks ahead of the window, it stops where the worst of the 400 ss_85c
+    draw samples passes the 0.5 dB ripple limit. That sample follows the g spread.
+
+    | Figures | g spread | ss_85c phase (degree) | Worst sample of 0.1375 dB | Worst sample of 0.1438 dB | Chosen |
+    |---|---|---|---|---|---|
+    | 12/10 um tail, sized at 0.1438 dB | 0.2166% | -0.0748 | 0.4959 dB | 0.5080 dB | 0.1375 dB |
+    | 20/10 um tail, sized at 0.1375 dB | 0.2036% | -0.0750 | 0.4848 dB | 0.4968 dB | 0.1438 dB |
+    | committed | 0.2166% | -0.0774 | 0.5001 dB | 0.5123 dB | 0.1344 dB |
+
+    The sizing takes the shortest tail whose centre sigma is at most a sixth of the
+    prototype's narrower nominal window. The 12/10 um tail gives 0.1531%, inside the
+    0.1555% of 0.1438 dB but past the 0.1520% of 0.1375 dB and the 0.1503% of 0.1344 dB,
+    which take 20/10 um. Both choices sit on a step, so the loop alternates. In a run with
+    the tail target 2% lower, 0.1438 dB sizes to 20/10 um and to the same figures as
+    0.1375 dB, which pick 0.1438 dB again. In a run with the yield term capped at 99%, both
+    tails pick 0.1531 dB at 46.0938 kHz (99.5% at ss_85c), whose sizing (12/10 um) picks it
+    again. The committed figures are also 0.0024 to 0.0026 degree from every fresh sizing at
+    ss_85c, past the 0.002 degree that this test allows."""
     committed = margins.load_figures(ROOT / margins.FIGURES)
     fresh = margins.load_figures(study.folder / "size" / Path(margins.FIGURES).name)
     assert committed.cu_pf == fresh.cu_pf
