@@ -40,9 +40,11 @@ rub bp dcb 100meg
 lub dcb bn 1meg
 
 * itl1 gives Newton 1000 steps before gmin stepping, which one extracted Monte Carlo sample
-* needed. keepopinfo keeps the operating point of each AC analysis, from which the supply
-* current is read, so that no analysis is run for it alone.
-.option gmin=1e-15 rshunt=1e15 itl1=1000 keepopinfo
+* needed. reltol 1e-4, because the filter's resonators have no DC path but the cells, and at
+* ngspice's 1e-3 Newton stopped within a millivolt on the cascode gates that moved f0 of a
+* tt Monte Carlo sample by 0.1% with the start point. keepopinfo keeps the operating point
+* of each AC analysis, from which the supply current is read.
+.option gmin=1e-15 rshunt=1e15 itl1=1000 reltol=1e-4 keepopinfo
 * Nodesets at the operating point of the tt schematic (signoff sim ac --schematic, tuned
 * itune 0.504 uA), which every cell shares. Every analysis solves its own operating point,
 * and from these the extracted filter took 13 to 33 Newton steps at the three corners

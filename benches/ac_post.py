@@ -29,6 +29,9 @@ SWEEPS = ("ac_coarse.txt", "ac_fine.txt")
 STEPPING = re.compile(r"stepping|Transient op", re.I)
 ANALYSIS = re.compile(r"^Doing analysis at TEMP", re.M)
 
+# ngspice drops a nodeset on a net that the netlist lacks and says so only in a warning
+LOST_NODESET = re.compile(r"Nodeset on non-existent node - (\S+)")
+
 
 class BenchError(RuntimeError):
     pass
@@ -195,6 +198,10 @@ def figures(frequency, gain_db, limits):
 def deck_figures(text):
     """The resonator's frequency and the operating-point count that the deck printed, and
     the number of analyses whose operating point needed gmin or source stepping."""
+    lost = LOST_NODESET.findall(text)
+    if lost:
+        raise BenchError(f"run.log: the netlist has no net {', '.join(sorted(set(lost)))} for "
+                         f"the deck's nodesets")
     try:
         found = ngspice.read_figures(text, DECK)
     except ngspice.RunError as error:

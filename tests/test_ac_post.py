@@ -516,8 +516,9 @@ def without_lines(text, name):
     lambda text: text.replace("op_count = 4.0000000000e+00", "op_count = 3"),
     lambda text: without_lines(text, "fres_hz") + "\nfres_hz = nan\n",
     lambda text: without_lines(text, "fres_hz") + "\nfres_hz = 0\n",
-    lambda text: step_third_analysis(text, "gmin stepping failed")],
-    ids=["no_fres", "count_short", "fres_nan", "fres_zero", "stepping_failed"])
+    lambda text: step_third_analysis(text, "gmin stepping failed"),
+    lambda text: "Warning : Nodeset on non-existent node - xra.s1, ignored\n" + text],
+    ids=["no_fres", "count_short", "fres_nan", "fres_zero", "stepping_failed", "lost_nodeset"])
 def test_bad_deck_log_fails(edit):
     text = edit(RUN_LOG.read_text())
     assert text != RUN_LOG.read_text()

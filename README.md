@@ -174,11 +174,21 @@ prints this margin report for the chosen prototype.
 | Centre-frequency window under those two worst cases | -0.82% to +0.82% |
 | Share of the draw holding both rows at tt, ss_85c, ff_m40c | 100%, 100%, 100% (worst ripple 0.301, 0.494 and 0.281 dB) |
 
-The synthesis and the sizing do not settle on one prototype. These figures give a 20/10
-um tail mirror, whose sizing gives figures that choose 0.1438 dB and 45.7812 kHz with a
-12/10 um mirror, whose figures choose this prototype again. The two laid-out phases
-differ by 0.0024 degree at ss_85c, and the test that holds them within 0.002 degree is
-listed as drylad:miss:committed_figures.
+The synthesis and the sizing do not settle on one prototype. Every candidate near the
+choice holds under tolerance, so the worst-corner yield ranks first and the narrower side
+of the centre window under tolerance second. The search climbs a ridge on which that
+window widens (0.818% at 0.1344 dB and 45.3125 kHz, 0.825% at 0.1375 dB and 45.4688 kHz,
+0.839% at 0.1438 dB and 45.7812 kHz) until the worst ss_85c sample of the draw passes 0.5
+dB. The sizing takes the shortest tail whose centre sigma fits a sixth of the prototype's
+window, and 12/10 um gives 0.1531% against targets of 0.1555% for 0.1438 dB and 0.1520%
+for 0.1375 dB. So 0.1438 dB sizes to a 12/10 um tail (g spread 0.2166%), whose figures
+choose 0.1375 dB, which sizes to 20/10 um (0.2036%), whose figures choose 0.1438 dB again.
+The committed figures are 6.4% off the fresh g spread, and the test that holds them is
+listed as drylad:miss:committed_figures. Trial runs closed the loop with a tail target 2%
+lower or with the yield term capped at 99%, and neither is taken yet. The search scores its
+candidates on up to four worker processes (`drylad synth --workers`), takes the results in
+the order of a one-process search and breaks grid ties by the smaller ripple, stopband and
+bandwidth, so its choice does not depend on which worker finishes first.
 
 The first block prototype (0.2437 dB, 45.312 dB, 51.875 kHz) is refused by this search.
 Under the same tolerances it reads 0.544 dB of ripple and 43.46 dB of stopband
