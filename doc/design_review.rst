@@ -517,3 +517,41 @@ generates (Cu 1.5 pF) where they say so.
        takes Cu 2 pF.
      - ``signoff sim signoff/bpf400k.toml ac`` and the ac rows of the signoff run;
        tests/test_cellmodel.py holds the model's z following against ngspice.
+   * - R32
+     - high
+     - A clean-clone CI run took about 12 minutes to build, 8 min 25 s of serial pytest and
+       most of its 36 minutes in the 120 Monte Carlo samples of the ac bench, each a tuning
+       search of 241-point sweeps and a 3,302-point final sweep. On a quiet machine one
+       sample took 41 to 45 s of CPU, of which about 7 s went to each of its four operating
+       points (two reorders of 12,379 equations and 70 to 164 Newton steps) and about 11 s
+       to its AC points. The tune, distortion and noise benches and the extracted filter
+       cannot fit beside it.
+     - Each tuning step reads the resonator alone at three points and takes its frequency
+       from B = a f - b / f. The filter alone is swept at 50 points a decade from 10 kHz to
+       20 MHz and at 1000 a decade over one octave either side of 400 kHz, on the points of
+       the old dense sweep, and the supply current comes from that sweep's operating point
+       (keepopinfo). Nodesets at the tt operating point of every cell net cut the Newton
+       steps to 13 to 33, and reltol 1e-4 (S13) keeps the result independent of them. A
+       sample now takes about 13 s of CPU. pytest runs on four workers and the synthesis
+       scores its prototypes on four processes, and ``make test`` prints each stage's
+       wall time.
+     - tests/test_ac_sweep.py runs the old dense deck (tests/cases/ac_dense.sp) and the
+       bench at the nominal sample of each corner on the extracted cells and holds f0 and
+       fres within 10 Hz, ripple within 0.002 dB, stopband within 0.02 dB and the same
+       pass or fail. ``make cost`` (benches/cost.py) reruns one Monte Carlo sample of each
+       corner on one thread and prints its CPU time and AC points. The README's Budgets
+       section gives the figures and the run of all 120 samples against the old deck.
+   * - S13
+     - high
+     - Two solver settings that speed the operating point gave wrong figures. KLU solved
+       the extracted filter's operating point about six times faster, but on the schematic
+       at tt every operating point fell through gmin and source stepping to a transient
+       operating point and the search read the resonator between 359 and 439 kHz out of
+       order, as S7 found on the gm bench. With nodesets near the solution and ngspice's
+       reltol of 1e-3, Newton stopped within a millivolt on the cascode gates, and f0 of
+       tt Monte Carlo samples moved by up to 0.1% (ripple 0.048 dB) with the start point,
+       because the filter's resonators have no DC path but the cells.
+     - The ac bench keeps ngspice's own solver and sets reltol 1e-4, at which two sets of
+       nodesets gave the same f0 within 0.5 Hz on the sample that had moved by 380 Hz.
+     - The rerun of all 120 Monte Carlo samples of the clean-clone CI run of 2026-12-24
+       with the bench against their dense-deck figures (README, Budgets).
