@@ -14,19 +14,10 @@ from drylad.corners import CORNERS, Corner, kit_root
 
 ROOT = Path(__file__).resolve().parents[1]
 DUT = ROOT / "build/gmid/dut"
-HDL21_PYTHON = ROOT / ".venv-hdl21/bin/python"
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    # Generate the device sets on first use
-    if not (DUT / "index.json").is_file():
-        if not HDL21_PYTHON.is_file():
-            pytest.fail(f"{HDL21_PYTHON} is missing, so the Hdl21 device sets cannot be built")
-        print(f"generating {DUT}")
-        subprocess.run([str(HDL21_PYTHON), "drylad/hdl21_duts.py", "--out", str(DUT)],
-                       cwd=ROOT, check=True)
-
+def built(device_sets, tmp_path_factory):
     # Sweep every corner once
     folder = tmp_path_factory.mktemp("passives")
     messages = []
@@ -329,7 +320,7 @@ def test_unknown_corner_and_kit(built, tmp_path):
 
 # Runs that fail
 
-def test_deck_with_wrong_library_section(tmp_path):
+def test_deck_with_wrong_library_section(device_sets, tmp_path):
     wrong = Corner("wrong", "mos_tt", "res_nosuch", "cap_typ", 27.0)
     with pytest.raises(passives.PassiveError, match="res_nosuch not found"):
         passives.sweep(DUT, tmp_path, corners=[wrong], progress=print)
@@ -351,7 +342,7 @@ def test_run_without_data(built, tmp_path):
         passives.collect(tmp_path, cmim, rppd)
 
 
-def test_missing_device_sets(tmp_path):
+def test_missing_device_sets(device_sets, tmp_path):
     with pytest.raises(passives.PassiveError, match="no device index"):
         passives.sweep(tmp_path / "nodut", tmp_path / "out")
 

@@ -125,9 +125,9 @@ def test_sweep_without_device_index_raises(tmp_path):
         gmid.sweep(tmp_path, tmp_path / "out")
 
 
-def test_missing_hdl21_netlist_stops_the_sweep(tmp_path):
+def test_missing_hdl21_netlist_stops_the_sweep(device_sets, tmp_path):
     dut = tmp_path / "dut"
-    shutil.copytree(TABLES / "dut", dut)
+    shutil.copytree(device_sets, dut)
     (dut / "sg13_hv_nmos_w2.spice").unlink()
     with pytest.raises(ngspice.RunError):
         gmid.sweep(dut, tmp_path / "out", devices=["sg13_hv_nmos"], corners=["tt"], workers=2)
