@@ -88,11 +88,15 @@ def test_committed_wiring_is_that_of_the_drawn_layout(tmp_path):
     gds = ROOT / "build/gds/gm_fc.gds"
     assert gds.is_file(), f"{gds} is missing, run make layout"
     assert shutil.which("signoff"), "signoff is not on PATH"
+
+    # Extract into tmp_path, so that build/extracted and build/signoff stay as make wiring
+    # and signoff run left them
     print("running signoff extract on gm_fc", flush=True)
-    run = subprocess.run(["signoff", "extract", "signoff/bpf400k.toml", "gm_fc"], cwd=ROOT,
-                         capture_output=True, text=True, timeout=600)
+    run = subprocess.run(["signoff", "extract", "signoff/bpf400k.toml", "gm_fc",
+                          "--to", str(tmp_path / "extracted"), "--out", str(tmp_path / "signoff")],
+                         cwd=ROOT, capture_output=True, text=True, timeout=600)
     assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    fresh, _ = wiring.read_extracted((ROOT / "build/extracted/gm_fc.spice").read_text())
+    fresh, _ = wiring.read_extracted((tmp_path / "extracted/gm_fc.spice").read_text())
     kept = {tuple(sorted(key.split())): value
             for key, value in tomllib.loads(COMMITTED.read_text())["capacitance_ff"].items()}
     assert set(kept) == set(fresh)
