@@ -180,7 +180,8 @@ def test_writer_with_ideal_cells_gives_the_prototype(written):
         "vcm vcm 0 1.4", "vdd vdd 0 3.3", "vip inp 0 dc 1.4 ac 0.5", "vin inn 0 dc 1.4 ac -0.5",
         "xdut inp inn outp outn itune ibias vcm vdd 0 bpf400k",
         "cloadp outp 0 0.2p", "cloadn outn 0 0.2p",
-        ".control", "set wr_singlescale", "set wr_vecnames", "ac dec 2000 300k 550k",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+        "ac dec 2000 300k 550k",
         "let gain_db = db(v(outp)-v(outn))", "wrdata ideal.txt gain_db", ".endc", ".end", ""])
     folder = written["folder"] / "ideal"
     print(f"running ngspice in {folder}", flush=True)

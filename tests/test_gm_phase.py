@@ -154,7 +154,8 @@ def resonator_cu(folder, parameters):
         deck += [line, f"i{name} 0 {plus} dc 0 ac 1", f"r{name} {plus} 0 1e12",
                  f"v{name} {minus} 0 0"]
         measures += [f"let cu_{name} = 1/(2*pi*1e6*mag(v({plus})))", f"print cu_{name}"]
-    deck += [".control", "ac lin 1 1meg 1meg", *measures, ".endc", ".end", ""]
+    deck += [".control", "set num_threads=1", "ac lin 1 1meg 1meg", *measures, ".endc", ".end",
+             ""]
     (folder / "cu.sp").write_text("\n".join(deck))
     print(f"running ngspice on the resonator's Cu with {parameters}", flush=True)
     run = subprocess.run(["ngspice", "-b", "cu.sp"], cwd=folder, capture_output=True, text=True,

@@ -88,7 +88,7 @@ def test_unknown_kit_is_refused():
 
 
 def test_failing_deck_raises(tmp_path):
-    deck = "bad deck\n.lib cornerMOShv.lib mos_nosuch\n.control\nop\n.endc\n.end\n"
+    deck = "bad deck\n.lib cornerMOShv.lib mos_nosuch\n.control\nset num_threads=1\nop\n.endc\n.end\n"
     with pytest.raises(ngspice.RunError) as caught:
         ngspice.run(deck, tmp_path / "run")
     print(caught.value)
