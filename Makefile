@@ -104,8 +104,12 @@ wiring: build/gds/gm_fc.gds | $(PYTHON)
 guard-ring: build/gds/gm_fc.gds | $(PYTHON)
 	$(PYTHON) layout/rules/guard_ring.py $< gm_fc
 
+# Four pytest-xdist workers, each module on one of them, so that its module-scoped sizings
+# and sweeps run once. An older .venv gets the test extra first, because -n needs it.
 pytest: | $(PYTHON)
-	$(PYTHON) -m pytest -q tests
+	@$(PYTHON) -c 'import xdist' 2>/dev/null || { echo "make: installing the test extra into $(VENV)"; \
+		$(PYTHON) -m pip install -q -e '.[test]'; }
+	$(PYTHON) -m pytest -q -n 4 --dist loadscope tests
 
 signoff: all layout
 	signoff run signoff/bpf400k.toml
