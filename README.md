@@ -48,6 +48,8 @@ python3 -m venv .venv
 | `python -m drylad.ratios` | prints the corner ratios of the input pair from the tables |
 | `drylad synth [SPEC]` | derives the ladders, matrices, sections and windows, writes `build/synth/NAME.json` and the ideal netlists in `build/ideal/` |
 
+`make pytest` runs the tests alone, on four pytest-xdist workers.
+
 `.ci/run` makes the virtual environment, installs what it needs and runs `make test` on
 a clean clone.
 
