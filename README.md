@@ -49,6 +49,7 @@ python3 -m venv .venv
 | `make tables` | sweeps the gm/ID and passive tables into `build/gmid/` and prints the corner ratios |
 | `make layout` | draws `build/gds/gm_fc.gds` with `layout/gm_fc.py` |
 | `make test` | builds, draws the layout, runs the guard ring rule and the tests, then `signoff run signoff/bpf400k.toml` |
+| `make cost` | reruns one Monte Carlo sample of the ac bench at each corner on one thread and prints its CPU time and AC points |
 | `make guard-ring` | runs the guard ring rule on `build/gds/gm_fc.gds` |
 | `make wiring` | extracts the drawn gm_fc and keeps its routing capacitance in `cells/gm_fc.wiring.toml` |
 | `make lock` | refreshes the committed copy of the locked specification |
@@ -575,10 +576,36 @@ plan's 1.5 uA for the bias, so the filter is predicted at 37.66 uA at ss_85c.
 The ac bench (`benches/ac.sp`, post script `benches/ac_post.py`) tunes itune until a
 resonator of two gm_fc on a bias cell of its own, with the filter's padding and the gm
 bench's Cu, resonates within 0.1% of 400 kHz, moving the filter's itune with it. The
-secant search starts from the sizing's predicted tail of the corner. The resonator's DC
-path is the gm bench's (100 Mohm in series with 1 MH across each Cu), and the filter has
-none and converges from nodesets. After tuning it runs .op and .ac from 10 kHz to 20 MHz
-with 0.2 pF on each output and prints the figures below.
+secant search starts from the sizing's predicted tail of the corner. Each step reads the
+resonator alone, with the filter's input at zero, at 398, 400 and 402 kHz, and takes its
+frequency from the susceptance B = a f - b / f through the outer two points. On the tuned
+tt resonator that read within 0.3 Hz of a 1000-point-a-decade sweep, from 398 to 402 kHz
+and from 390 to 394 kHz alike. The resonator's DC path is the gm bench's (100 Mohm in
+series with 1 MH across each Cu), and the filter has none and converges from nodesets.
+
+After tuning, the filter is driven alone, with the resonator's drive at zero, because a
+resonator on the filter's itune line carries its 1 A test current into the filter (design
+review R36). It is swept at 50 points a decade from 10 kHz to 20 MHz and at 1000 a decade
+from 200 to 800 kHz, one octave either side of the centre, with 0.2 pF on each output.
+The fine sweep holds the ripple band, the 3 dB points, both stopband edges and both
+stopband lobes (near 248 and 640 kHz), and the post script joins the fine points with the
+coarse ones outside them. Both sweeps lie on the points of 1000 a decade from 10 kHz that
+the bench's one dense sweep used before. The supply current and the output common mode
+come from the operating point of the coarse sweep (keepopinfo), so the bench solves one
+operating point for each tuning step and each sweep and nothing else.
+
+Each of those operating points cost about 7 s of the extracted filter's 12,379 equations
+from rough nodesets. The deck therefore sets every named net of every cell, of the bias
+cells and of the resonator to its value in the tt schematic's operating point, where every
+cell sits alike, which cut the Newton steps from 70 to 164 to 13 to 33 at the three
+corners. With a start that close, ngspice's reltol of 1e-3 let Newton stop within a
+millivolt of the cascode gates, which moved f0 of some tt Monte Carlo samples by up to
+0.1%, so the deck sets reltol 1e-4 (design review S13). The post script fails when ngspice
+drops a nodeset on a net that the netlist lacks. KLU solved the operating point about six
+times faster, but on the schematic it fell to a transient operating point at every step and
+read the resonator out of order, so the bench keeps ngspice's own solver.
+
+The bench prints the figures below.
 
 | Figure | Meaning |
 |---|---|
@@ -591,6 +618,25 @@ with 0.2 pF on each output and prints the figures below.
 | f0_fres_pct | f0 against fres, held within 0.1% by the project row bpf400k_tracking |
 | vout_cm_mv | output common mode against vcm, held within 20 mV by the project row bpf400k_output_cm |
 | op_count, op_stepped | operating points solved, and how many needed gmin or source stepping |
+
+tests/test_ac_sweep.py runs the bench and the dense deck it replaced (tests/cases/ac_dense.sp,
+the bench at commit 1c64432 writing its one sweep as both files) through `signoff sim` at the
+nominal sample of each corner on the extracted cells. It holds f0 and fres within 10 Hz,
+ripple within 0.002 dB, stopband within 0.02 dB and the same ripple pass. Its run on the
+final deck read, bench against dense:
+
+| Corner | f0 | fres | Ripple | Stopband |
+|---|---|---|---|---|
+| tt | 399841 against 399840 Hz | 400065.2 against 400064.4 Hz | 0.15061 against 0.15051 dB | 45.9894 against 45.9896 dB |
+| ss_85c | 399986 against 399986 Hz | 400116.0 against 400116.2 Hz | 0.17739 against 0.17722 dB | 45.5479 against 45.5478 dB |
+| ff_m40c | 399784 against 399783 Hz | 400184.3 against 400183.8 Hz | 0.13740 against 0.13716 dB | 46.4800 against 46.4784 dB |
+
+Every one of the 120 Monte Carlo sample decks of the clean-clone CI run of 2026-12-24 at
+commit 1c64432 was also rerun with the bench's analyses in place of the old ones. Against the
+old figures of the same samples, f0 moved by at most 5 Hz, fres by at most 4.2 Hz, ripple by
+at most 0.00066 dB and stopband by at most 0.0026 dB, no sample changed its ripple pass, and
+the yield (0.95, 0.975 and 0.80 at tt, ss_85c and ff_m40c) and the sigma of f0 against the
+resonator (0.384%, 0.285% and 0.560%) came out the same.
 
 `signoff sim signoff/bpf400k.toml ac --schematic --samples 0` gave these figures on the
 schematic of the neutralised Cu 2 pF cell (the tuning took two steps at every corner, and
@@ -616,6 +662,32 @@ ripple, against 0.26 dB with every gm_fc replaced by an ideal cell of the sized 
 capacitance and its excess phase. The written netlist with ideal cells reproduces the
 prototype within 0.002 dB over 380 to 420 kHz and 0.1 dB at the stopband edges
 (tests/test_filter.py). Design review row S12 gives the cause and the fix.
+
+## Budgets
+
+CI must end within 60 minutes on the 8 cores of this machine, and every binding row is
+still to be held after extraction with 40 Monte Carlo samples at each corner. The figures
+below are CPU seconds of one run on one thread, measured with the machine otherwise quiet
+(load average below 3) unless a row says so.
+
+| Run | Cost | Run that measured it |
+|---|---|---|
+| One Monte Carlo ac sample, extracted gm_fc in the filter and its resonator | 15 to 20 s: 776 AC points and 4 operating points | `make cost` on the final deck, twice: 18.9, 20.3, 20.1 s and, with `--reuse`, 17.9, 15.3, 17.1 s at tt, ss_85c and ff_m40c |
+| The same samples with the dense deck before this change | 41 to 45 s: 3,784 AC points and 4 operating points | the sample decks of the clean-clone CI run of 2026-12-24 at commit 1c64432, rerun alone with ngspice: 40.9, 45.2, 42.1 s |
+| All 120 Monte Carlo samples with the bench's analyses | mean 13.1, 15.5 and 13.5 s at tt, ss_85c and ff_m40c, six at a time; two samples above 25 s (26.8 and 56.4 s at ss_85c, without gmin stepping) | the rerun of that CI run's sample decks described under Filter block bpf400k |
+| One gm bench run, extracted cell, tt | 59.8 s: 4 operating points | `signoff sim signoff/bpf400k.toml gm --corner tt`, its deck rerun alone |
+| `make synth` | 1 min 8 s wall, 255 s CPU on four worker processes, against 3 min 33 s wall and 213 s CPU on one | `/usr/bin/time -v make -W specs/bpf400k.toml synth` before and after the parallel search, load 3.7 to 12 |
+| pytest | 6 min 22 s wall on four workers for 1,188 passed and 5 xfailed, against 8 min 25 s serial for 1,113 tests | `make pytest` on the final tree, and the clean-clone CI run at commit 1c64432 |
+
+One operating point of the extracted filter costs about as much as 600 AC points, so the
+ac bench is held to one operating point per tuning step and per sweep. `make cost`
+(`benches/cost.py`) lets `signoff sim` write the Monte Carlo decks of the ac bench at the
+three corners, reruns sample 1 of each alone on one thread and prints its CPU seconds, its
+analyses, AC points and tuning steps. Timings on this machine scatter by about 25% between
+runs of the same deck.
+
+`make test` prints the wall time of each stage (make, pytest, signoff run) as it ends, and
+`.ci/run` prints the install time and the whole time.
 
 ## Open items
 
