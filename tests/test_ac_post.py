@@ -433,31 +433,28 @@ def test_stopband_peak_of_the_coarse_sweep_counts():
     assert results["stopband_db"] == pytest.approx(10.0, abs=1e-12)
 
 
-@pytest.mark.parametrize("start, refused", [(310.6e3, False), (310.7e3, False),
-                                            (310.8e3, True)])
-def test_fine_sweep_must_hold_the_lower_edge(start, refused):
+def fine_from(start):
+    return np.union1d([start], sweep()[sweep() > start])
+
+
+def fine_to(stop):
+    return np.union1d(sweep()[sweep() < stop], [stop])
+
+
+@pytest.mark.parametrize("fine, refused", [
+    (fine_from(310.6e3), False), (fine_from(310.7e3), False), (fine_from(310.8e3), True),
+    (fine_to(515.1e3), False), (fine_to(515.0e3), False), (fine_to(514.9e3), True),
+], ids=["from 310.6", "from 310.7", "from 310.8", "to 515.1", "to 515.0", "to 514.9"])
+def test_fine_sweep_must_hold_both_stopband_edges(fine, refused):
     coarse = coarse_sweep()
-    fine = np.union1d([start], sweep()[sweep() > start])
     arguments = ((coarse, second_order(coarse)), (fine, second_order(fine)), LIMITS)
     if refused:
         with pytest.raises(ac_post.BenchError, match="fine sweep runs from") as caught:
             ac_post.joined(*arguments)
         print(caught.value)
     else:
-        print(f"fine sweep from {start:g} Hz accepted, {len(ac_post.joined(*arguments)[0])} points")
-
-
-@pytest.mark.parametrize("stop, refused", [(515.1e3, False), (515.0e3, False), (514.9e3, True)])
-def test_fine_sweep_must_hold_the_upper_edge(stop, refused):
-    coarse = coarse_sweep()
-    fine = np.union1d(sweep()[sweep() < stop], [stop])
-    arguments = ((coarse, second_order(coarse)), (fine, second_order(fine)), LIMITS)
-    if refused:
-        with pytest.raises(ac_post.BenchError, match="fine sweep runs from") as caught:
-            ac_post.joined(*arguments)
-        print(caught.value)
-    else:
-        print(f"fine sweep to {stop:g} Hz accepted, {len(ac_post.joined(*arguments)[0])} points")
+        print(f"fine sweep of {fine[0]:g} to {fine[-1]:g} Hz accepted, "
+              f"{len(ac_post.joined(*arguments)[0])} points")
 
 
 @pytest.mark.parametrize("edit, message", [
