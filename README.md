@@ -687,7 +687,16 @@ analyses, AC points and tuning steps. Timings on this machine scatter by about 2
 runs of the same deck.
 
 `make test` prints the wall time of each stage (make, pytest, signoff run) as it ends, and
-`.ci/run` prints the install time and the whole time.
+`.ci/run` prints the install time and the whole time. The clean-clone CI run of 2026-12-24
+at commit 45f9f1b, with an empty HOME, took these, beside the run at commit 1c64432 before
+this change, which ran beside other work on the machine:
+
+| Stage | At 1c64432 | At 45f9f1b |
+|---|---|---|
+| install and make | 6 min 1 s | 29 s and 4 min 2 s |
+| pytest | 8 min 15 s serial | 6 min 24 s on four workers |
+| signoff run | 36 min 18 s (spec 29 min 31 s, faults 6 min 46 s) | 9 min 47 s (spec 5 min 17 s, faults 4 min 29 s) |
+| whole run | 50 min 35 s | 20 min 42 s |
 
 ## Open items
 
