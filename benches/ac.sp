@@ -47,8 +47,8 @@ lub dcb bn 1meg
 .option gmin=1e-15 rshunt=1e15 itl1=1000 reltol=1e-4 keepopinfo
 * Nodesets at the operating point of the tt schematic (signoff sim ac --schematic, tuned
 * itune 0.504 uA), which every cell shares. Every analysis solves its own operating point,
-* and from these the extracted filter took 13 to 33 Newton steps at the three corners
-* against 70 to 164 from rounder values.
+* and from these one operating point of the extracted filter took 13 to 53 Newton steps
+* against 57 to 172 from the rounder values before.
 .param ns_out=1.40 ns_z=0.724 ns_s=2.385 ns_d=2.528 ns_t=2.583 ns_g=1.446 ns_cmc=0.717
 .param ns_x=0.673 ns_itune=2.536 ns_ibias=2.405 ns_vcp=1.394 ns_vcn=0.717 ns_vc1=2.403
 .nodeset v(outp)={ns_out} v(outn)={ns_out} v(xdut.v1p)={ns_out} v(xdut.v1n)={ns_out}

@@ -523,7 +523,7 @@ generates (Cu 1.5 pF) where they say so.
        most of its 36 minutes in the 120 Monte Carlo samples of the ac bench, each a tuning
        search of 241-point sweeps and a 3,302-point final sweep. On a quiet machine one
        sample took 41 to 45 s of CPU, of which about 7 s went to each of its four operating
-       points (two reorders of 12,379 equations and 70 to 164 Newton steps) and about 11 s
+       points (two reorders of 12,379 equations and 57 to 172 Newton steps) and about 11 s
        to its AC points. The tune, distortion and noise benches and the extracted filter
        cannot fit beside it.
      - Each tuning step reads the resonator alone at three points and takes its frequency
@@ -531,7 +531,7 @@ generates (Cu 1.5 pF) where they say so.
        20 MHz and at 1000 a decade over one octave either side of 400 kHz, on the points of
        the old dense sweep, and the supply current comes from that sweep's operating point
        (keepopinfo). Nodesets at the tt operating point of every cell net cut the Newton
-       steps to 13 to 33, and reltol 1e-4 (S13) keeps the result independent of them. A
+       steps to 13 to 53, and reltol 1e-4 (S13) keeps the result independent of them. A
        sample now takes about 13 s of CPU. pytest runs on four workers and the synthesis
        scores its prototypes on four processes, and ``make test`` prints each stage's
        wall time.

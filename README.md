@@ -578,9 +578,9 @@ resonator of two gm_fc on a bias cell of its own, with the filter's padding and 
 bench's Cu, resonates within 0.1% of 400 kHz, moving the filter's itune with it. The
 secant search starts from the sizing's predicted tail of the corner. Each step reads the
 resonator alone, with the filter's input at zero, at 398, 400 and 402 kHz, and takes its
-frequency from the susceptance B = a f - b / f through the outer two points. On the tuned
-tt resonator that read within 0.3 Hz of a 1000-point-a-decade sweep, from 398 to 402 kHz
-and from 390 to 394 kHz alike. The resonator's DC path is the gm bench's (100 Mohm in
+frequency from the susceptance B = a f - b / f through the outer two points. A run of the
+tt nominal deck at its tuned itune read the resonator that way within 0.3 Hz of a
+1000-point-a-decade sweep, from 398 to 402 kHz and from 390 to 394 kHz alike. The resonator's DC path is the gm bench's (100 Mohm in
 series with 1 MH across each Cu), and the filter has none and converges from nodesets.
 
 After tuning, the filter is driven alone, with the resonator's drive at zero, because a
@@ -595,15 +595,18 @@ come from the operating point of the coarse sweep (keepopinfo), so the bench sol
 operating point for each tuning step and each sweep and nothing else.
 
 Each of those operating points cost about 7 s of the extracted filter's 12,379 equations
-from rough nodesets. The deck therefore sets every named net of every cell, of the bias
+from rough nodesets (`.op` of the tt nominal deck alone with ngspice's accounting: 95 Newton
+steps and two reorders). The deck therefore sets every named net of every cell, of the bias
 cells and of the resonator to its value in the tt schematic's operating point, where every
-cell sits alike, which cut the Newton steps from 70 to 164 to 13 to 33 at the three
-corners. With a start that close, ngspice's reltol of 1e-3 let Newton stop within a
-millivolt of the cascode gates, which moved f0 of some tt Monte Carlo samples by up to
-0.1%, so the deck sets reltol 1e-4 (design review S13). The post script fails when ngspice
-drops a nodeset on a net that the netlist lacks. KLU solved the operating point about six
-times faster, but on the schematic it fell to a transient operating point at every step and
-read the resonator out of order, so the bench keeps ngspice's own solver.
+cell sits alike. One operating point at the tuned itune of the nominal sample and of sample 1
+at each corner, from the decks of `make cost` with reltol 1e-4, took 13 to 53 Newton steps
+from these nodesets and 57 to 172 from the bench's rounder ones before. With a start that
+close, ngspice's reltol of 1e-3 let Newton stop within a millivolt of the cascode gates,
+which moved f0 of some tt Monte Carlo samples by up to 0.1%, so the deck sets reltol 1e-4
+(design review S13). The post script fails when ngspice drops a nodeset on a net that the
+netlist lacks. KLU solved the operating point of tt sample 1 about six times faster (0.9
+against 6 s), but on the schematic at tt it fell to a transient operating point at every
+step and read the resonator out of order, so the bench keeps ngspice's own solver.
 
 The bench prints the figures below.
 
