@@ -555,3 +555,10 @@ generates (Cu 1.5 pF) where they say so.
        nodesets gave the same f0 within 0.5 Hz on the sample that had moved by 380 Hz.
      - The rerun of all 120 Monte Carlo samples of the clean-clone CI run of 2026-12-24
        with the bench against their dense-deck figures (README, Budgets).
+   * - S14
+     - low
+     - The README called ``signoff/pending`` complete; the missed output noise stretch row
+       was not on it.
+     - README opening and Open items name both stretch rows and narrow the list to binding
+       rows.
+     - No test; no noise bench yet.

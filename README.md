@@ -15,7 +15,10 @@ cell, and its centre is set by one input current, itune, which the benches tune 
 matched resonator of two cells. In the signoff run of 2026-12-24 its schematic on the
 extracted gm_fc met the centre, ripple, stopband and supply rows at tt, ss_85c and
 ff_m40c. The filter and its bias cell are not laid out yet, and `signoff/pending` lists
-every row that is missed or not built.
+every binding row that is missed or not built. The output noise stretch row (150 uV rms
+over 380 to 420 kHz) is missed, and no noise bench is built yet: `make size` estimates
+274 uV rms for one resonator at Cu 2 pF in its run of 2026-12-24. The area stretch row
+waits for the filter layout.
 
 gm_fc is a fully differential folded-cascode transconductor with a degenerated p-type input
 pair, regulated NMOS cascodes (the low impedance inputs zp and zn) and a CMFB of two
@@ -308,7 +311,8 @@ The sizing works as follows:
    bpf400k), and the tail current per side that gives
    that g is found at each corner with the corner's rppd and cmim. Six cells and 1.5 uA of
    bias are added up. The noise is the survey's resonator figure sqrt((kT/C)(1 + F Q)), with
-   F = 4 (Voorman, section 4 and Figure 25) and Q = 8.98 of the block prototype.
+   F = 4 (Voorman, section 4 and Figure 25) and the block prototype's Q, 8.83 in the
+   `make size` run of 2026-12-24.
 2. Padding. Every z input is padded to the largest coupling capacitance of the block, 0.516
    Cu per side on the X2 cell.
 3. Cell model. `drylad/cellmodel.py` builds the cell's operating point and its
@@ -703,6 +707,8 @@ this change, which ran beside other work on the machine:
 
 ## Open items
 
-Everything not met or not built yet stands in `signoff/pending`, which CI prints.
+Every binding row not met or not built yet stands in `signoff/pending`, which CI prints.
+The two stretch rows are not on it: output noise (150 uV rms over 380 to 420 kHz) is
+missed and has no bench yet, and area waits for the filter layout.
 The design review findings and the test that covers each are in
 `doc/design_review.rst`.
