@@ -707,7 +707,8 @@ this change, which ran beside other work on the machine:
 
 ## Open items
 
-Every binding row not met or not built yet stands in `signoff/pending`, which CI prints.
+Every binding row not met or not built yet, and every part of the specification not built
+yet, stands in `signoff/pending`, which CI prints.
 The two stretch rows are not on it: output noise (150 uV rms over 380 to 420 kHz) is
 missed and has no bench yet, and area waits for the filter layout.
 The design review findings and the test that covers each are in
